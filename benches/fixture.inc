@@ -1,0 +1,43 @@
+* reeftx_core with its sources, loads and off-core network
+
+* Reference edges cross half supply at k*50 ns + 150 ps. Both carriers rise together on that edge,
+* the 420 MHz one 50 ps after it and the 440 MHz one a further skew later. The carriers may start
+* late, and the core supply may ramp up from a share of vdd.
+.param tref=150p skew=30p late=0
+.param plo={1/420e6} phi={1/440e6}
+.param supply_start=1 ramp=1p
+
+* SUPPLIES
+Vvdd vdd_source 0 pwl(0 {supply_start*vdd} {ramp} {vdd})
+Rvdd vdd_source vdd 0.5
+Vvpa vpa_source 0 {vpa}
+Rvpa vpa_source vpa 1
+Cvpa vpa 0 10n
+
+* REFERENCE AND CARRIERS
+Vref ref_source 0 pulse(0 {vdd} 0 300p 300p {25n-300p} 50n)
+Rref ref_source ref 200
+Vcar_lo car_lo_source 0 pulse(0 0.8 {tref+late} 100p 100p {plo/2-100p} {plo})
+Rcar_lo car_lo_source car_lo 1k
+Vcar_hi car_hi_source 0 pulse(0 0.8 {tref+late+skew} 100p 100p {phi/2-100p} {phi})
+Rcar_hi car_hi_source car_hi 1k
+
+* DATA AND CODE PINS
+Rdata data_source data 200
+Rcode0 code0_source code0 200
+Rcode1 code1_source code1 200
+Rcode2 code2_source code2 200
+Rcode3 code3_source code3 200
+
+* CORE
+Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 ref_clk drain reeftx_core
+
+* sequencer clock load
+Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_2
+
+* OFF-CORE NETWORK AND ANTENNA
+Xnetwork drain vpa ant 0 offcore
+Rant ant 0 50
+
+.include ../spice/reeftx_core.spice
+.include ../spice/offcore.spice

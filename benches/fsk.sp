@@ -1,0 +1,23 @@
+reeftx whole path: 20 bits of PRBS7 at 20 Mb/s, code 15
+.param vdd=1.8 vpa=0.35
+.include fixture.inc
+
+* PRBS7 (x^7 + x^6 + 1, from all ones), bits 71 to 90: 00100100110110101101
+* Bit n is set up 5 ns after the reference edge at n*50 ns and sent from the edge at (n+1)*50 ns.
+Vdata data_source 0 pwl(0 0 105n 0 105.3n {vdd} 155n {vdd} 155.3n 0 255n 0 255.3n {vdd} 305n {vdd} 305.3n 0
++ 405n 0 405.3n {vdd} 505n {vdd} 505.3n 0 555n 0 555.3n {vdd} 655n {vdd} 655.3n 0 705n 0 705.3n {vdd}
++ 755n {vdd} 755.3n 0 805n 0 805.3n {vdd} 905n {vdd} 905.3n 0 955n 0 955.3n {vdd})
+Vcode0 code0_source 0 {vdd}
+Vcode1 code1_source 0 {vdd}
+Vcode2 code2_source 0 {vdd}
+Vcode3 code3_source 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
+tran 10p 1050n 40n 10p
+wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
+.endc
+.end

@@ -1,0 +1,21 @@
+reeftx steady tone at code 15: output power, drain efficiency, second harmonic
+.param vdd=1.8 vpa=0.35 tone=0
+.include fixture.inc
+
+* data held on the tone, code 15
+Vdata data_source 0 {tone*vdd}
+Vcode0 code0_source 0 {vdd}
+Vcode1 code1_source 0 {vdd}
+Vcode2 code2_source 0 {vdd}
+Vcode3 code3_source 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(drain) v(xdut.g3) v(vpa_source) i(vvpa)
+tran 10p 150n 95n 10p
+let gate = v(xdut.g3)
+wrdata pa.dat v(ant) v(drain) gate v(vpa_source) i(vvpa)
+.endc
+.end

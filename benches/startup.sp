@@ -1,0 +1,40 @@
+reeftx start-up: core supply ramp with carriers running, then carriers 500 ns late, code 15
+.param vdd=1.8 vpa=0.35
+.include fixture.inc
+.param supply_start=0 ramp=100n
+
+Vdata data_source 0 pulse(0 {vdd} 5n 300p 300p {50n-300p} 100n)
+Vcode0 code0_source 0 pwl(0 0 100n {vdd})
+Vcode1 code1_source 0 pwl(0 0 100n {vdd})
+Vcode2 code2_source 0 pwl(0 0 100n {vdd})
+Vcode3 code3_source 0 pwl(0 0 100n {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+
+* carriers running from the start
+tran 10p 500n 0 10p
+let out_lo = v(xdut.clo)
+let out_hi = v(xdut.chi)
+let g0 = v(xdut.g0)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
+
+* carriers 500 ns late
+alterparam late=500n
+reset
+tran 10p 900n 0 10p
+let out_lo = v(xdut.clo)
+let out_hi = v(xdut.chi)
+let g0 = v(xdut.g0)
+let g1 = v(xdut.g1)
+let g2 = v(xdut.g2)
+let g3 = v(xdut.g3)
+wrdata startup_late.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
+.endc
+.end

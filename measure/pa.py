@@ -1,0 +1,54 @@
+"""Steady-tone class-E figures: output power, drain efficiency, second harmonic and drain levels."""
+
+import math
+import sys
+
+from . import ANTENNA_OHMS, TONE_HZ, run, tone_of
+from .wave import MeasureError, average, crossings, dbm, harmonic, read, value_at
+
+RECORD = "pa.dat"
+SETTLE = 100e-9
+CYCLES = 20
+
+
+def figures(path):
+    wave = read(path, ["v(ant)", "v(drain)", "gate", "v(vpa_source)", "i(vvpa)"])
+    time, antenna, drain, gate = wave["time"], wave["v(ant)"], wave["v(drain)"], wave["gate"]
+
+    # tone from the antenna's own zero crossings
+    rising = crossings(time, antenna, 0.0, "rise", start=SETTLE)
+    if len(rising) < CYCLES + 1:
+        raise MeasureError(f"{len(rising)} antenna cycles after {SETTLE * 1e9:g} ns, {CYCLES + 1} needed")
+    start = rising[0]
+    frequency = TONE_HZ[tone_of((rising[CYCLES] - start) / CYCLES)]
+    stop = start + CYCLES / frequency
+
+    # output power and harmonics over whole cycles
+    fundamental = harmonic(time, antenna, frequency, start, CYCLES)
+    second = harmonic(time, antenna, frequency, start, CYCLES, order=2)
+    pout = fundamental ** 2 / (2 * ANTENNA_OHMS)
+
+    # drain rail power; the source current is negative while it delivers power
+    supply = -average(time, [v * i for v, i in zip(wave["v(vpa_source)"], wave["i(vvpa)"])], start, stop)
+    if supply <= 0:
+        raise MeasureError("the drain rail delivers no power")
+
+    # drain levels and the drain voltage at each gate turn-on
+    level = max(gate) / 2
+    turn_on = [value_at(time, drain, moment) for moment in crossings(time, gate, level, "rise", start, stop)]
+    if not turn_on:
+        raise MeasureError("the switch gate never turns on in the window")
+    inside = [value for moment, value in zip(time, drain) if start <= moment <= stop]
+    return {
+        "pout_dbm": dbm(fundamental, ANTENNA_OHMS),
+        "efficiency_pct": 100 * pout / supply,
+        "hd2_dbc": 20 * math.log10(max(second, 1e-30) / fundamental),
+        "drain_peak_v": max(inside),
+        "drain_min_v": min(inside),
+        "drain_turn_on_v": max(turn_on),
+        "frequency_mhz": frequency / 1e6,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run(figures, RECORD))

@@ -1,0 +1,84 @@
+"""Start-up of the carrier buffers after the core supply ramp, and the switch gates while the carriers are absent."""
+
+import sys
+from pathlib import Path
+
+from . import run
+from .wave import MeasureError, crossings, read
+
+RECORDS = ("startup_running.dat", "startup_late.dat")
+OUTPUTS = ("out_lo", "out_hi")
+GATES = ("g0", "g1", "g2", "g3")
+DUTY = (45.0, 55.0)
+SWING = 0.1  # share of the supply allowed off each rail
+SETTLED_PERIODS = 20  # good periods that must close the record
+
+
+def ramp_end(time, supply):
+    """First moment the supply reaches its final value within 0.1 %."""
+    final = supply[-1]
+    for moment, value in zip(time, supply):
+        if value >= final * 0.999:
+            return moment
+    raise MeasureError("the supply never reaches its final value")
+
+
+def settle(time, values, supply):
+    """Start of the run of good periods that lasts to the end of the record.
+
+    A good period goes from rail to rail and is high for 45 to 55 % of it.
+    """
+    rises = crossings(time, values, supply / 2, "rise")
+    falls = crossings(time, values, supply / 2, "fall")
+    good = []
+    index = 0
+    for begin, end in zip(rises, rises[1:]):
+        fall = [moment for moment in falls if begin < moment < end]
+        while index < len(time) and time[index] < begin:
+            index += 1
+        inside = []
+        while index < len(time) and time[index] <= end:
+            inside.append(values[index])
+            index += 1
+        duty = (fall[0] - begin) / (end - begin) * 100 if len(fall) == 1 else -1
+        rails = bool(inside) and max(inside) >= (1 - SWING) * supply and min(inside) <= SWING * supply
+        good.append((begin, DUTY[0] <= duty <= DUTY[1] and rails))
+    if len(good) < SETTLED_PERIODS or not all(ok for _, ok in good[-SETTLED_PERIODS:]):
+        raise MeasureError(f"the output has not settled by the end of the record at {time[-1] * 1e9:.1f} ns")
+    start = good[-1][0]
+    for begin, ok in reversed(good):
+        if not ok:
+            break
+        start = begin
+    return start
+
+
+def case(path):
+    wave = read(path, ["v(vdd_source)", "v(car_lo_source)", *OUTPUTS, *GATES])
+    time = wave["time"]
+    supply = wave["v(vdd_source)"][-1]
+    ready = ramp_end(time, wave["v(vdd_source)"])
+    settled = max(settle(time, wave[name], supply) for name in OUTPUTS)
+    carrier = crossings(time, wave["v(car_lo_source)"], 0.4, "rise")
+    if not carrier:
+        raise MeasureError(f"{path}: the carrier never starts")
+    absent = [value for moment, *values in zip(time, *(wave[gate] for gate in GATES)) if moment < carrier[0] for value in values]
+    return max(settled - ready, 0.0), max(absent) if absent else None
+
+
+def figures(folder):
+    folder = Path(folder)
+    running, _ = case(folder / RECORDS[0])
+    late, absent = case(folder / RECORDS[1])
+    if absent is None:
+        raise MeasureError("the late-carrier record has no point before the carriers start")
+    return {
+        "settle_ns": max(running, late) * 1e9,
+        "settle_running_ns": running * 1e9,
+        "settle_late_ns": late * 1e9,
+        "gate_absent_max_v": absent,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run(figures, ""))

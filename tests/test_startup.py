@@ -1,0 +1,45 @@
+import pytest
+
+from measure import startup
+from measure.wave import MeasureError
+from conftest import square, write_record
+
+
+def record(path, good_from, stop=400e-9, late=0.0):
+    good, bad = square(440e6, delay=0.2e-9), square(440e6, delay=0.2e-9, duty=0.7)
+    carrier = square(440e6, high=0.8, delay=0.2e-9)
+    columns = {
+        "v(vdd_source)": lambda t: 1.8 * min(t / 100e-9, 1.0),
+        "v(car_lo_source)": lambda t: carrier(t) if t >= late else 0.0,
+        "out_lo": lambda t: good(t) if t >= good_from else bad(t),
+        "out_hi": good,
+        **{gate: (lambda t: 0.05) for gate in startup.GATES},
+    }
+    return write_record(path, columns, step=10e-12, stop=stop)
+
+
+def test_settle_counts_from_the_ramp_end(tmp_path):
+    path = record(tmp_path / "a.dat", 250e-9)
+    settled, _ = startup.case(path)
+    assert settled == pytest.approx(150e-9, abs=2.5e-9)
+
+
+def test_the_later_output_sets_the_figure(tmp_path):
+    (tmp_path / "run").mkdir()
+    record(tmp_path / "run" / startup.RECORDS[0], 150e-9)
+    record(tmp_path / "run" / startup.RECORDS[1], 300e-9, late=250e-9)
+    values = startup.figures(tmp_path / "run")
+    assert values["settle_running_ns"] == pytest.approx(50, abs=2.5)
+    assert values["settle_late_ns"] == pytest.approx(200, abs=2.5)
+    assert values["settle_ns"] == pytest.approx(200, abs=2.5)
+    assert values["gate_absent_max_v"] == pytest.approx(0.05)
+
+
+def test_unsettled_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not settled"):
+        startup.case(record(tmp_path / "a.dat", 500e-9))
+
+
+def test_missing_startup_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        startup.figures(tmp_path)
