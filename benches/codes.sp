@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
-tran 10p 1140n 0 10p
+tran 20p 1140n 0 20p
 let g0 = v(xdut.g0)
 let g1 = v(xdut.g1)
 let g2 = v(xdut.g2)

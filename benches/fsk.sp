@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
-tran 10p 1050n 40n 10p
+tran 20p 1050n 40n 20p
 wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
 .endc
 .end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below was shown with a failing case. The plan was fixed before the first circuit, and
+each fix is covered by a bench row or a run. Later cases found by a second reading of the plan
+(S1, S2) are kept here too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Counting whole zero-crossing cycles per bit cannot tell 21 from 22. The antenna lags the
+       reference by 2.4 to 3.0 ns, so a reference-aligned window after a tone change holds about
+       21.06 or 21.94 cycles, and a correct transmitter showed 6 false errors in 20 PRBS7 bits.
+     - serious
+     - Each bit is decided by its mean rising zero-crossing period from ref + 10 ns to
+       ref + 45 ns against 2.326 ns.
+     - ``fsk`` bench (rows ``function_typical`` and ``function``), and the demodulator tests in
+       ``tests/test_fsk.py`` (21- and 22-cycle bits in both orders, a crossing on the window
+       edge, a too-short and a missing record)
+   * - R2
+     - With unit R_on = R_E/15 the code span from 1 to 15 is 6.6 to 7.0 dB, inside the error of
+       either estimate.
+     - serious
+     - Unit R_on is 1.5 R_E, so code 15 gives R_E/10 and the span is about 8 dB.
+     - ``codes`` bench, rows ``code_span`` and ``code_monotonic``
+   * - R3
+     - With three inversions in the carrier buffer, a carrier resting low holds every enabled gate
+       high, and the choke current then drives the drain to about 21 V at release.
+     - serious
+     - The buffer is non-inverting and its bias sits below the first stage's trip point, so a
+       missing carrier leaves the gates low at any code. A carrier that stops while high is left
+       to an operating rule (sequencer enabled after lock, code ramped to 0 before the
+       synthesizers stop).
+     - ``startup`` bench, second case (carriers 500 ns late at code 15), row
+       ``gates_without_carrier``. The stopped-carrier drain peak is not built yet and is listed in
+       ``signoff/pending``.
+   * - R4
+     - A code step from the sequencer lands inside the carrier's high half and cuts a gate pulse
+       to 18 to 31 % of a period.
+     - serious
+     - Each predriver unit enables its NAND through a latch that is transparent only while the
+       carrier is low, so a step takes effect at the next rising edge.
+     - ``codes`` bench, row ``code_step_pulse`` (the code steps every 70 ns, so the steps fall at
+       every carrier phase)
+   * - R5
+     - The tone-settling row depends on which crossing counts as the first. An ideal drain
+       fundamental through the network gives under 0.7 % on the third period but 2 to 3 % on the
+       second.
+     - serious
+     - R_E came down from 700 to 500 ohm, and the count is defined: cycles are counted from the
+       first rising zero crossing of the antenna after the reference rising edge at the source,
+       and the third cycle runs from the third to the fourth crossing.
+     - ``edge`` bench at every corner, both directions (row ``tone_settle``), and
+       ``tests/test_edge.py``
+   * - R6
+     - C1 and C2 came from the infinite-choke equations, so C1 was 22 % off with a choke of
+       10 R_E and the drain swung below ground before turn-on.
+     - minor
+     - Finite-choke values (C1 199 fF, C2 184 fF at R_E = 500 ohm). R_E includes the tank loss,
+       and the choke has a parallel loss resistor and 1 ohm of DC resistance.
+     - ``pa`` bench figures ``drain_turn_on_v`` and ``drain_min_v``, and row ``drain_peak``
+   * - R7
+     - The inverting buffer made "both carriers high" the wrong half cycle, so the select raced
+       the latch closing.
+     - minor
+     - Four inverting stages, so the buffer is non-inverting.
+     - ``edge`` bench, rows ``gate_pulse`` and ``gate_pulse_mismatch``
+   * - R8
+     - Predriver chains of different depth skew the bits. A unit 50 ps late costs about 1 % of
+       the output power, the size of the top code steps.
+     - minor
+     - 15 identical unit chains grouped 1, 2, 4 and 8.
+     - ``codes`` bench, row ``gate_skew`` (at most 20 ps)
+   * - R9
+     - Carrier skew above about 170 ps shortens the pulse at a data edge below 40 %, and the
+       select deadline was misstated.
+     - minor
+     - The deadline is the earlier carrier fall at the mux less the latch and select-driver
+       delay. The edge rows are also run with the 440 MHz carrier 150 ps early and late.
+     - rows ``select_margin_skew`` and ``gate_pulse_skew``
+   * - R10
+     - About 74 CPU-minutes for one configuration.
+     - minor
+     - ``edge`` runs 175 ns, ``codes`` is one run stepping every 70 ns, ``startup`` ends
+       400 ns after the late carriers start.
+     - CI run time, printed by ``.ci/run``
+   * - S1
+     - The 0.2 ns select margin was never measured, so every edge row passed with a margin of
+       86 ps at ss_hot. With the 440 MHz carrier leading by 150 ps, a 440 to 420 change then
+       gives pulses of about 4 %.
+     - serious
+     - The ``edge`` bench measures the time from the select settled (90 % of its swing) to the
+       earlier carrier fall at the mux input, and rows hold it at 0.2 ns or more.
+     - rows ``select_margin`` (every corner), ``select_margin_mismatch`` (ten samples) and
+       ``select_margin_skew``, and ``tests/test_edge.py``
+   * - S2
+     - Nothing tells the SoC when the ramp-down has ended. An SoC that stops the synthesizers
+       5 us after disable leaves the code near 9, and a carrier that stops high then overstresses
+       the drain.
+     - serious
+     - The power-ramp sequencer gets an ``active`` output, high from enable until one reference
+       period after the code reaches 0. The SoC keeps the reference and both carriers running
+       while it is high.
+     - not built yet: the sequencer and its bench are listed in ``signoff/pending`` with this
+       rule
+
+The plan also said that the mismatch row runs at every corner. ``signoff`` runs a row with
+samples and no corners at the typical corner only, so it is ten runs of ``edge`` at tt.
