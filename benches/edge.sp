@@ -13,7 +13,7 @@ Vcode3 code3_source 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(ref_source) v(data_source) v(vdd_source) v(xdut.xsel.sel) v(xdut.xsel.sel_b) v(xdut.clo) v(xdut.chi) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) v(xdut.xsel.sel) v(xdut.xsel.sel_b) v(xdut.clo) v(xdut.chi) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 tran 10p 175n 40n 10p
 let sel = v(xdut.xsel.sel)
 let sel_b = v(xdut.xsel.sel_b)
@@ -23,6 +23,6 @@ let g0 = v(xdut.g0)
 let g1 = v(xdut.g1)
 let g2 = v(xdut.g2)
 let g3 = v(xdut.g3)
-wrdata edge.dat v(ant) v(ref_source) v(data_source) v(vdd_source) sel sel_b car_lo car_hi g0 g1 g2 g3
+wrdata edge.dat v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) sel sel_b car_lo car_hi g0 g1 g2 g3
 .endc
 .end

@@ -16,7 +16,7 @@ set wr_vecnames
 save v(vdd_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 
 * carriers running from the start
-tran 10p 500n 0 10p
+tran 20p 500n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0)
@@ -28,7 +28,7 @@ wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2
 * carriers 500 ns late
 alterparam late=500n
 reset
-tran 10p 900n 0 10p
+tran 20p 900n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0)

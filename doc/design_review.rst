@@ -111,6 +111,20 @@ each fix is covered by a bench row or a run. Later cases found by a second readi
        while it is high.
      - not built yet: the sequencer and its bench are listed in ``signoff/pending`` with this
        rule
+   * - S3
+     - A code that reaches the predriver late in the carrier's low half is written into the unit
+       latches after the carrier has risen, because they close only when ``clk_b`` falls. The
+       ``codes`` bench at tt measured a 35.2 % gate pulse at the 7 to 8 step.
+     - serious
+     - Each code bit passes a master latch, transparent while the carrier is high, ahead of the
+       unit latches, so the pair takes the code on the carrier's falling edge and the unit
+       latches see it settle half a period before the next rising edge.
+     - ``codes`` bench, row ``code_step_pulse`` (steps at every carrier phase), and ``codestep``
+       bench, row ``code_step_arrival`` (steps 0.3, 0.6 and 0.9 ns after the reference edge at
+       every corner)
+
+Case S3 was found by the ``codes`` bench rather than by a reading of the plan, and its fix has not
+had a review of its own.
 
 The plan also said that the mismatch row runs at every corner. ``signoff`` runs a row with
 samples and no corners at the typical corner only, so it is ten runs of ``edge`` at tt.

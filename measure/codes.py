@@ -65,6 +65,23 @@ def skew(time, wave, start, stop, supply):
     return worst
 
 
+def step_pulse_share(time, wave, moments, edges, tones, supply):
+    """Shortest gate pulse within STEP_SPAN carrier cycles of each step, in % of the tone's period then."""
+    shortest = None
+    for moment in moments:
+        earlier = [index for index, edge in enumerate(edges) if edge <= moment]
+        if not earlier:
+            raise MeasureError(f"no reference edge before the code step at {moment * 1e9:.3f} ns")
+        period = 1 / TONE_HZ[tones[earlier[-1]]]
+        for gate in GATES:
+            for _, width, _ in pulses(time, wave[gate], supply / 2, moment - STEP_SPAN * period, moment + STEP_SPAN * period):
+                share = width / period * 100
+                shortest = share if shortest is None else min(shortest, share)
+    if shortest is None:
+        raise MeasureError("no gate pulse near any code step")
+    return shortest
+
+
 def figures(path):
     wave = read(path, ["v(ant)", "v(ref_source)", "v(data_source)", "v(vdd_source)",
                        *(f"v(code{bit}_source)" for bit in range(4)), *GATES])
@@ -98,18 +115,8 @@ def figures(path):
     start, stop = slots[0][0] + 10e-9, slots[0][1]
     code0 = max(value for moment, *values in zip(time, *(wave[gate] for gate in GATES)) if start <= moment < stop for value in values)
 
-    # gate pulses around each code step, as a share of the tone's period
-    shortest = None
-    for code in range(1, 16):
-        moment = slots[code][0]
-        tone = tones[max(index for index, edge in enumerate(edges) if edge <= moment)]
-        period = 1 / TONE_HZ[tone]
-        for gate in GATES:
-            for _, width, _ in pulses(time, wave[gate], supply / 2, moment - STEP_SPAN * period, moment + STEP_SPAN * period):
-                share = width / period * 100
-                shortest = share if shortest is None else min(shortest, share)
-    if shortest is None:
-        raise MeasureError("no gate pulse near any code step")
+    # gate pulses around each code step
+    shortest = step_pulse_share(time, wave, [slots[code][0] for code in range(1, 16)], edges, tones, supply)
 
     return {
         "step_min_db": min(steps),

@@ -13,14 +13,14 @@ def record(path, good_from, stop=400e-9, late=0.0):
         "v(car_lo_source)": lambda t: carrier(t) if t >= late else 0.0,
         "out_lo": lambda t: good(t) if t >= good_from else bad(t),
         "out_hi": good,
-        **{gate: (lambda t: 0.05) for gate in startup.GATES},
+        **{gate: (lambda t: 0.3 if t < 90e-9 else 0.05) for gate in startup.GATES},
     }
     return write_record(path, columns, step=10e-12, stop=stop)
 
 
 def test_settle_counts_from_the_ramp_end(tmp_path):
     path = record(tmp_path / "a.dat", 250e-9)
-    settled, _ = startup.case(path)
+    settled, _, _ = startup.case(path)
     assert settled == pytest.approx(150e-9, abs=2.5e-9)
 
 
@@ -33,6 +33,7 @@ def test_the_later_output_sets_the_figure(tmp_path):
     assert values["settle_late_ns"] == pytest.approx(200, abs=2.5)
     assert values["settle_ns"] == pytest.approx(200, abs=2.5)
     assert values["gate_absent_max_v"] == pytest.approx(0.05)
+    assert values["gate_ramp_max_v"] == pytest.approx(0.3)
 
 
 def test_unsettled_output_fails(tmp_path):

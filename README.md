@@ -1,0 +1,70 @@
+# reeftx
+
+reeftx is a 420/440 MHz binary-FSK transmit back end for a capsule-endoscope SoC on SKY130. It
+takes two phase-locked carriers, a 20 MHz reference and a 20 Mb/s image stream, and sends the
+stream through a class-E power amplifier into a 50 ohm antenna.
+
+Both carriers complete whole cycles in every reference period and rise together on its rising
+edge. The data selects one of them directly, and the select changes only while both buffered
+carriers are high, just after the reference edge. The tone therefore changes with continuous
+phase and with no short pulse on the switch gates, and no PLL loop bandwidth limits the data
+rate. A 4-bit code sets the output power through a binary-weighted switch array.
+
+```
+ car_lo 420 MHz -> carrier_buffer --+--> tone_select --> predriver --> switch_array --+-- drain -> pad, bond wire -> off-core network -> antenna
+ car_hi 440 MHz -> carrier_buffer --+      ^    ^            ^ code[3:0]              soft_cap                      (choke to vpa, series tank, L-match)
+ ref 20 MHz ---------------------------------+    |
+ data 20 Mb/s ------------------------------------+
+```
+
+| Cell | Contents |
+|---|---|
+| `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters |
+| `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer |
+| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, and 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit |
+| `switch_array` | 15 unit nfet_01v8 of W = 1.3 um, L = 0.15 um, 753 ohm each at tt |
+| `soft_cap` | cap_mim_m3_1, 7.6 x 7.6 um, 120 fF |
+
+The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
+network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in
+`spice/`.
+
+## Ports of reeftx_core
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V core supply and ground |
+| `ref` | input | 20 MHz reference, CMOS |
+| `car_lo`, `car_hi` | input | 420 and 440 MHz carriers, 0.8 V p-p at any DC level, AC-coupled on chip |
+| `data` | input | NRZ data, sampled on the reference rising edge, high selects 440 MHz |
+| `code0` to `code3` | input | power code, from a register clocked by `ref_clk` |
+| `ref_clk` | output | buffered reference for the power-ramp sequencer |
+| `drain` | analog | switch drain, to the off-core network; the drain rail `vpa` (0.35 V) reaches it through the choke |
+
+## Results
+
+RESULTS
+
+## Use
+
+The project needs the `signoff` sign-off command, ngspice 45, xschem and the SKY130 kit in
+`$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
+in `signoff/pending`, which CI prints.
+
+```
+make sim          # netlists from the schematics, then the whole-path fsk bench at the typical corner
+bash .ci/run      # what CI runs: pytest installed, netlists, measurement tests, signoff run on every configuration
+```
+
+`make test` runs the measurement tests alone, and `signoff sim signoff/reeftx.toml BENCH --corner
+tt` runs one bench at one corner and prints its figures.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf-cell schematics |
+| `spice/` | `reeftx_core` and the off-core network |
+| `benches/` | ngspice decks, one a bench, and their shared fixture |
+| `measure/` | the figures computed from the decks' records, with tests in `tests/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes, plots |

@@ -1,0 +1,94 @@
+# Design notes
+
+Failures met while the first cut was built, each with its cause and fix. Figures come from
+block transients of the schematic, unless a note names a bench.
+
+## Carrier buffer bias offset set by width ratio
+
+We first skewed the replica inverter by its width ratio alone, to put the gate bias about
+100 mV below the first stage's trip point. At the buffer's bias currents both replica devices sit
+near subthreshold, so the ratio moved the trip point by only about 10 mV, and at ss_cold the
+offset had the wrong sign. The replica now uses an lvt nfet and an hvt pfet at the first stage's
+length, which gives 103 to 149 mV of offset over the four corners.
+
+## Carrier buffer first stage too slow at long length
+
+A first stage with L = 0.5 um saved bias current but gave 43 % output duty at tt, and at ss_cold
+the output sat high with no carrier. The stage is back at L = 0.15 um, with the replica at the
+same length so that its trip point tracks.
+
+## Carrier buffer loop gain below 2 at ss_cold
+
+With the weaker first replica the bias loop's gain (the replica's transconductance times the
+bias resistor, less one) fell below 2 at ss_cold, and the `loop` bench stopped with an error
+because |T| never crossed 1 from above. The stronger lvt and hvt replica restored a loop gain of
+11.5 dB at ss_cold.
+
+## Tone select output duty at ss_cold
+
+The first cut gave 48.5 % duty at `car_sel` at ss_cold. The mux node rises through the pass
+gate's pfet, about 35 ps slower than it falls, and the first output inverter had a centred trip
+point. A 1.0 um mux pfet and a 0.5/0.7 um first output inverter bring the duty within 0.5 % of
+50 % at every corner.
+
+## Predriver latch written through one nfet
+
+The first clock-gating latch wrote its state node through a single nfet against a weak keeper.
+An nfet passes a 1 only to about a threshold below vdd, and slowly, so the node reached only 0.62
+to 0.74 V and a 1 was never written at tt. Switching the keeper off while the carrier is low did
+not help at the ss corners. The latch is now written only by pull-downs (`Mset` and `Mreset`
+through a shared clock device) into a cross-coupled pair whose long pfets lose to the write
+stack.
+
+## Predriver sized too strong
+
+The first predriver took 210 uW at tt and gave 51.8 % gate duty, because its rising path was
+about 40 ps faster than its falling path. Minimum NAND devices, a smaller shared carrier buffer
+and a 0.64 um output pfet give 176.5 uW and 50.0 % duty.
+
+## Switch unit on-resistance
+
+A unit of W = 1 um measured 1002 ohm at tt with the kit symbol's junction parameters, against
+the 845 ohm that a first run with hand-written junctions gave. Two fingers were worse per um
+(1080 ohm for W = 1.1 um, nf = 2). The unit is one finger of W = 1.3 um, 753 ohm at tt, so code
+15 gives 50 ohm.
+
+## Off-core network parameters
+
+The first off-core network used `pi` in its parameter expressions. The kit's start-up file puts
+ngspice in HSPICE compatibility mode, where `pi` is undefined, so the deck stopped. The network
+now defines its own `twopi`.
+
+## Switch gates during the supply ramp
+
+The first `startup` figure for the gates took the whole time before the late carriers start,
+ramp included. It read 0.16 to 0.20 V at tt, ss_hot and ss_cold, all of it during the 100 ns
+supply ramp while the code pins rise with the supply, against the 0.1 V of the project's row.
+That is a short glitch far below the switch threshold, not the stuck-on gate that design review
+finding R3 is about. The row now holds the gates from the ramp end until the carriers start
+(`gate_absent_max_v`), and the ramp peak is printed on its own (`gate_ramp_max_v`).
+
+## Late code at the predriver latch
+
+The `codes` bench at tt measured a 35.2 % gate pulse at the 7 to 8 step at 580 ns. The code
+reached the predriver late in the carrier's low half, and its unit latches, which close only
+when `clk_b` falls about 150 ps after the carrier rises, were still being written while the
+NANDs already passed the carrier. Bit 3's first pulse started about 0.25 ns late. Each code bit
+now passes a master latch, clocked by the inverse of `clk_b` and so transparent only while the
+carrier is high, ahead of the unit latches. The pair takes the code on the carrier's falling
+edge, and the same step then gave 46.4 % (`signoff sim signoff/reeftx.toml codes --corner tt`).
+
+## Whole-path waveforms at the data edges
+
+The `edge` bench record at tt (`signoff sim signoff/reeftx.toml edge --corner tt --samples 0
+--at skew=30e-12`, plotted by `tools/plot_edge.py` into `doc/plots/edge_tt.png`) was read at
+both data edges:
+
+- The select switches about 0.55 ns after the reference edge, while both carriers are high, and
+  every switch gate keeps full-width pulses through both changes.
+- At the change to 440 MHz the drain peak rises from 1.2 to 1.37 V over two cycles, and the drain
+  dips to about -0.05 V before turn-on, so the switch is not soft for those cycles.
+- At the change to 420 MHz the drain peak falls to about 1.0 V for two cycles, and the drain is
+  still about 0.1 V at turn-on.
+- The antenna tone has no phase step. Its amplitude moves by about 10 % and settles within four
+  cycles, and the third period after the edge is within 1 % of the new tone's.

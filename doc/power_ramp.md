@@ -1,0 +1,28 @@
+# Power-ramp sequencer
+
+The sequencer is not built yet. This note holds the rules that it must follow when it is, so that
+its bench and the SoC integration guide can be written against them.
+
+The sequencer is synthesisable SystemVerilog on the kit's high-density cells, clocked by
+`ref_clk` from `reeftx_core`. On enable it steps `code` from 0 up to its target, one step every 16
+reference cycles, and on disable it steps back down to 0 at the same rate. The code changes just
+after a reference rising edge, which the predriver's clock-gating latches then hold off until the
+next carrier rising edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | `ref_clk`, 20 MHz |
+| `rst_n` | input | asynchronous reset, code 0 |
+| `enable` | input | ramp up while asserted, down while deasserted |
+| `target[3:0]` | input | code to ramp up to |
+| `code[3:0]` | output | to `code0` to `code3` of `reeftx_core` |
+| `active` | output | high from enable until one reference period after the code reaches 0 |
+
+## Handover to the SoC
+
+A carrier that stops while the switch gates are high leaves the switch on, and the choke current
+then drives the drain far above 1.8 V at release. The ramp-down from code 15 takes
+15 x 16 x 50 ns = 12 us, and less from a lower code or a ramp that had not finished. The SoC must
+therefore keep the reference and both synthesizers running while `active` is high, and may stop
+them only once it has fallen. It must also enable the sequencer only after both synthesizers have
+locked.
