@@ -81,6 +81,8 @@ C {lab_pin.sym} 1700 -330 0 0 {name=l48 lab=code3}
 C {lab_pin.sym} 1700 -270 0 0 {name=l49 lab=vss}
 T {pin to its master latch} 1720 -310 0 0 0.2 0.2 {}
 T {MASTER LATCHES} -700 -1700 0 0 0.2 0.2 {}
+T {Each master takes its code bit while the carrier is high and hands it to the unit latches at the falling edge.
+A code that arrives just before a rising edge then waits a cycle instead of cutting the first gate pulse.} -700 -1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -1400 0 0 {name=Mp4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 -1400 0 0 {name=l200 lab=clk_b}
 C {lab_pin.sym} -680 -1430 0 0 {name=l201 lab=vdd}
@@ -126,7 +128,7 @@ C {lab_pin.sym} 130 -1100 0 0 {name=l226 lab=clk}
 C {lab_pin.sym} 170 -1130 0 0 {name=l227 lab=master0_write}
 C {lab_pin.sym} 170 -1070 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 170 -1100 0 0 {name=l229 lab=vss}
-T {as Mset, on only while the carrier is high} 190 -1110 0 0 0.2 0.2 {}
+T {as Mset0, on only while the carrier is high} 190 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -1400 0 0 {name=Mkp0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -1400 0 0 {name=l230 lab=master0}
 C {lab_pin.sym} 620 -1430 0 0 {name=l231 lab=vdd}
@@ -196,7 +198,7 @@ C {lab_pin.sym} 2230 -1100 0 0 {name=l272 lab=clk}
 C {lab_pin.sym} 2270 -1130 0 0 {name=l273 lab=master1_write}
 C {lab_pin.sym} 2270 -1070 0 0 {name=l274 lab=vss}
 C {lab_pin.sym} 2270 -1100 0 0 {name=l275 lab=vss}
-T {as Mset, on only while the carrier is high} 2290 -1110 0 0 0.2 0.2 {}
+T {as Mset1, on only while the carrier is high} 2290 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1400 0 0 {name=Mkp1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 -1400 0 0 {name=l276 lab=master1}
 C {lab_pin.sym} 2720 -1430 0 0 {name=l277 lab=vdd}
@@ -266,7 +268,7 @@ C {lab_pin.sym} 4330 -1100 0 0 {name=l318 lab=clk}
 C {lab_pin.sym} 4370 -1130 0 0 {name=l319 lab=master2_write}
 C {lab_pin.sym} 4370 -1070 0 0 {name=l320 lab=vss}
 C {lab_pin.sym} 4370 -1100 0 0 {name=l321 lab=vss}
-T {as Mset, on only while the carrier is high} 4390 -1110 0 0 0.2 0.2 {}
+T {as Mset2, on only while the carrier is high} 4390 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -1400 0 0 {name=Mkp2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4780 -1400 0 0 {name=l322 lab=master2}
 C {lab_pin.sym} 4820 -1430 0 0 {name=l323 lab=vdd}
@@ -336,7 +338,7 @@ C {lab_pin.sym} 6430 -1100 0 0 {name=l364 lab=clk}
 C {lab_pin.sym} 6470 -1130 0 0 {name=l365 lab=master3_write}
 C {lab_pin.sym} 6470 -1070 0 0 {name=l366 lab=vss}
 C {lab_pin.sym} 6470 -1100 0 0 {name=l367 lab=vss}
-T {as Mset, on only while the carrier is high} 6490 -1110 0 0 0.2 0.2 {}
+T {as Mset3, on only while the carrier is high} 6490 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6900 -1400 0 0 {name=Mkp3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6880 -1400 0 0 {name=l368 lab=master3}
 C {lab_pin.sym} 6920 -1430 0 0 {name=l369 lab=vdd}

@@ -43,7 +43,43 @@ network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) ar
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run of commit fd9879a (`signoff run signoff/reeftx.toml`,
+29 rows at tt, ss_hot, ss_cold and ff_cold as each row sets, on the schematic netlists with wire
+estimates). No block is drawn yet, so none is from an extracted layout. The verdict was SIGNOFF
+OPEN: the rows of the model, the sequencer and its flow are not built yet and stand in
+`signoff/pending`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Output power at code 15 | at least -16 dBm | -11.07 dBm | ss_hot, 440 MHz |
+| Drain efficiency at code 15 | at least 50 % | 62.9 % | ss_hot, 420 MHz |
+| Second harmonic at the antenna | at most -30 dBc | -36.6 dBc | ff_cold, 420 MHz |
+| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | ss_hot |
+| Same, ten mismatch samples | at least 40 % | 45.5 % | tt |
+| Third-cycle period error after a data edge | at most 2 % | 0.99 % | ss_hot |
+| Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | every corner |
+| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | tt |
+| Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | tt |
+| Power span, code 1 to 15 | at least 6 dB | 11.1 dB | tt |
+| Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | tt |
+| Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns (carriers 400 ns late) | ss_hot |
+| Bias loop phase margin | at least 45 deg | 87.4 deg | ss_hot |
+| Output power, stretch | at least -13 dBm | -11.07 dBm | ss_hot |
+| Drain efficiency, stretch | at least 70 % | 62.9 %, missed | ss_hot |
+
+The project adds its own rows for the select timing, the code steps and the drain stress:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Select settled before the earlier carrier fall | at least 0.2 ns | 0.78 ns | ss_cold |
+| Same, ten mismatch samples | at least 0.2 ns | 0.92 ns | tt |
+| Same, 440 MHz carrier 150 ps early or late | at least 0.2 ns | 0.62 ns | ss_cold, 150 ps early |
+| Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | ss_cold, 150 ps early |
+| Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | tt |
+| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | ss_hot |
+| Gate skew between code bits | at most 20 ps | 7.1 ps | tt |
+| Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | ff_cold |
+| Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | ss_hot |
 
 ## Use
 

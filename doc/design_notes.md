@@ -77,6 +77,17 @@ NANDs already passed the carrier. Bit 3's first pulse started about 0.25 ns late
 now passes a master latch, clocked by the inverse of `clk_b` and so transparent only while the
 carrier is high, ahead of the unit latches. The pair takes the code on the carrier's falling
 edge, and the same step then gave 46.4 % (`signoff sim signoff/reeftx.toml codes --corner tt`).
+A block sweep of the code-arrival time over a whole carrier period in 0.1 ns steps (tt, and the
+worst phases at ss_cold and ff_cold, scratch decks of the whole core) kept every gate pulse at
+48 % or more. Three effects remain and are accepted:
+
+- A code now takes effect one to two carrier cycles after it arrives, not at the next edge.
+- A code that reaches the masters within about 0.1 ns of the carrier's fall can switch its
+  rising bits one cycle before its falling bits, because `Mset` is driven by the pin and `Mreset`
+  through an inverter. A 7 to 8 step then passes through one full cycle of code 15. The
+  sequencer's code arrives about a carrier period away from that point.
+- The masters add 9 to 15 uW to the predriver, which takes 188 uW at tt with the switch gates
+  (block bench, code 15, 440 MHz), against the plan's 170 uW.
 
 ## Whole-path waveforms at the data edges
 
@@ -92,3 +103,12 @@ both data edges:
   still about 0.1 V at turn-on.
 - The antenna tone has no phase step. Its amplitude moves by about 10 % and settles within four
   cycles, and the third period after the edge is within 1 % of the new tone's.
+
+## Tone settling with carrier skew
+
+The `edge` runs with the 440 MHz carrier 150 ps late (CI run of commit fd9879a, rows
+`select_margin_skew` and `gate_pulse_skew`) printed a third-cycle period error of 2.02 to 2.31 %
+at every corner, against 0.72 to 0.99 % at the bench's nominal 30 ps. The tone-settling row is
+held at the nominal skew only, so nothing failed, but the skew that the synthesizers may have is
+set by tone settling before it is set by the 40 % gate pulse (42.8 % at 150 ps, ss_cold). The
+skew sweep that is still pending must record the skew at which the period error reaches 2 %.
