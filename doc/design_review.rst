@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below was shown with a failing case. The plan was fixed before the first circuit, and
-each fix is covered by a bench row or a run. Later cases found by a second reading of the plan
-(S1, S2) are kept here too.
+The reeftx architecture was reviewed before design work against the specification alone. Each
+finding below was shown with a failing case, the architecture was fixed before the first circuit,
+and each fix is covered by a bench row or a run. Cases S1 and S2 came from a second reading of the
+architecture and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ each fix is covered by a bench row or a run. Later cases found by a second readi
        bench, row ``code_step_arrival`` (steps 0.3, 0.6 and 0.9 ns after the reference edge at
        every corner)
 
-Case S3 was found by the ``codes`` bench rather than by a reading of the plan, and its fix has not
+Case S3 was found by the ``codes`` bench rather than by a reading of the architecture, and its fix has not
 had a review of its own.
 
-The plan also said that the mismatch row runs at every corner. ``signoff`` runs a row with
+The architecture also said that the mismatch row runs at every corner. ``signoff`` runs a row with
 samples and no corners at the typical corner only, so it is ten runs of ``edge`` at tt.

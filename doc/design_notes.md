@@ -87,7 +87,7 @@ worst phases at ss_cold and ff_cold, scratch decks of the whole core) kept every
   through an inverter. A 7 to 8 step then passes through one full cycle of code 15. The
   sequencer's code arrives about a carrier period away from that point.
 - The masters add 9 to 15 uW to the predriver, which takes 188 uW at tt with the switch gates
-  (block bench, code 15, 440 MHz), against the plan's 170 uW.
+  (block bench, code 15, 440 MHz), against 170 uW in the power budget of the reeftx architecture.
 
 ## Whole-path waveforms at the data edges
 
