@@ -17,30 +17,6 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
  data 20 Mb/s ------------------------------------+
 ```
 
-| Cell | Contents |
-|---|---|
-| `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters |
-| `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer |
-| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, and 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit |
-| `switch_array` | 15 unit nfet_01v8 of W = 1.3 um, L = 0.15 um, 753 ohm each at tt |
-| `soft_cap` | cap_mim_m3_1, 7.6 x 7.6 um, 120 fF |
-
-The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
-network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in
-`spice/`.
-
-## Ports of reeftx_core
-
-| Port | Direction | Description |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V core supply and ground |
-| `ref` | input | 20 MHz reference, CMOS |
-| `car_lo`, `car_hi` | input | 420 and 440 MHz carriers, 0.8 V p-p at any DC level, AC-coupled on chip |
-| `data` | input | NRZ data, sampled on the reference rising edge, high selects 440 MHz |
-| `code0` to `code3` | input | power code, from a register clocked by `ref_clk` |
-| `ref_clk` | output | buffered reference for the power-ramp sequencer |
-| `drain` | analog | switch drain, to the off-core network; the drain rail `vpa` (0.35 V) reaches it through the choke |
-
 ## Results
 
 Every figure below comes from the CI run of commit fd9879a (`signoff run signoff/reeftx.toml`,
@@ -104,3 +80,29 @@ tt` runs one bench at one corner and prints its figures.
 | `measure/` | the figures computed from the decks' records, with tests in `tests/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters |
+| `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer |
+| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, and 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit |
+| `switch_array` | 15 unit nfet_01v8 of W = 1.3 um, L = 0.15 um, 753 ohm each at tt |
+| `soft_cap` | cap_mim_m3_1, 7.6 x 7.6 um, 120 fF |
+
+The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
+network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in
+`spice/`.
+
+## Ports of reeftx_core
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V core supply and ground |
+| `ref` | input | 20 MHz reference, CMOS |
+| `car_lo`, `car_hi` | input | 420 and 440 MHz carriers, 0.8 V p-p at any DC level, AC-coupled on chip |
+| `data` | input | NRZ data, sampled on the reference rising edge, high selects 440 MHz |
+| `code0` to `code3` | input | power code, from a register clocked by `ref_clk` |
+| `ref_clk` | output | buffered reference for the power-ramp sequencer |
+| `drain` | analog | switch drain, to the off-core network; the drain rail `vpa` (0.35 V) reaches it through the choke |
