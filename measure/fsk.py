@@ -37,6 +37,8 @@ def figures(path):
 
     # data sampled at each reference edge, against the tone that was sent
     sent = [1 if value_at(time, wave["v(data_source)"], edge) > supply / 2 else 0 for edge in edges]
+    if len(set(sent)) < 2:
+        raise MeasureError("the data sends one tone only, so no tone change is tested")
     received = decide(crossings(time, wave["v(ant)"], 0.0, "rise"), edges)
 
     # both supplies over whole reference periods

@@ -97,6 +97,11 @@ def test_stream_with_one_wrong_tone(tmp_path):
     assert fsk.figures(stream_record(tmp_path / "fsk.dat", [0, 1, 1, 0, 1], wrong=2))["bit_errors"] == 1
 
 
+def test_stream_of_one_tone_fails(tmp_path):
+    with pytest.raises(MeasureError, match="one tone"):
+        fsk.figures(stream_record(tmp_path / "fsk.dat", [1, 1, 1, 1, 1]))
+
+
 def test_missing_stream_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         fsk.figures(tmp_path / "fsk.dat")

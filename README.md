@@ -91,7 +91,8 @@ tt` runs one bench at one corner and prints its figures.
 | `switch_array` | 15 unit nfet_01v8 of W = 1.3 um, L = 0.15 um, 753 ohm each at tt |
 | `soft_cap` | cap_mim_m3_1, 7.6 x 7.6 um, 120 fF |
 
-The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
+The sizes and figures in this table come from block transients of each schematic at tt, as the
+design notes describe. The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
 network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in
 `spice/`.
 
