@@ -1,14 +1,17 @@
 # reeftx build, simulation and checks
 
 CELLS := carrier_buffer tone_select predriver switch_array soft_cap
+DRAWN := switch_array predriver soft_cap
+LAYOUT_DIR := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST_DIR := build/netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 SIGNOFF_CONFIG := signoff/reeftx.toml
 PYTHON ?= python3
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists layout sim check test signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
@@ -18,16 +21,26 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsche
 	$(XSCHEM) -o $(NETLIST_DIR) -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "error: $@ has no subcircuit $*" >&2; rm -f $@; exit 1; }
 
+# Each script runs in an empty folder of its own, since Magic reads a .mag left there by an
+# earlier run. The script writes CELL.gds into that folder.
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl
+	@rm -rf $(LAYOUT_DIR)/$* && mkdir -p $(LAYOUT_DIR)/$*
+	cd $(LAYOUT_DIR)/$* && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s $(LAYOUT_DIR)/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; tail -20 $(LAYOUT_DIR)/$*/magic.log >&2; exit 1; }
+	cp $(LAYOUT_DIR)/$*/$*.gds $@
+
 sim: netlists
 	signoff sim $(SIGNOFF_CONFIG) fsk --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(SIGNOFF_CONFIG)
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 clean:
 	rm -rf build

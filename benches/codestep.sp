@@ -9,17 +9,18 @@ Vcode0 code0_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)
 Vcode1 code1_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)
 Vcode2 code2_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)
 Vcode3 code3_source 0 pulse(0 {vdd} {50n+code_delay} 300p 300p {50n-300p} 100n)
+Ven en_source 0 {vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
 tran 10p 215n 40n 10p
-let g0 = v(xdut.g0)
-let g1 = v(xdut.g1)
-let g2 = v(xdut.g2)
-let g3 = v(xdut.g3)
+let g0 = v(xdut.g0_0)
+let g1 = v(xdut.g1_0)
+let g2 = v(xdut.g2_0)
+let g3 = v(xdut.g3_0)
 wrdata codestep.dat v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) g0 g1 g2 g3
 .endc
 .end

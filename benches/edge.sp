@@ -8,21 +8,22 @@ Vcode0 code0_source 0 {vdd}
 Vcode1 code1_source 0 {vdd}
 Vcode2 code2_source 0 {vdd}
 Vcode3 code3_source 0 {vdd}
+Ven en_source 0 {vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) v(xdut.xsel.sel) v(xdut.xsel.sel_b) v(xdut.clo) v(xdut.chi) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) v(xdut.xsel.sel) v(xdut.xsel.sel_b) v(xdut.clo) v(xdut.chi) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
 tran 10p 175n 40n 10p
 let sel = v(xdut.xsel.sel)
 let sel_b = v(xdut.xsel.sel_b)
 let car_lo = v(xdut.clo)
 let car_hi = v(xdut.chi)
-let g0 = v(xdut.g0)
-let g1 = v(xdut.g1)
-let g2 = v(xdut.g2)
-let g3 = v(xdut.g3)
+let g0 = v(xdut.g0_0)
+let g1 = v(xdut.g1_0)
+let g2 = v(xdut.g2_0)
+let g3 = v(xdut.g3_0)
 wrdata edge.dat v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) sel sel_b car_lo car_hi g0 g1 g2 g3
 .endc
 .end

@@ -22,15 +22,16 @@ Rcar_lo car_lo_source car_lo 1k
 Vcar_hi car_hi_source 0 pulse(0 0.8 {tref+late+skew} 100p 100p {phi/2-100p} {phi})
 Rcar_hi car_hi_source car_hi 1k
 
-* DATA AND CODE PINS
+* DATA, CODE AND ENABLE PINS
 Rdata data_source data 200
 Rcode0 code0_source code0 200
 Rcode1 code1_source code1 200
 Rcode2 code2_source code2 200
 Rcode3 code3_source code3 200
+Ren en_source en 200
 
 * CORE
-Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 ref_clk drain reeftx_core
+Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain reeftx_core
 
 * sequencer clock load
 Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_2

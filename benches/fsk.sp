@@ -11,6 +11,7 @@ Vcode0 code0_source 0 {vdd}
 Vcode1 code1_source 0 {vdd}
 Vcode2 code2_source 0 {vdd}
 Vcode3 code3_source 0 {vdd}
+Ven en_source 0 {vdd}
 
 .control
 set num_threads=1

@@ -8,14 +8,15 @@ Vcode0 code0_source 0 {vdd}
 Vcode1 code1_source 0 {vdd}
 Vcode2 code2_source 0 {vdd}
 Vcode3 code3_source 0 {vdd}
+Ven en_source 0 {vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(drain) v(xdut.g3) v(vpa_source) i(vvpa)
+save v(ant) v(drain) v(xdut.g3_0) v(vpa_source) i(vvpa)
 tran 10p 150n 95n 10p
-let gate = v(xdut.g3)
+let gate = v(xdut.g3_0)
 wrdata pa.dat v(ant) v(drain) gate v(vpa_source) i(vvpa)
 .endc
 .end

@@ -8,21 +8,22 @@ Vcode0 code0_source 0 pwl(0 0 100n {vdd})
 Vcode1 code1_source 0 pwl(0 0 100n {vdd})
 Vcode2 code2_source 0 pwl(0 0 100n {vdd})
 Vcode3 code3_source 0 pwl(0 0 100n {vdd})
+Ven en_source 0 pwl(0 0 100n {vdd})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
+save v(vdd_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
 
 * carriers running from the start
 tran 20p 500n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
-let g0 = v(xdut.g0)
-let g1 = v(xdut.g1)
-let g2 = v(xdut.g2)
-let g3 = v(xdut.g3)
+let g0 = v(xdut.g0_0)
+let g1 = v(xdut.g1_0)
+let g2 = v(xdut.g2_0)
+let g3 = v(xdut.g3_0)
 wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
 
 * carriers 500 ns late
@@ -31,10 +32,10 @@ reset
 tran 20p 900n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
-let g0 = v(xdut.g0)
-let g1 = v(xdut.g1)
-let g2 = v(xdut.g2)
-let g3 = v(xdut.g3)
+let g0 = v(xdut.g0_0)
+let g1 = v(xdut.g1_0)
+let g2 = v(xdut.g2_0)
+let g3 = v(xdut.g3_0)
 wrdata startup_late.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
 .endc
 .end

@@ -1,6 +1,6 @@
 * reeftx_core: carrier buffers, tone select, predriver, class-E switch array and shunt capacitor
 
-.subckt reeftx_core vdd vss ref car_lo car_hi data code0 code1 code2 code3 ref_clk drain
+.subckt reeftx_core vdd vss ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain
 
 * CARRIER BUFFERS
 Xbuf_lo vdd vss car_lo clo carrier_buffer
@@ -10,10 +10,13 @@ Xbuf_hi vdd vss car_hi chi carrier_buffer
 Xsel vdd vss ref data clo chi ref_clk car_sel tone_select
 
 * PREDRIVER
-Xdrv vdd vss car_sel code0 code1 code2 code3 g0 g1 g2 g3 predriver
+* one gate net per switch unit, named by code bit
+Xdrv vdd vss car_sel code0 code1 code2 code3 en
++ g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 predriver
 
 * OUTPUT STAGE
-Xsw drain vss g0 g1 g2 g3 switch_array
+Xsw drain vss
++ g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 switch_array
 Xcap drain vss soft_cap
 
 .ends reeftx_core

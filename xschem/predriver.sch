@@ -11,10 +11,22 @@ C {ipin.sym} -600 -180 0 0 {name=p4 lab=code0}
 C {ipin.sym} -600 -140 0 0 {name=p5 lab=code1}
 C {ipin.sym} -600 -100 0 0 {name=p6 lab=code2}
 C {ipin.sym} -600 -60 0 0 {name=p7 lab=code3}
-C {opin.sym} -600 -20 0 0 {name=p8 lab=g0}
-C {opin.sym} -600 20 0 0 {name=p9 lab=g1}
-C {opin.sym} -600 60 0 0 {name=p10 lab=g2}
-C {opin.sym} -600 100 0 0 {name=p11 lab=g3}
+C {ipin.sym} -600 -20 0 0 {name=p8 lab=en}
+C {opin.sym} -600 20 0 0 {name=p9 lab=g0_0}
+C {opin.sym} -600 60 0 0 {name=p10 lab=g1_0}
+C {opin.sym} -600 100 0 0 {name=p11 lab=g1_1}
+C {opin.sym} -600 140 0 0 {name=p12 lab=g2_0}
+C {opin.sym} -600 180 0 0 {name=p13 lab=g2_1}
+C {opin.sym} -600 220 0 0 {name=p14 lab=g2_2}
+C {opin.sym} -600 260 0 0 {name=p15 lab=g2_3}
+C {opin.sym} -600 300 0 0 {name=p16 lab=g3_0}
+C {opin.sym} -600 340 0 0 {name=p17 lab=g3_1}
+C {opin.sym} -600 380 0 0 {name=p18 lab=g3_2}
+C {opin.sym} -600 420 0 0 {name=p19 lab=g3_3}
+C {opin.sym} -600 460 0 0 {name=p20 lab=g3_4}
+C {opin.sym} -600 500 0 0 {name=p21 lab=g3_5}
+C {opin.sym} -600 540 0 0 {name=p22 lab=g3_6}
+C {opin.sym} -600 580 0 0 {name=p23 lab=g3_7}
 T {CARRIER BUFFER} -300 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=Mp1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l12 lab=car}
@@ -40,12 +52,24 @@ C {lab_pin.sym} 20 -180 0 0 {name=l25 lab=car_buf}
 C {lab_pin.sym} 20 -120 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l27 lab=vss}
 T {half of Mp2} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=car_buf}
 C {lab_pin.sym} 320 -270 0 0 {name=l29 lab=clk_b}
-C {lab_pin.sym} 320 -330 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 320 -330 0 0 {name=l30 lab=clk_b_en}
 C {lab_pin.sym} 320 -300 0 0 {name=l31 lab=vdd}
-T {clk_b lags car_buf, so the latches open only after the gates fall} 340 -310 0 0 0.2 0.2 {}
+T {clk_b lags car_buf, so the latches open only after the gates fall; twice the inverter's 0.55 um in the NOR stack} 340 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -450 0 0 {name=Mp3e L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -450 0 0 {name=lq1 lab=en_b}
+C {lab_pin.sym} 320 -420 0 0 {name=lq2 lab=clk_b_en}
+C {lab_pin.sym} 320 -480 0 0 {name=lq3 lab=vdd}
+C {lab_pin.sym} 320 -450 0 0 {name=lq4 lab=vdd}
+T {NOR with en_b, as Mp3} 340 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -150 0 0 {name=Mn3e L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 430 -150 0 0 {name=lq5 lab=en_b}
+C {lab_pin.sym} 470 -180 0 0 {name=lq6 lab=clk_b}
+C {lab_pin.sym} 470 -120 0 0 {name=lq7 lab=vss}
+C {lab_pin.sym} 470 -150 0 0 {name=lq8 lab=vss}
+T {holds clk_b low while en is low} 490 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mn3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -150 0 0 {name=l32 lab=car_buf}
 C {lab_pin.sym} 320 -180 0 0 {name=l33 lab=clk_b}
@@ -83,12 +107,24 @@ T {pin to its master latch} 1720 -310 0 0 0.2 0.2 {}
 T {MASTER LATCHES} -700 -1700 0 0 0.2 0.2 {}
 T {Each master takes its code bit while the carrier is high and hands it to the unit latches at the falling edge.
 A code that arrives just before a rising edge then waits a cycle instead of cutting the first gate pulse.} -700 -1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -1400 0 0 {name=Mp4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -1400 0 0 {name=Mp4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 -1400 0 0 {name=l200 lab=clk_b}
-C {lab_pin.sym} -680 -1430 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} -680 -1430 0 0 {name=l201 lab=clk_en}
 C {lab_pin.sym} -680 -1370 0 0 {name=l202 lab=clk}
 C {lab_pin.sym} -680 -1400 0 0 {name=l203 lab=vdd}
-T {minimum, a slow rise keeps the masters shut until the units have closed} -660 -1410 0 0 0.2 0.2 {}
+T {a slow rise keeps the masters shut until the units have closed; twice minimum in the NOR stack} -660 -1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -1850 0 0 {name=Mp4e L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -720 -1850 0 0 {name=lr1 lab=en_b}
+C {lab_pin.sym} -680 -1820 0 0 {name=lr2 lab=clk_en}
+C {lab_pin.sym} -680 -1880 0 0 {name=lr3 lab=vdd}
+C {lab_pin.sym} -680 -1850 0 0 {name=lr4 lab=vdd}
+T {NOR with en_b, as Mp4} -660 -1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 -1250 0 0 {name=Mn4e L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1020 -1250 0 0 {name=lr5 lab=en_b}
+C {lab_pin.sym} -980 -1280 0 0 {name=lr6 lab=clk}
+C {lab_pin.sym} -980 -1220 0 0 {name=lr7 lab=vss}
+C {lab_pin.sym} -980 -1250 0 0 {name=lr8 lab=vss}
+T {holds clk low while en is low} -960 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -1250 0 0 {name=Mn4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -720 -1250 0 0 {name=l204 lab=clk_b}
 C {lab_pin.sym} -680 -1280 0 0 {name=l205 lab=clk}
@@ -387,103 +423,155 @@ C {lab_pin.sym} -300 290 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -370 160 0 0 {name=l52 lab=car_buf}
 C {lab_pin.sym} -370 200 0 0 {name=l53 lab=clk_b}
 C {lab_pin.sym} -370 240 0 0 {name=l54 lab=code0_buf}
-C {lab_pin.sym} -230 200 0 0 {name=l55 lab=g0}
+C {lab_pin.sym} -230 200 0 0 {name=l55 lab=g0_0}
+C {lab_pin.sym} -370 260 0 0 {name=lclr0 lab=en_b}
 C {predriver_unit.sym} -50 200 0 0 {name=x1}
 C {lab_pin.sym} -50 110 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} -50 290 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} -120 160 0 0 {name=l58 lab=car_buf}
 C {lab_pin.sym} -120 200 0 0 {name=l59 lab=clk_b}
 C {lab_pin.sym} -120 240 0 0 {name=l60 lab=code1_buf}
-C {lab_pin.sym} 20 200 0 0 {name=l61 lab=g1}
+C {lab_pin.sym} 20 200 0 0 {name=l61 lab=g1_0}
+C {lab_pin.sym} -120 260 0 0 {name=lclr1 lab=en_b}
 C {predriver_unit.sym} 200 200 0 0 {name=x2}
 C {lab_pin.sym} 200 110 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 200 290 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 130 160 0 0 {name=l64 lab=car_buf}
 C {lab_pin.sym} 130 200 0 0 {name=l65 lab=clk_b}
 C {lab_pin.sym} 130 240 0 0 {name=l66 lab=code1_buf}
-C {lab_pin.sym} 270 200 0 0 {name=l67 lab=g1}
+C {lab_pin.sym} 270 200 0 0 {name=l67 lab=g1_1}
+C {lab_pin.sym} 130 260 0 0 {name=lclr2 lab=en_b}
 C {predriver_unit.sym} 450 200 0 0 {name=x3}
 C {lab_pin.sym} 450 110 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 450 290 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 380 160 0 0 {name=l70 lab=car_buf}
 C {lab_pin.sym} 380 200 0 0 {name=l71 lab=clk_b}
 C {lab_pin.sym} 380 240 0 0 {name=l72 lab=code2_buf}
-C {lab_pin.sym} 520 200 0 0 {name=l73 lab=g2}
+C {lab_pin.sym} 520 200 0 0 {name=l73 lab=g2_0}
+C {lab_pin.sym} 380 260 0 0 {name=lclr3 lab=en_b}
 C {predriver_unit.sym} 700 200 0 0 {name=x4}
 C {lab_pin.sym} 700 110 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 700 290 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 630 160 0 0 {name=l76 lab=car_buf}
 C {lab_pin.sym} 630 200 0 0 {name=l77 lab=clk_b}
 C {lab_pin.sym} 630 240 0 0 {name=l78 lab=code2_buf}
-C {lab_pin.sym} 770 200 0 0 {name=l79 lab=g2}
+C {lab_pin.sym} 770 200 0 0 {name=l79 lab=g2_1}
+C {lab_pin.sym} 630 260 0 0 {name=lclr4 lab=en_b}
 C {predriver_unit.sym} 950 200 0 0 {name=x5}
 C {lab_pin.sym} 950 110 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 950 290 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 880 160 0 0 {name=l82 lab=car_buf}
 C {lab_pin.sym} 880 200 0 0 {name=l83 lab=clk_b}
 C {lab_pin.sym} 880 240 0 0 {name=l84 lab=code2_buf}
-C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=g2}
+C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=g2_2}
+C {lab_pin.sym} 880 260 0 0 {name=lclr5 lab=en_b}
 C {predriver_unit.sym} 1200 200 0 0 {name=x6}
 C {lab_pin.sym} 1200 110 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 1200 290 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1130 160 0 0 {name=l88 lab=car_buf}
 C {lab_pin.sym} 1130 200 0 0 {name=l89 lab=clk_b}
 C {lab_pin.sym} 1130 240 0 0 {name=l90 lab=code2_buf}
-C {lab_pin.sym} 1270 200 0 0 {name=l91 lab=g2}
+C {lab_pin.sym} 1270 200 0 0 {name=l91 lab=g2_3}
+C {lab_pin.sym} 1130 260 0 0 {name=lclr6 lab=en_b}
 C {predriver_unit.sym} 1450 200 0 0 {name=x7}
 C {lab_pin.sym} 1450 110 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 1450 290 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1380 160 0 0 {name=l94 lab=car_buf}
 C {lab_pin.sym} 1380 200 0 0 {name=l95 lab=clk_b}
 C {lab_pin.sym} 1380 240 0 0 {name=l96 lab=code3_buf}
-C {lab_pin.sym} 1520 200 0 0 {name=l97 lab=g3}
+C {lab_pin.sym} 1520 200 0 0 {name=l97 lab=g3_0}
+C {lab_pin.sym} 1380 260 0 0 {name=lclr7 lab=en_b}
 C {predriver_unit.sym} 1700 200 0 0 {name=x8}
 C {lab_pin.sym} 1700 110 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1700 290 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1630 160 0 0 {name=l100 lab=car_buf}
 C {lab_pin.sym} 1630 200 0 0 {name=l101 lab=clk_b}
 C {lab_pin.sym} 1630 240 0 0 {name=l102 lab=code3_buf}
-C {lab_pin.sym} 1770 200 0 0 {name=l103 lab=g3}
+C {lab_pin.sym} 1770 200 0 0 {name=l103 lab=g3_1}
+C {lab_pin.sym} 1630 260 0 0 {name=lclr8 lab=en_b}
 C {predriver_unit.sym} 1950 200 0 0 {name=x9}
 C {lab_pin.sym} 1950 110 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1950 290 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1880 160 0 0 {name=l106 lab=car_buf}
 C {lab_pin.sym} 1880 200 0 0 {name=l107 lab=clk_b}
 C {lab_pin.sym} 1880 240 0 0 {name=l108 lab=code3_buf}
-C {lab_pin.sym} 2020 200 0 0 {name=l109 lab=g3}
+C {lab_pin.sym} 2020 200 0 0 {name=l109 lab=g3_2}
+C {lab_pin.sym} 1880 260 0 0 {name=lclr9 lab=en_b}
 C {predriver_unit.sym} 2200 200 0 0 {name=x10}
 C {lab_pin.sym} 2200 110 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 2200 290 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2130 160 0 0 {name=l112 lab=car_buf}
 C {lab_pin.sym} 2130 200 0 0 {name=l113 lab=clk_b}
 C {lab_pin.sym} 2130 240 0 0 {name=l114 lab=code3_buf}
-C {lab_pin.sym} 2270 200 0 0 {name=l115 lab=g3}
+C {lab_pin.sym} 2270 200 0 0 {name=l115 lab=g3_3}
+C {lab_pin.sym} 2130 260 0 0 {name=lclr10 lab=en_b}
 C {predriver_unit.sym} 2450 200 0 0 {name=x11}
 C {lab_pin.sym} 2450 110 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 2450 290 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2380 160 0 0 {name=l118 lab=car_buf}
 C {lab_pin.sym} 2380 200 0 0 {name=l119 lab=clk_b}
 C {lab_pin.sym} 2380 240 0 0 {name=l120 lab=code3_buf}
-C {lab_pin.sym} 2520 200 0 0 {name=l121 lab=g3}
+C {lab_pin.sym} 2520 200 0 0 {name=l121 lab=g3_4}
+C {lab_pin.sym} 2380 260 0 0 {name=lclr11 lab=en_b}
 C {predriver_unit.sym} 2700 200 0 0 {name=x12}
 C {lab_pin.sym} 2700 110 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 2700 290 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 2630 160 0 0 {name=l124 lab=car_buf}
 C {lab_pin.sym} 2630 200 0 0 {name=l125 lab=clk_b}
 C {lab_pin.sym} 2630 240 0 0 {name=l126 lab=code3_buf}
-C {lab_pin.sym} 2770 200 0 0 {name=l127 lab=g3}
+C {lab_pin.sym} 2770 200 0 0 {name=l127 lab=g3_5}
+C {lab_pin.sym} 2630 260 0 0 {name=lclr12 lab=en_b}
 C {predriver_unit.sym} 2950 200 0 0 {name=x13}
 C {lab_pin.sym} 2950 110 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 2950 290 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 2880 160 0 0 {name=l130 lab=car_buf}
 C {lab_pin.sym} 2880 200 0 0 {name=l131 lab=clk_b}
 C {lab_pin.sym} 2880 240 0 0 {name=l132 lab=code3_buf}
-C {lab_pin.sym} 3020 200 0 0 {name=l133 lab=g3}
+C {lab_pin.sym} 3020 200 0 0 {name=l133 lab=g3_6}
+C {lab_pin.sym} 2880 260 0 0 {name=lclr13 lab=en_b}
 C {predriver_unit.sym} 3200 200 0 0 {name=x14}
 C {lab_pin.sym} 3200 110 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 3200 290 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 3130 160 0 0 {name=l136 lab=car_buf}
 C {lab_pin.sym} 3130 200 0 0 {name=l137 lab=clk_b}
 C {lab_pin.sym} 3130 240 0 0 {name=l138 lab=code3_buf}
-C {lab_pin.sym} 3270 200 0 0 {name=l139 lab=g3}
+C {lab_pin.sym} 3270 200 0 0 {name=l139 lab=g3_7}
+C {lab_pin.sym} 3130 260 0 0 {name=lclr14 lab=en_b}
 T {15 identical chains, one per switch unit, grouped 1, 2, 4 and 8 by bit} -300 320 0 0 0.2 0.2 {}
+T {CLEAR} -1400 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 -200 0 0 {name=Mpen L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 -200 0 0 {name=lc1 lab=en}
+C {lab_pin.sym} -1380 -170 0 0 {name=lc2 lab=en_b}
+C {lab_pin.sym} -1380 -230 0 0 {name=lc3 lab=vdd}
+C {lab_pin.sym} -1380 -200 0 0 {name=lc4 lab=vdd}
+T {drives 21 clear and NOR gates; only the clear's speed matters} -1360 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 -50 0 0 {name=Mnen L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 -50 0 0 {name=lc5 lab=en}
+C {lab_pin.sym} -1380 -80 0 0 {name=lc6 lab=en_b}
+C {lab_pin.sym} -1380 -20 0 0 {name=lc7 lab=vss}
+C {lab_pin.sym} -1380 -50 0 0 {name=lc8 lab=vss}
+T {minimum} -1360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -950 0 0 {name=Mclr0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1520 -950 0 0 {name=lm0a lab=en_b}
+C {lab_pin.sym} -1480 -980 0 0 {name=lm0b lab=master0}
+C {lab_pin.sym} -1480 -920 0 0 {name=lm0c lab=vss}
+C {lab_pin.sym} -1480 -950 0 0 {name=lm0d lab=vss}
+T {clears the master while en is low, its clock is off} -1460 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -950 0 0 {name=Mclr1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 -950 0 0 {name=lm1a lab=en_b}
+C {lab_pin.sym} -480 -980 0 0 {name=lm1b lab=master1}
+C {lab_pin.sym} -480 -920 0 0 {name=lm1c lab=vss}
+C {lab_pin.sym} -480 -950 0 0 {name=lm1d lab=vss}
+T {as Mclr0} -460 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -950 0 0 {name=Mclr2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -950 0 0 {name=lm2a lab=en_b}
+C {lab_pin.sym} 520 -980 0 0 {name=lm2b lab=master2}
+C {lab_pin.sym} 520 -920 0 0 {name=lm2c lab=vss}
+C {lab_pin.sym} 520 -950 0 0 {name=lm2d lab=vss}
+T {as Mclr0} 540 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -950 0 0 {name=Mclr3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -950 0 0 {name=lm3a lab=en_b}
+C {lab_pin.sym} 1520 -980 0 0 {name=lm3b lab=master3}
+C {lab_pin.sym} 1520 -920 0 0 {name=lm3c lab=vss}
+C {lab_pin.sym} 1520 -950 0 0 {name=lm3d lab=vss}
+T {as Mclr0} 1540 -960 0 0 0.2 0.2 {}

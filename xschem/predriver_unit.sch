@@ -9,7 +9,8 @@ C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=car}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=clk_b}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=code}
-C {opin.sym} -400 0 0 0 {name=p6 lab=gate}
+C {ipin.sym} -400 0 0 0 {name=p7 lab=clear}
+C {opin.sym} -400 40 0 0 {name=p6 lab=gate}
 T {LATCH} 0 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Mcp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l7 lab=code}
@@ -103,3 +104,9 @@ C {lab_pin.sym} 1120 270 0 0 {name=l64 lab=gate}
 C {lab_pin.sym} 1120 330 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1120 300 0 0 {name=l66 lab=vss}
 T {minimum} 1140 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -200 0 0 {name=Mclr L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 730 -200 0 0 {name=l70 lab=clear}
+C {lab_pin.sym} 770 -230 0 0 {name=l71 lab=hold}
+C {lab_pin.sym} 770 -170 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 770 -200 0 0 {name=l73 lab=vss}
+T {clears hold while clk_b is held low, against the long keeper} 790 -210 0 0 0.2 0.2 {}
