@@ -98,7 +98,3 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l64 lab=drain}
 C {lab_pin.sym} 2820 30 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l66 lab=vss}
 T {one unit per gate net, each its own instance with its own diffusions} 0 80 0 0 0.2 0.2 {}
-C {capa.sym} 400 250 0 0 {name=Cw_drain m=1 value=5f}
-C {lab_pin.sym} 400 220 0 0 {name=l67 lab=drain}
-C {lab_pin.sym} 400 280 0 0 {name=l68 lab=vss}
-T {drain bus across 15 units and route to pad} 420 240 0 0 0.2 0.2 {}
