@@ -7,39 +7,65 @@ from .wave import MeasureError, crossings, dbm, harmonic, pulses, read, value_at
 
 RECORD = "codes.dat"
 GATES = ["g0", "g1", "g2", "g3"]
-FIRST_STEP = 20e-9
-STEP = 70e-9
-CODE_SETTLE = 20e-9  # tank and match envelope, about five time constants
-TONE_SETTLE = 8e-9  # antenna delay and three carrier cycles after a reference edge
-MINIMUM_CYCLES = 6
+PINS = [f"v(code{bit}_source)" for bit in range(4)]
+SETTLE = 25e-9  # tank and match envelope after a tone or code change, about seven time constants
+ANTENNA_LAG = 2e-9  # the antenna carries the old tone until at least this long after the next reference edge
+SAME_STEP = 1e-9  # pin crossings this close belong to one code step
+MINIMUM_CYCLES = 8
 STEP_SPAN = 3  # carrier cycles either side of a code step
 
 
 def code_at(time, wave, moment, supply):
-    return sum(1 << bit for bit in range(4) if value_at(time, wave[f"v(code{bit}_source)"], moment) > supply / 2)
+    return sum(1 << bit for bit, pin in enumerate(PINS) if value_at(time, wave[pin], moment) > supply / 2)
 
 
-def tone_segments(edges, tones, start, stop):
-    """Single-tone spans within [start, stop): (begin, end, tone)."""
+def code_steps(time, wave, supply):
+    """Code steps on the pins: (moment, new code), the moment being the step's last pin crossing."""
+    moments = sorted(moment for pin in PINS for moment in crossings(time, wave[pin], supply / 2, "both"))
+    groups = []
+    for moment in moments:
+        if groups and moment - groups[-1][-1] < SAME_STEP:
+            groups[-1].append(moment)
+        else:
+            groups.append([moment])
+    steps = []
+    for group in groups:
+        after = min(group[-1] + SAME_STEP, time[-1])
+        steps.append((group[-1], code_at(time, wave, after, supply)))
+    return steps
+
+
+def windows(edges, tones, steps, stop):
+    """One settled single-tone span per bit: (begin, end, tone, code).
+
+    A bit runs from its reference edge to the next one, and the antenna keeps its tone until
+    ANTENNA_LAG after that. The span starts SETTLE after the later of the edge and the last code
+    step before the next edge, and bits whose span would be empty are left out.
+    """
     found = []
-    for index, edge in enumerate(edges):
-        end = edges[index + 1] if index + 1 < len(edges) else float("inf")
-        begin, finish = max(edge + TONE_SETTLE, start), min(end, stop)
-        if finish > begin:
-            found.append((begin, finish, tones[index]))
+    for index, edge in enumerate(edges[:-1]):
+        following = edges[index + 1]
+        end = min(following + ANTENNA_LAG, stop)
+        inside = [moment for moment, _ in steps if edge <= moment < following]
+        begin = max([edge, *inside]) + SETTLE
+        if end <= begin:
+            continue
+        earlier = [code for moment, code in steps if moment < begin]
+        found.append((begin, end, tones[index], earlier[-1] if earlier else 0))
     return found
 
 
-def power_by_code(time, wave, edges, tones, slots):
-    """Output power in dBm for each (code, tone) with a long enough settled single-tone span."""
-    powers = {}
-    for code, (start, stop) in slots.items():
-        for begin, end, tone in tone_segments(edges, tones, start + CODE_SETTLE, stop):
-            cycles = int((end - begin) * TONE_HZ[tone])
-            if cycles >= MINIMUM_CYCLES:
-                peak = harmonic(time, wave["v(ant)"], TONE_HZ[tone], begin, cycles)
-                powers[code, tone] = max(powers.get((code, tone), -1e9), dbm(peak, ANTENNA_OHMS))
-    return powers
+def power_by_code(time, antenna, spans):
+    """Output power in dBm for each (code, tone), from its longest span of at least MINIMUM_CYCLES."""
+    best = {}
+    for begin, end, tone, code in spans:
+        cycles = int((end - begin) * TONE_HZ[tone])
+        if cycles < MINIMUM_CYCLES:
+            continue
+        if (code, tone) not in best or cycles >= best[code, tone][1]:
+            best[code, tone] = (begin, cycles)
+    return {key: dbm(harmonic(time, antenna, TONE_HZ[key[1]], begin, cycles), ANTENNA_OHMS)
+            for key, (begin, cycles) in best.items()}
 
 
 def monotonic_steps(powers):
@@ -83,50 +109,37 @@ def step_pulse_share(time, wave, moments, edges, tones, supply):
 
 
 def figures(path):
-    wave = read(path, ["v(ant)", "v(ref_source)", "v(data_source)", "v(vdd_source)",
-                       *(f"v(code{bit}_source)" for bit in range(4)), *GATES])
+    wave = read(path, ["v(ant)", "v(ref_source)", "v(data_source)", "v(vdd_source)", *PINS, *GATES])
     time = wave["time"]
     supply = max(wave["v(vdd_source)"])
     edges = crossings(time, wave["v(ref_source)"], supply / 2, "rise")
     tones = [1 if value_at(time, wave["v(data_source)"], edge) > supply / 2 else 0 for edge in edges]
 
-    # code slots, checked against the code pins
-    slots = {}
-    for code in range(16):
-        start = 0.0 if code == 0 else FIRST_STEP + code * STEP
-        stop = FIRST_STEP + (code + 1) * STEP
-        if stop > time[-1] + 1e-12:
-            raise MeasureError(f"the record ends before code {code} does")
-        seen = code_at(time, wave, (start + stop) / 2, supply)
-        if seen != code:
-            raise MeasureError(f"code {seen} on the pins where {code} was expected")
-        slots[code] = (start, stop)
+    # the sweep must step 1, 2, ... 15 from code 0
+    steps = code_steps(time, wave, supply)
+    if code_at(time, wave, time[0], supply) != 0 or [code for _, code in steps] != list(range(1, 16)):
+        raise MeasureError(f"the pins step through codes {[code for _, code in steps]}, not 1 to 15 from 0")
 
-    powers = power_by_code(time, wave, edges, tones, slots)
-    missing = [code for code in range(1, 16) if not any((code, tone) in powers for tone in (0, 1))]
+    powers = power_by_code(time, wave["v(ant)"], windows(edges, tones, steps, time[-1]))
+    missing = [(code, tone) for code in range(1, 16) for tone in (0, 1) if (code, tone) not in powers]
     if missing:
-        raise MeasureError(f"no settled single-tone span for codes {missing}")
-    steps = monotonic_steps(powers)
-    common = [tone for tone in (0, 1) if (1, tone) in powers and (15, tone) in powers]
-    if not common:
-        raise MeasureError("codes 1 and 15 share no measured tone")
+        raise MeasureError(f"no settled single-tone span for (code, tone) {missing}")
 
     # code 0 holds every gate low
-    start, stop = slots[0][0] + 10e-9, slots[0][1]
+    start, stop = 10e-9, steps[0][0]
     code0 = max(value for moment, *values in zip(time, *(wave[gate] for gate in GATES)) if start <= moment < stop for value in values)
 
-    # gate pulses around each code step
-    shortest = step_pulse_share(time, wave, [slots[code][0] for code in range(1, 16)], edges, tones, supply)
-
-    return {
-        "step_min_db": min(steps),
-        "span_db": min(powers[15, tone] - powers[1, tone] for tone in common),
-        "pout_code15_dbm": max(powers[15, tone] for tone in (0, 1) if (15, tone) in powers),
-        "pout_code1_dbm": max(powers[1, tone] for tone in (0, 1) if (1, tone) in powers),
+    values = {
+        "step_min_db": min(monotonic_steps(powers)),
+        "span_db": min(powers[15, tone] - powers[1, tone] for tone in (0, 1)),
         "code0_gate_max_v": code0,
-        "step_pulse_min_pct": shortest,
-        "gate_skew_ps": skew(time, wave, slots[15][0] + 5e-9, slots[15][1], supply) * 1e12,
+        "step_pulse_min_pct": step_pulse_share(time, wave, [moment for moment, _ in steps], edges, tones, supply),
+        "gate_skew_ps": skew(time, wave, steps[-1][0] + 5e-9, time[-1], supply) * 1e12,
     }
+    for code in (1, 14, 15):
+        for tone, frequency in enumerate(TONE_HZ):
+            values[f"pout_code{code}_{frequency / 1e6:.0f}_dbm"] = powers[code, tone]
+    return values
 
 
 if __name__ == "__main__":

@@ -65,19 +65,21 @@ def case(path):
     # gates with the supply up and no carrier yet, and during the ramp itself
     absent = [value for moment, *values in zip(time, *(wave[gate] for gate in GATES)) if ready <= moment < carrier[0] for value in values]
     ramp = [value for moment, *values in zip(time, *(wave[gate] for gate in GATES)) if moment < min(ready, carrier[0]) for value in values]
-    return max(settled - ready, 0.0), max(absent) if absent else None, max(ramp) if ramp else None
+    since_carrier = max(settled - max(ready, carrier[0]), 0.0)
+    return max(settled - ready, 0.0), since_carrier, max(absent) if absent else None, max(ramp) if ramp else None
 
 
 def figures(folder):
     folder = Path(folder)
-    running, _, _ = case(folder / RECORDS[0])
-    late, absent, ramp = case(folder / RECORDS[1])
+    running, running_own, _, _ = case(folder / RECORDS[0])
+    late, late_own, absent, ramp = case(folder / RECORDS[1])
     if absent is None or ramp is None:
         raise MeasureError("the late-carrier record has no point between the ramp end and the carrier start")
     return {
         "settle_ns": max(running, late) * 1e9,
         "settle_running_ns": running * 1e9,
         "settle_late_ns": late * 1e9,
+        "settle_from_carrier_ns": max(running_own, late_own) * 1e9,
         "gate_absent_max_v": absent,
         "gate_ramp_max_v": ramp,
     }

@@ -20,8 +20,16 @@ def record(path, good_from, stop=400e-9, late=0.0):
 
 def test_settle_counts_from_the_ramp_end(tmp_path):
     path = record(tmp_path / "a.dat", 250e-9)
-    settled, _, _ = startup.case(path)
+    settled, since_carrier, _, _ = startup.case(path)
     assert settled == pytest.approx(150e-9, abs=2.5e-9)
+    assert since_carrier == pytest.approx(150e-9, abs=2.5e-9)
+
+
+def test_late_carriers_count_from_their_start(tmp_path):
+    # ramp ends at 100 ns, carriers start at 250 ns, output good from 300 ns
+    settled, since_carrier, _, _ = startup.case(record(tmp_path / "a.dat", 300e-9, late=250e-9))
+    assert settled == pytest.approx(200e-9, abs=2.5e-9)
+    assert since_carrier == pytest.approx(50e-9, abs=2.5e-9)
 
 
 def test_the_later_output_sets_the_figure(tmp_path):
@@ -32,6 +40,7 @@ def test_the_later_output_sets_the_figure(tmp_path):
     assert values["settle_running_ns"] == pytest.approx(50, abs=2.5)
     assert values["settle_late_ns"] == pytest.approx(200, abs=2.5)
     assert values["settle_ns"] == pytest.approx(200, abs=2.5)
+    assert values["settle_from_carrier_ns"] == pytest.approx(50, abs=2.5)
     assert values["gate_absent_max_v"] == pytest.approx(0.05)
     assert values["gate_ramp_max_v"] == pytest.approx(0.3)
 
