@@ -1,13 +1,13 @@
 reeftx steady tone at code 15: output power, drain efficiency, second harmonic
-.param vdd=1.8 vpa=0.35 tone=0
+.param vdd=1.8 vpa=0.35 tone=0 code=15
 .include fixture.inc
 
-* data held on the tone, code 15
+* data held on the tone, code pins from the code's bits
 Vdata data_source 0 {tone*vdd}
-Vcode0 code0_source 0 {vdd}
-Vcode1 code1_source 0 {vdd}
-Vcode2 code2_source 0 {vdd}
-Vcode3 code3_source 0 {vdd}
+Vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
+Vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vcode2 code2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vcode3 code3_source 0 {vdd*floor(code/8)}
 Ven en_source 0 {vdd}
 
 .control

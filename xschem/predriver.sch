@@ -12,6 +12,7 @@ C {ipin.sym} -600 -140 0 0 {name=p5 lab=code1}
 C {ipin.sym} -600 -100 0 0 {name=p6 lab=code2}
 C {ipin.sym} -600 -60 0 0 {name=p7 lab=code3}
 C {ipin.sym} -600 -20 0 0 {name=p8 lab=en}
+C {opin.sym} -700 -20 0 0 {name=p24 lab=en_b}
 C {opin.sym} -600 20 0 0 {name=p9 lab=g0_0}
 C {opin.sym} -600 60 0 0 {name=p10 lab=g1_0}
 C {opin.sym} -600 100 0 0 {name=p11 lab=g1_1}
@@ -52,58 +53,18 @@ C {lab_pin.sym} 20 -180 0 0 {name=l25 lab=car_buf}
 C {lab_pin.sym} 20 -120 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l27 lab=vss}
 T {half of Mp2} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=car_buf}
 C {lab_pin.sym} 320 -270 0 0 {name=l29 lab=clk_b}
-C {lab_pin.sym} 320 -330 0 0 {name=l30 lab=clk_b_en}
+C {lab_pin.sym} 320 -330 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 320 -300 0 0 {name=l31 lab=vdd}
-T {clk_b lags car_buf, so the latches open only after the gates fall; twice the inverter's 0.55 um in the NOR stack} 340 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -450 0 0 {name=Mp3e L=0.15 W=1.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -450 0 0 {name=lq1 lab=en_b}
-C {lab_pin.sym} 320 -420 0 0 {name=lq2 lab=clk_b_en}
-C {lab_pin.sym} 320 -480 0 0 {name=lq3 lab=vdd}
-C {lab_pin.sym} 320 -450 0 0 {name=lq4 lab=vdd}
-T {NOR with en_b, as Mp3} 340 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -150 0 0 {name=Mn3e L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 430 -150 0 0 {name=lq5 lab=en_b}
-C {lab_pin.sym} 470 -180 0 0 {name=lq6 lab=clk_b}
-C {lab_pin.sym} 470 -120 0 0 {name=lq7 lab=vss}
-C {lab_pin.sym} 470 -150 0 0 {name=lq8 lab=vss}
-T {holds clk_b low while en is low} 490 -160 0 0 0.2 0.2 {}
+T {clk_b lags car_buf, so the latches open only after the gates fall} 340 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mn3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -150 0 0 {name=l32 lab=car_buf}
 C {lab_pin.sym} 320 -180 0 0 {name=l33 lab=clk_b}
 C {lab_pin.sym} 320 -120 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 320 -150 0 0 {name=l35 lab=vss}
 T {minimum} 340 -160 0 0 0.2 0.2 {}
-C {capa.sym} -500 -450 0 0 {name=Cw_car m=1 value=2f}
-C {lab_pin.sym} -500 -480 0 0 {name=l36 lab=car}
-C {lab_pin.sym} -500 -420 0 0 {name=l37 lab=vss}
-T {route from tone_select} -480 -460 0 0 0.2 0.2 {}
-C {capa.sym} 600 -300 0 0 {name=Cw_car_buf m=1 value=4f}
-C {lab_pin.sym} 600 -330 0 0 {name=l38 lab=car_buf}
-C {lab_pin.sym} 600 -270 0 0 {name=l39 lab=vss}
-T {runs to 15 units} 620 -310 0 0 0.2 0.2 {}
-C {capa.sym} 600 -150 0 0 {name=Cw_clk_b m=1 value=3f}
-C {lab_pin.sym} 600 -180 0 0 {name=l40 lab=clk_b}
-C {lab_pin.sym} 600 -120 0 0 {name=l41 lab=vss}
-T {runs to 15 units} 620 -160 0 0 0.2 0.2 {}
-C {capa.sym} 800 -300 0 0 {name=Cw_code0 m=1 value=1f}
-C {lab_pin.sym} 800 -330 0 0 {name=l42 lab=code0}
-C {lab_pin.sym} 800 -270 0 0 {name=l43 lab=vss}
-T {pin to its master latch} 820 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1100 -300 0 0 {name=Cw_code1 m=1 value=1f}
-C {lab_pin.sym} 1100 -330 0 0 {name=l44 lab=code1}
-C {lab_pin.sym} 1100 -270 0 0 {name=l45 lab=vss}
-T {pin to its master latch} 1120 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -300 0 0 {name=Cw_code2 m=1 value=1f}
-C {lab_pin.sym} 1400 -330 0 0 {name=l46 lab=code2}
-C {lab_pin.sym} 1400 -270 0 0 {name=l47 lab=vss}
-T {pin to its master latch} 1420 -310 0 0 0.2 0.2 {}
-C {capa.sym} 1700 -300 0 0 {name=Cw_code3 m=1 value=1f}
-C {lab_pin.sym} 1700 -330 0 0 {name=l48 lab=code3}
-C {lab_pin.sym} 1700 -270 0 0 {name=l49 lab=vss}
-T {pin to its master latch} 1720 -310 0 0 0.2 0.2 {}
 T {MASTER LATCHES} -700 -1700 0 0 0.2 0.2 {}
 T {Each master takes its code bit while the carrier is high and hands it to the unit latches at the falling edge.
 A code that arrives just before a rising edge then waits a cycle instead of cutting the first gate pulse.} -700 -1660 0 0 0.2 0.2 {}
@@ -131,10 +92,6 @@ C {lab_pin.sym} -680 -1280 0 0 {name=l205 lab=clk}
 C {lab_pin.sym} -680 -1220 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} -680 -1250 0 0 {name=l207 lab=vss}
 T {minimum} -660 -1260 0 0 0.2 0.2 {}
-C {capa.sym} -700 -1550 0 0 {name=Cw_clk m=1 value=2f}
-C {lab_pin.sym} -700 -1580 0 0 {name=l208 lab=clk}
-C {lab_pin.sym} -700 -1520 0 0 {name=l209 lab=vss}
-T {runs to 4 masters} -680 -1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -1400 0 0 {name=Mip0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -1400 0 0 {name=l210 lab=code0}
 C {lab_pin.sym} -280 -1430 0 0 {name=l211 lab=vdd}
@@ -201,10 +158,6 @@ C {lab_pin.sym} 1220 -1280 0 0 {name=l251 lab=code0_buf}
 C {lab_pin.sym} 1220 -1220 0 0 {name=l252 lab=vss}
 C {lab_pin.sym} 1220 -1250 0 0 {name=l253 lab=vss}
 T {half of Mbp0} 1240 -1260 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -1550 0 0 {name=Cw_code0_buf m=1 value=1f}
-C {lab_pin.sym} 1500 -1580 0 0 {name=l254 lab=code0_buf}
-C {lab_pin.sym} 1500 -1520 0 0 {name=l255 lab=vss}
-T {route to 1 unit} 1520 -1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1400 0 0 {name=Mip1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 -1400 0 0 {name=l256 lab=code1}
 C {lab_pin.sym} 1820 -1430 0 0 {name=l257 lab=vdd}
@@ -271,10 +224,6 @@ C {lab_pin.sym} 3320 -1280 0 0 {name=l297 lab=code1_buf}
 C {lab_pin.sym} 3320 -1220 0 0 {name=l298 lab=vss}
 C {lab_pin.sym} 3320 -1250 0 0 {name=l299 lab=vss}
 T {half of Mbp1} 3340 -1260 0 0 0.2 0.2 {}
-C {capa.sym} 3600 -1550 0 0 {name=Cw_code1_buf m=1 value=1f}
-C {lab_pin.sym} 3600 -1580 0 0 {name=l300 lab=code1_buf}
-C {lab_pin.sym} 3600 -1520 0 0 {name=l301 lab=vss}
-T {route to 2 units} 3620 -1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 -1400 0 0 {name=Mip2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 -1400 0 0 {name=l302 lab=code2}
 C {lab_pin.sym} 3920 -1430 0 0 {name=l303 lab=vdd}
@@ -341,10 +290,6 @@ C {lab_pin.sym} 5420 -1280 0 0 {name=l343 lab=code2_buf}
 C {lab_pin.sym} 5420 -1220 0 0 {name=l344 lab=vss}
 C {lab_pin.sym} 5420 -1250 0 0 {name=l345 lab=vss}
 T {half of Mbp2} 5440 -1260 0 0 0.2 0.2 {}
-C {capa.sym} 5700 -1550 0 0 {name=Cw_code2_buf m=1 value=1.5f}
-C {lab_pin.sym} 5700 -1580 0 0 {name=l346 lab=code2_buf}
-C {lab_pin.sym} 5700 -1520 0 0 {name=l347 lab=vss}
-T {route to 4 units} 5720 -1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 -1400 0 0 {name=Mip3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5980 -1400 0 0 {name=l348 lab=code3}
 C {lab_pin.sym} 6020 -1430 0 0 {name=l349 lab=vdd}
@@ -411,10 +356,6 @@ C {lab_pin.sym} 7520 -1280 0 0 {name=l389 lab=code3_buf}
 C {lab_pin.sym} 7520 -1220 0 0 {name=l390 lab=vss}
 C {lab_pin.sym} 7520 -1250 0 0 {name=l391 lab=vss}
 T {half of Mbp3} 7540 -1260 0 0 0.2 0.2 {}
-C {capa.sym} 7800 -1550 0 0 {name=Cw_code3_buf m=1 value=2f}
-C {lab_pin.sym} 7800 -1580 0 0 {name=l392 lab=code3_buf}
-C {lab_pin.sym} 7800 -1520 0 0 {name=l393 lab=vss}
-T {route to 8 units} 7820 -1560 0 0 0.2 0.2 {}
 
 T {UNIT CHAINS} -300 20 0 0 0.2 0.2 {}
 C {predriver_unit.sym} -300 200 0 0 {name=x0}
@@ -424,7 +365,7 @@ C {lab_pin.sym} -370 160 0 0 {name=l52 lab=car_buf}
 C {lab_pin.sym} -370 200 0 0 {name=l53 lab=clk_b}
 C {lab_pin.sym} -370 240 0 0 {name=l54 lab=code0_buf}
 C {lab_pin.sym} -230 200 0 0 {name=l55 lab=g0_0}
-C {lab_pin.sym} -370 260 0 0 {name=lclr0 lab=en_b}
+C {lab_pin.sym} -370 260 0 0 {name=lclr0 lab=clear}
 C {predriver_unit.sym} -50 200 0 0 {name=x1}
 C {lab_pin.sym} -50 110 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} -50 290 0 0 {name=l57 lab=vss}
@@ -432,7 +373,7 @@ C {lab_pin.sym} -120 160 0 0 {name=l58 lab=car_buf}
 C {lab_pin.sym} -120 200 0 0 {name=l59 lab=clk_b}
 C {lab_pin.sym} -120 240 0 0 {name=l60 lab=code1_buf}
 C {lab_pin.sym} 20 200 0 0 {name=l61 lab=g1_0}
-C {lab_pin.sym} -120 260 0 0 {name=lclr1 lab=en_b}
+C {lab_pin.sym} -120 260 0 0 {name=lclr1 lab=clear}
 C {predriver_unit.sym} 200 200 0 0 {name=x2}
 C {lab_pin.sym} 200 110 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 200 290 0 0 {name=l63 lab=vss}
@@ -440,7 +381,7 @@ C {lab_pin.sym} 130 160 0 0 {name=l64 lab=car_buf}
 C {lab_pin.sym} 130 200 0 0 {name=l65 lab=clk_b}
 C {lab_pin.sym} 130 240 0 0 {name=l66 lab=code1_buf}
 C {lab_pin.sym} 270 200 0 0 {name=l67 lab=g1_1}
-C {lab_pin.sym} 130 260 0 0 {name=lclr2 lab=en_b}
+C {lab_pin.sym} 130 260 0 0 {name=lclr2 lab=clear}
 C {predriver_unit.sym} 450 200 0 0 {name=x3}
 C {lab_pin.sym} 450 110 0 0 {name=l68 lab=vdd}
 C {lab_pin.sym} 450 290 0 0 {name=l69 lab=vss}
@@ -448,7 +389,7 @@ C {lab_pin.sym} 380 160 0 0 {name=l70 lab=car_buf}
 C {lab_pin.sym} 380 200 0 0 {name=l71 lab=clk_b}
 C {lab_pin.sym} 380 240 0 0 {name=l72 lab=code2_buf}
 C {lab_pin.sym} 520 200 0 0 {name=l73 lab=g2_0}
-C {lab_pin.sym} 380 260 0 0 {name=lclr3 lab=en_b}
+C {lab_pin.sym} 380 260 0 0 {name=lclr3 lab=clear}
 C {predriver_unit.sym} 700 200 0 0 {name=x4}
 C {lab_pin.sym} 700 110 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 700 290 0 0 {name=l75 lab=vss}
@@ -456,7 +397,7 @@ C {lab_pin.sym} 630 160 0 0 {name=l76 lab=car_buf}
 C {lab_pin.sym} 630 200 0 0 {name=l77 lab=clk_b}
 C {lab_pin.sym} 630 240 0 0 {name=l78 lab=code2_buf}
 C {lab_pin.sym} 770 200 0 0 {name=l79 lab=g2_1}
-C {lab_pin.sym} 630 260 0 0 {name=lclr4 lab=en_b}
+C {lab_pin.sym} 630 260 0 0 {name=lclr4 lab=clear}
 C {predriver_unit.sym} 950 200 0 0 {name=x5}
 C {lab_pin.sym} 950 110 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 950 290 0 0 {name=l81 lab=vss}
@@ -464,7 +405,7 @@ C {lab_pin.sym} 880 160 0 0 {name=l82 lab=car_buf}
 C {lab_pin.sym} 880 200 0 0 {name=l83 lab=clk_b}
 C {lab_pin.sym} 880 240 0 0 {name=l84 lab=code2_buf}
 C {lab_pin.sym} 1020 200 0 0 {name=l85 lab=g2_2}
-C {lab_pin.sym} 880 260 0 0 {name=lclr5 lab=en_b}
+C {lab_pin.sym} 880 260 0 0 {name=lclr5 lab=clear}
 C {predriver_unit.sym} 1200 200 0 0 {name=x6}
 C {lab_pin.sym} 1200 110 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 1200 290 0 0 {name=l87 lab=vss}
@@ -472,7 +413,7 @@ C {lab_pin.sym} 1130 160 0 0 {name=l88 lab=car_buf}
 C {lab_pin.sym} 1130 200 0 0 {name=l89 lab=clk_b}
 C {lab_pin.sym} 1130 240 0 0 {name=l90 lab=code2_buf}
 C {lab_pin.sym} 1270 200 0 0 {name=l91 lab=g2_3}
-C {lab_pin.sym} 1130 260 0 0 {name=lclr6 lab=en_b}
+C {lab_pin.sym} 1130 260 0 0 {name=lclr6 lab=clear}
 C {predriver_unit.sym} 1450 200 0 0 {name=x7}
 C {lab_pin.sym} 1450 110 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 1450 290 0 0 {name=l93 lab=vss}
@@ -480,7 +421,7 @@ C {lab_pin.sym} 1380 160 0 0 {name=l94 lab=car_buf}
 C {lab_pin.sym} 1380 200 0 0 {name=l95 lab=clk_b}
 C {lab_pin.sym} 1380 240 0 0 {name=l96 lab=code3_buf}
 C {lab_pin.sym} 1520 200 0 0 {name=l97 lab=g3_0}
-C {lab_pin.sym} 1380 260 0 0 {name=lclr7 lab=en_b}
+C {lab_pin.sym} 1380 260 0 0 {name=lclr7 lab=clear}
 C {predriver_unit.sym} 1700 200 0 0 {name=x8}
 C {lab_pin.sym} 1700 110 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1700 290 0 0 {name=l99 lab=vss}
@@ -488,7 +429,7 @@ C {lab_pin.sym} 1630 160 0 0 {name=l100 lab=car_buf}
 C {lab_pin.sym} 1630 200 0 0 {name=l101 lab=clk_b}
 C {lab_pin.sym} 1630 240 0 0 {name=l102 lab=code3_buf}
 C {lab_pin.sym} 1770 200 0 0 {name=l103 lab=g3_1}
-C {lab_pin.sym} 1630 260 0 0 {name=lclr8 lab=en_b}
+C {lab_pin.sym} 1630 260 0 0 {name=lclr8 lab=clear}
 C {predriver_unit.sym} 1950 200 0 0 {name=x9}
 C {lab_pin.sym} 1950 110 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1950 290 0 0 {name=l105 lab=vss}
@@ -496,7 +437,7 @@ C {lab_pin.sym} 1880 160 0 0 {name=l106 lab=car_buf}
 C {lab_pin.sym} 1880 200 0 0 {name=l107 lab=clk_b}
 C {lab_pin.sym} 1880 240 0 0 {name=l108 lab=code3_buf}
 C {lab_pin.sym} 2020 200 0 0 {name=l109 lab=g3_2}
-C {lab_pin.sym} 1880 260 0 0 {name=lclr9 lab=en_b}
+C {lab_pin.sym} 1880 260 0 0 {name=lclr9 lab=clear}
 C {predriver_unit.sym} 2200 200 0 0 {name=x10}
 C {lab_pin.sym} 2200 110 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 2200 290 0 0 {name=l111 lab=vss}
@@ -504,7 +445,7 @@ C {lab_pin.sym} 2130 160 0 0 {name=l112 lab=car_buf}
 C {lab_pin.sym} 2130 200 0 0 {name=l113 lab=clk_b}
 C {lab_pin.sym} 2130 240 0 0 {name=l114 lab=code3_buf}
 C {lab_pin.sym} 2270 200 0 0 {name=l115 lab=g3_3}
-C {lab_pin.sym} 2130 260 0 0 {name=lclr10 lab=en_b}
+C {lab_pin.sym} 2130 260 0 0 {name=lclr10 lab=clear}
 C {predriver_unit.sym} 2450 200 0 0 {name=x11}
 C {lab_pin.sym} 2450 110 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 2450 290 0 0 {name=l117 lab=vss}
@@ -512,7 +453,7 @@ C {lab_pin.sym} 2380 160 0 0 {name=l118 lab=car_buf}
 C {lab_pin.sym} 2380 200 0 0 {name=l119 lab=clk_b}
 C {lab_pin.sym} 2380 240 0 0 {name=l120 lab=code3_buf}
 C {lab_pin.sym} 2520 200 0 0 {name=l121 lab=g3_4}
-C {lab_pin.sym} 2380 260 0 0 {name=lclr11 lab=en_b}
+C {lab_pin.sym} 2380 260 0 0 {name=lclr11 lab=clear}
 C {predriver_unit.sym} 2700 200 0 0 {name=x12}
 C {lab_pin.sym} 2700 110 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 2700 290 0 0 {name=l123 lab=vss}
@@ -520,7 +461,7 @@ C {lab_pin.sym} 2630 160 0 0 {name=l124 lab=car_buf}
 C {lab_pin.sym} 2630 200 0 0 {name=l125 lab=clk_b}
 C {lab_pin.sym} 2630 240 0 0 {name=l126 lab=code3_buf}
 C {lab_pin.sym} 2770 200 0 0 {name=l127 lab=g3_5}
-C {lab_pin.sym} 2630 260 0 0 {name=lclr12 lab=en_b}
+C {lab_pin.sym} 2630 260 0 0 {name=lclr12 lab=clear}
 C {predriver_unit.sym} 2950 200 0 0 {name=x13}
 C {lab_pin.sym} 2950 110 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 2950 290 0 0 {name=l129 lab=vss}
@@ -528,7 +469,7 @@ C {lab_pin.sym} 2880 160 0 0 {name=l130 lab=car_buf}
 C {lab_pin.sym} 2880 200 0 0 {name=l131 lab=clk_b}
 C {lab_pin.sym} 2880 240 0 0 {name=l132 lab=code3_buf}
 C {lab_pin.sym} 3020 200 0 0 {name=l133 lab=g3_6}
-C {lab_pin.sym} 2880 260 0 0 {name=lclr13 lab=en_b}
+C {lab_pin.sym} 2880 260 0 0 {name=lclr13 lab=clear}
 C {predriver_unit.sym} 3200 200 0 0 {name=x14}
 C {lab_pin.sym} 3200 110 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 3200 290 0 0 {name=l135 lab=vss}
@@ -536,15 +477,50 @@ C {lab_pin.sym} 3130 160 0 0 {name=l136 lab=car_buf}
 C {lab_pin.sym} 3130 200 0 0 {name=l137 lab=clk_b}
 C {lab_pin.sym} 3130 240 0 0 {name=l138 lab=code3_buf}
 C {lab_pin.sym} 3270 200 0 0 {name=l139 lab=g3_7}
-C {lab_pin.sym} 3130 260 0 0 {name=lclr14 lab=en_b}
+C {lab_pin.sym} 3130 260 0 0 {name=lclr14 lab=clear}
 T {15 identical chains, one per switch unit, grouped 1, 2, 4 and 8 by bit} -300 320 0 0 0.2 0.2 {}
 T {CLEAR} -1400 -300 0 0 0.2 0.2 {}
+T {The masters clear at once and the units then take code 0 at the next carrier low half, so a running gate pulse ends normally.
+The units' own clear follows en_b about 3 ns later, for a carrier that is absent or has stopped high.} -1400 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1700 200 0 0 {name=Rd W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -1700 170 0 0 {name=ld1 lab=en_b}
+C {lab_pin.sym} -1700 230 0 0 {name=ld2 lab=clear_rc}
+C {lab_pin.sym} -1720 200 0 0 {name=ld3 lab=vss}
+T {about 50 kohm, with Cd about 3 ns to half supply, longer than a carrier period at ff} -1680 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1700 400 0 0 {name=Cd W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -1700 370 0 0 {name=ld4 lab=clear_rc}
+C {lab_pin.sym} -1700 430 0 0 {name=ld5 lab=vss}
+T {about 100 fF} -1680 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 200 0 0 {name=Mpd1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 200 0 0 {name=ld6 lab=clear_rc}
+C {lab_pin.sym} -1380 230 0 0 {name=ld7 lab=clear_b}
+C {lab_pin.sym} -1380 170 0 0 {name=ld8 lab=vdd}
+C {lab_pin.sym} -1380 200 0 0 {name=ld9 lab=vdd}
+T {minimum, squares up the RC edge} -1360 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 350 0 0 {name=Mnd1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1420 350 0 0 {name=ld10 lab=clear_rc}
+C {lab_pin.sym} -1380 320 0 0 {name=ld11 lab=clear_b}
+C {lab_pin.sym} -1380 380 0 0 {name=ld12 lab=vss}
+C {lab_pin.sym} -1380 350 0 0 {name=ld13 lab=vss}
+T {minimum} -1360 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 200 0 0 {name=Mpd2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1120 200 0 0 {name=ld14 lab=clear_b}
+C {lab_pin.sym} -1080 230 0 0 {name=ld15 lab=clear}
+C {lab_pin.sym} -1080 170 0 0 {name=ld16 lab=vdd}
+C {lab_pin.sym} -1080 200 0 0 {name=ld17 lab=vdd}
+T {drives the 15 unit clears} -1060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 350 0 0 {name=Mnd2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1120 350 0 0 {name=ld18 lab=clear_b}
+C {lab_pin.sym} -1080 320 0 0 {name=ld19 lab=clear}
+C {lab_pin.sym} -1080 380 0 0 {name=ld20 lab=vss}
+C {lab_pin.sym} -1080 350 0 0 {name=ld21 lab=vss}
+T {half of Mpd2} -1060 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 -200 0 0 {name=Mpen L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1420 -200 0 0 {name=lc1 lab=en}
 C {lab_pin.sym} -1380 -170 0 0 {name=lc2 lab=en_b}
 C {lab_pin.sym} -1380 -230 0 0 {name=lc3 lab=vdd}
 C {lab_pin.sym} -1380 -200 0 0 {name=lc4 lab=vdd}
-T {drives 21 clear and NOR gates; only the clear's speed matters} -1360 -210 0 0 0.2 0.2 {}
+T {drives the master clears, the clk NOR and the delay} -1360 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 -50 0 0 {name=Mnen L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1420 -50 0 0 {name=lc5 lab=en}
 C {lab_pin.sym} -1380 -80 0 0 {name=lc6 lab=en_b}
