@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SIGNOFF_CONFIG := signoff/reeftx.toml
 PYTHON ?= python3
 
-.PHONY: all netlists layout sim check test signoff clean
+.PHONY: all netlists layout plots sim check test signoff crossings clean
 
 all: netlists layout
 
@@ -25,11 +25,19 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xsche
 # earlier run. The script writes CELL.gds into that folder.
 layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl
+$(LAYOUT_DIR)/%.gds: layout/%.tcl xschem/%.sch
 	@rm -rf $(LAYOUT_DIR)/$* && mkdir -p $(LAYOUT_DIR)/$*
 	cd $(LAYOUT_DIR)/$* && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
 	@test -s $(LAYOUT_DIR)/$*/$*.gds || { echo "error: layout/$*.tcl wrote no $*.gds" >&2; tail -20 $(LAYOUT_DIR)/$*/magic.log >&2; exit 1; }
 	cp $(LAYOUT_DIR)/$*/$*.gds $@
+
+$(LAYOUT_DIR)/predriver.gds: xschem/predriver_unit.sch
+
+# committed layout pictures, rendered from the built GDS
+plots: $(DRAWN:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< $@
 
 sim: netlists
 	signoff sim $(SIGNOFF_CONFIG) fsk --corner tt
@@ -39,6 +47,10 @@ test:
 
 signoff: netlists layout
 	signoff run $(SIGNOFF_CONFIG)
+
+# every block bench at the four crossing corners, outputs in build/crossings/
+crossings: netlists layout
+	tools/crossings.sh
 
 check: netlists layout test signoff
 

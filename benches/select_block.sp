@@ -1,0 +1,54 @@
+reeftx tone select fed by both carrier buffers: select margin, select delay, car_sel duty
+.param vdd=1.8
+.param tref=150p skew=30p preset=0.3
+.param plo={1/420e6} phi={1/440e6}
+
+* SUPPLY
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 0.5
+
+* REFERENCE AND DATA
+* data 1 -> 0 sampled at 50 ns, 0 -> 1 at 100 ns
+Vref ref_source 0 pulse(0 {vdd} 0 300p 300p {25n-300p} 50n)
+Rref ref_source ref 200
+Vdata data_source 0 pwl(0 {vdd} 5n {vdd} 5.3n 0 55n 0 55.3n {vdd})
+Rdata data_source data 200
+
+* CARRIERS
+* Each carrier source rests at preset before its first edge rather than at 0, so the coupling
+* capacitor starts near its running charge and the buffer bias settles by the first data edge
+* (about 150 ns from 0 V at ss_hot). After that edge the waveform is the fixture's.
+Vcar_lo car_lo_pulse 0 pulse(0 0.8 {tref} 100p 100p {plo/2-100p} {plo})
+Vlo_start car_lo_source car_lo_pulse pwl(0 {preset} {tref} {preset} {tref+100p} 0)
+Rcar_lo car_lo_source car_lo 1k
+Vcar_hi car_hi_pulse 0 pulse(0 0.8 {tref+skew} 100p 100p {phi/2-100p} {phi})
+Vhi_start car_hi_source car_hi_pulse pwl(0 {preset} {tref+skew} {preset} {tref+skew+100p} 0)
+Rcar_hi car_hi_source car_hi 1k
+
+* BUFFERS AND SELECT
+Xbuf_lo vdd 0 car_lo clo carrier_buffer
+Xbuf_hi vdd 0 car_hi chi carrier_buffer
+Xsel vdd 0 ref data clo chi ref_clk car_sel tone_select
+
+* LOADS
+* sequencer clock
+Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_2
+* predriver input inverter and its wire estimate
+XMload_p car_sel_b car_sel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_n car_sel_b car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+Cload_wire car_sel 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref_source) v(data_source) v(supply) v(xsel.sel) v(xsel.sel_b) v(clo) v(chi) v(car_sel)
+tran 5p 108.2n 0 5p
+let sel = v(xsel.sel)
+let sel_b = v(xsel.sel_b)
+let car_lo = v(clo)
+let car_hi = v(chi)
+let car_sel = v(car_sel)
+wrdata select_block.dat v(ref_source) v(data_source) v(supply) sel sel_b car_lo car_hi car_sel
+.endc
+.end

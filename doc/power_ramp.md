@@ -16,7 +16,20 @@ next carrier rising edge.
 | `enable` | input | ramp up while asserted, down while deasserted |
 | `target[3:0]` | input | code to ramp up to |
 | `code[3:0]` | output | to `code0` to `code3` of `reeftx_core` |
-| `active` | output | high from enable until one reference period after the code reaches 0 |
+| `active` | output | high from enable until one reference period after the code reaches 0, low in reset; drives `en` of `reeftx_core` |
+
+## Enable of the core
+
+`active` drives the core's `en` input and must reset low. While `en` is low the predriver's master
+latches are cleared at once, so the unit latches take code 0 at the next low half of the carrier
+and a running gate pulse ends normally. The unit latches are also cleared through an RC delay of
+about 3 ns, which holds the gates low when the carrier is absent or has stopped high. The soft cap's
+damping capacitor is switched onto the drain while `en` is low, because the choke and tank energy
+would otherwise ring the drain to about 2.2 V once switching stops.
+
+In normal operation `en` falls one reference period after the code has reached 0, so the clear
+changes nothing. A reset in the middle of a transmission at code 15 lowers `en` at once, and the
+`clear` bench holds the drain peak at 1.8 V or less for that case at every corner.
 
 ## Handover to the SoC
 
