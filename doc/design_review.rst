@@ -123,8 +123,97 @@ architecture and the specification.
        bench, row ``code_step_arrival`` (steps 0.3, 0.6 and 0.9 ns after the reference edge at
        every corner)
 
-Case S3 was found by the ``codes`` bench rather than by a reading of the architecture, and its fix has not
-had a review of its own.
+Case S3 was found by the ``codes`` bench rather than by a reading of the architecture. Its fix was read
+again in the second review below (D2, D8).
 
 The architecture also said that the mismatch row runs at every corner. ``signoff`` runs a row with
 samples and no corners at the typical corner only, so it is ten runs of ``edge`` at tt.
+
+Second review
+-------------
+
+The first cut was read again with its netlists, waveforms and CI run, together with the plan for
+layout, model and sequencer. Each finding below has its test or run. Findings D2 and D3 led to a
+design change of their own (the damping switch in ``soft_cap``), which was found by the ``clear``
+bench rather than by a reading, and has not had a review of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The code sweep read the 14 to 15 step as +0.004 dB, where steady runs give +0.098 dB
+       (420 MHz) and +0.077 dB (440 MHz). Each code was measured on short spans just after tone
+       changes, before the envelope had settled.
+     - serious
+     - Each code is held for one bit of each tone, and measured on the last 24 to 27 ns of each
+       bit, 25 ns after the later of the tone change and the code step. The steps still sweep one
+       carrier period of arrival times.
+     - ``codes`` bench (rows ``code_monotonic`` and ``code_span``), ``tests/test_codes.py``, and
+       the agreement run in the design notes
+   * - D2
+     - The predriver's master latches have no reset, so the first carrier cycle after power-up
+       can fire at any code.
+     - serious
+     - Input ``en``. While it is low the masters are cleared at once and their clock is held off,
+       and the unit latches are cleared through a 3 ns RC delay.
+     - ``enable`` bench at every corner, masters forced set for the operating point (rows
+       ``gates_while_disabled`` and ``gates_at_enable``)
+   * - D3
+     - A reset during transmission can stop the carrier with the gates high.
+     - serious
+     - ``en`` low clears the predriver (D2). The ``clear`` bench then found that stopping the
+       switch at code 15 rings the drain to 2.26 V at tt (420 MHz), whether or not the last pulse
+       is cut, so a 1 pF MIM is switched onto the drain while ``en`` is low.
+     - ``clear`` bench at every corner on both tones (rows ``clear_drain_peak`` and
+       ``gates_after_clear``)
+   * - D4
+     - Slices with one predriver unit above each switch unit cannot pass LVS against four shared
+       gate nets.
+     - serious
+     - Fifteen gate nets, one per unit (g0_0 to g3_7), in the predriver, the switch array and
+       ``reeftx_core``. The benches probe the first unit of each bit.
+     - LVS of ``predriver`` and ``switch_array`` in their own configurations, ``codes`` row
+       ``gate_skew``
+   * - D5
+     - CI time grows once the rows run extracted.
+     - serious
+     - Each deck's CPU time per simulated ns on the extracted netlists is recorded in the design
+       notes.
+     - CI run time, printed by ``.ci/run``
+   * - D6
+     - The stretch efficiency is missed by 7 points at ss_hot.
+     - minor
+     - Unit width and soft cap chosen from a trade run, recorded in the design notes.
+     - row ``efficiency_stretch`` (printed), ``total_power``, ``code_span``
+   * - D7
+     - Block figures came from decks outside the repository.
+     - minor
+     - One block bench per leaf cell: ``buffer_block``, ``buffer_idle``, ``select_block``,
+       ``driver_block``, ``switch_block`` and ``cap_block``.
+     - the drawn cells' own rows, the crossings run (``make crossings``), and the README's cell
+       table
+   * - D8
+     - The sequencer's code can reach the masters near the carrier's fall.
+     - minor
+     - not built yet: the flow's constraints and the ``codestep`` window come with the sequencer,
+       which is listed in ``signoff/pending``
+     - not built yet
+   * - D9
+     - The start-up figure is mostly the bench's own 400 ns carrier delay.
+     - minor
+     - ``startup`` also prints ``settle_from_carrier_ns``, from the later of the ramp end and the
+       carrier start.
+     - ``startup`` bench, ``tests/test_startup.py``
+   * - D10
+     - End dummies, the switch array's drain capacitance and the strap resistance must be stated.
+     - minor
+     - Dummies have every terminal at vss. ``switch_block`` prints the drain capacitance at each
+       corner. One resistance-and-capacitance extraction of the switch array at ss_hot is recorded
+       in the design notes.
+     - ``switch_array`` configuration, design notes

@@ -109,4 +109,4 @@ C {lab_pin.sym} 730 -200 0 0 {name=l70 lab=clear}
 C {lab_pin.sym} 770 -230 0 0 {name=l71 lab=hold}
 C {lab_pin.sym} 770 -170 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 770 -200 0 0 {name=l73 lab=vss}
-T {clears hold while clk_b is held low, against the long keeper} 790 -210 0 0 0.2 0.2 {}
+T {clears hold against the long keeper} 790 -210 0 0 0.2 0.2 {}
