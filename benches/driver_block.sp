@@ -48,14 +48,16 @@ Xload3_7 vpa g3_7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={wswitch} nf=1 ad={wswitc
 .control
 set num_threads=1
 save v(supply) v(car) v(en) i(vsupply) v(g0_0) v(g1_0) v(g1_1) v(g2_0) v(g2_1) v(g2_2) v(g2_3) v(g3_0) v(g3_1) v(g3_2) v(g3_3) v(g3_4) v(g3_5) v(g3_6) v(g3_7)
-tran 5p 24n 0 5p
+tran 5p 30n 0 5p
 
 * Every measured value starts at a sentinel, because a failed meas keeps its old value.
 * Any sentinel left at the end stops the deck with a non-zero exit.
 let failures = 0
 let cycle = 2.2727273e-9
 let cycles = 4
-let window_start = 1e-9 + 2.75 * cycle
+* The window opens 0.2 ns after a carrier rise, after the last gate fall and before the next
+* gate rise at every corner, so each gate's count starts on a rising edge.
+let window_start = 1e-9 + 3 * cycle + 0.2e-9
 let window_stop = window_start + cycles * cycle
 set gates = ( g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 )
 
@@ -72,11 +74,13 @@ let duty_min = 1e3
 let duty_max = -1e3
 foreach gate $gates
   let high_time = 0
+  let first = -1
+  meas tran first WHEN v($gate)=$&half RISE=1 TD=$&window_start
   foreach edge 1 2 3 4
     let rise = -1
     let fall = -1
     meas tran rise WHEN v($gate)=$&half RISE=$edge TD=$&window_start
-    meas tran fall WHEN v($gate)=$&half FALL=$edge TD=$&window_start
+    meas tran fall WHEN v($gate)=$&half FALL=$edge TD=$&first
     if rise < 0
       let failures = failures + 1
     end
@@ -85,9 +89,7 @@ foreach gate $gates
     end
     let high_time = high_time + fall - rise
   end
-  let first = -1
   let last = -1
-  meas tran first WHEN v($gate)=$&half RISE=1 TD=$&window_start
   meas tran last WHEN v($gate)=$&half RISE=5 TD=$&window_start
   if first < 0
     let failures = failures + 1
@@ -139,8 +141,10 @@ end
 let energy = -charge * supply_v / cycles
 
 * CLEAR
-* From en falling through half supply to the last gate falling through it. The gates stay
-* low from one carrier period later to the end of the run.
+* From en falling through half supply to the last gate falling through it. The masters clear
+* at once and the units take code 0 at the next low half of the carrier, so a pulse already
+* running ends normally and, at slow corners, one more may follow. The gates stay low from
+* two carrier periods after en falls to the end of the run.
 let en_fall = -1
 meas tran en_fall WHEN v(en)=$&half FALL=1 TD=5n
 if en_fall < 0
@@ -157,11 +161,11 @@ foreach gate $gates
     let cleared = crossing
   end
 end
-let residue_start = en_fall + cycle
+let residue_start = en_fall + 2 * cycle + 0.3e-9
 let residue = 0
 foreach gate $gates
   let peak = -1
-  meas tran peak MAX v($gate) FROM=$&residue_start TO=24n
+  meas tran peak MAX v($gate) FROM=$&residue_start TO=30n
   if peak < -0.5
     let failures = failures + 1
   end

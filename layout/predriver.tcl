@@ -10,7 +10,7 @@ array set unit_size {
     Mset {0.64 0.15} Mreset {0.64 0.15} Mclk {0.42 0.15} Mclr {0.42 0.15}
     Mkp {0.42 0.5}   Mkn {0.42 0.15}   Mfp {0.42 0.5}   Mfn {0.42 0.15}
     Mpa {0.42 0.15}  Mpb {0.42 0.15}   Mna {0.42 0.15}  Mnb {0.42 0.15}
-    Mop {0.64 0.15}  Mon {0.42 0.15}
+    Mop {1.0 0.15}   Mon {0.42 0.15}
 }
 
 # unit instance driving each position, left to right

@@ -92,12 +92,12 @@ C {lab_pin.sym} 20 480 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 20 450 0 0 {name=l58 lab=vss}
 T {as Mna} 40 440 0 0 0.2 0.2 {}
 T {OUTPUT INVERTER} 1100 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=Mop L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 150 0 0 {name=Mop L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 150 0 0 {name=l59 lab=nb}
 C {lab_pin.sym} 1120 180 0 0 {name=l60 lab=gate}
 C {lab_pin.sym} 1120 120 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1120 150 0 0 {name=l62 lab=vdd}
-T {taper about 3 into one unit switch gate and its wire} 1140 140 0 0 0.2 0.2 {}
+T {wider than the taper needs, for the slow gate rise at slow, cold corners} 1140 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=Mon L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 300 0 0 {name=l63 lab=nb}
 C {lab_pin.sym} 1120 270 0 0 {name=l64 lab=gate}
