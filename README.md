@@ -59,14 +59,18 @@ The project adds its own rows for the select timing, the code steps and the drai
 
 ## Use
 
-The project needs the `signoff` sign-off command, ngspice 45, xschem and the SKY130 kit in
-`$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. Only a run whose last
+The project needs the `signoff` sign-off command, ngspice 45, xschem, Magic and the SKY130 kit in
+`$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. The layout pictures are
+rendered with KLayout's Python module. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 in `signoff/pending`, which CI prints.
 
 ```
 make sim          # netlists from the schematics, then the whole-path fsk bench at the typical corner
-bash .ci/run      # what CI runs: pytest installed, netlists, measurement tests, signoff run on every configuration
+make layout       # the switch array, predriver and soft cap drawn by their Magic scripts into build/layout/
+make plots        # the layout pictures in doc/plots/, from the built GDS
+make crossings    # every block bench at the four crossings of the ranges, outside CI
+bash .ci/run      # what CI runs: pytest installed, netlists, layout, measurement tests, signoff run on every configuration
 ```
 
 `make test` runs the measurement tests alone, and `signoff sim signoff/reeftx.toml BENCH --corner
@@ -75,26 +79,38 @@ tt` runs one bench at one corner and prints its figures.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf-cell schematics |
+| `layout/` | Magic scripts of the drawn cells |
 | `spice/` | `reeftx_core` and the off-core network |
 | `benches/` | ngspice decks, one a bench, and their shared fixture |
 | `measure/` | the figures computed from the decks' records, with tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots |
+| `signoff/` | the configurations (the whole path, and each drawn cell alone), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings run |
+| `tools/` | plot, crossings, switch-size trade, resistance extraction and deck-timing scripts |
+| `doc/` | design review, design notes, crossings, power-ramp note, plots |
 
 ## Cells
 
-| Cell | Contents |
-|---|---|
-| `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters |
-| `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer |
-| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, and 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit |
-| `switch_array` | 15 unit nfet_01v8 of W = 1.3 um, L = 0.15 um, 753 ohm each at tt |
-| `soft_cap` | cap_mim_m3_1, 7.6 x 7.6 um, 120 fF |
+| Cell | Contents | Figures at tt |
+|---|---|---|
+| `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters | duty 51.5 %, delay 192 ps, 32.4 uA, bias 133 mV below the trip point |
+| `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer | select settled 0.51 ns after the reference edge, 0.93 ns before the earlier carrier fall, output duty 51.7 % |
+| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit, one gate net per unit, and the `en` clear (masters at once, units through a 3 ns RC delay) | gate duty 48.7 %, skew 0.13 ps, 869 fJ a 440 MHz cycle |
+| `switch_array` | 15 unit nfet_01v8 of W = 2.2 um, L = 0.15 um, each its own device, at a 4.6 um slice pitch | 24.4 ohm at code 15, 366 ohm a unit, 58.6 fF drain |
+| `soft_cap` | C1, cap_mim_m3_1 of 5.2 x 5.2 um, and a 22 x 22 um damping MIM switched onto the drain by a 2 um nfet while `en` is low | 78.6 fF, 537 fF with the damping MIM on |
 
-The sizes and figures in this table come from block transients of each schematic at tt, as the
-design notes describe. The leaf cells are xschem schematics in `xschem/`. The top level `reeftx_core` and the off-core
-network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in
-`spice/`.
+The leaf cells are xschem schematics in `xschem/`, and the switch array, predriver and soft cap
+are drawn by the scripts in `layout/`. The figures come from the block benches at tt
+(`signoff sim signoff/reeftx.toml BENCH --corner tt --samples 0` at commit 46f7f36 for
+`buffer_block`, `buffer_idle`, `select_block`, `switch_block` and `cap_block`, and the CI run of
+commit 64bbd5b, `signoff run signoff/predriver.toml`, for `driver_block`), extracted with
+capacitance for the drawn cells. The top level `reeftx_core` and the off-core network (pad, bond
+wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in `spice/`.
+
+| Drawn cell | Size | Area |
+|---|---|---|
+| `switch_array` | 15 units and two dummies at 4.6 um | 690.6 um2 |
+| `predriver` | 17 slice positions at 4.6 um, head above the centre | 2503.6 um2 |
+| `soft_cap` | C1 and the damping MIM with its switch | 896.1 um2 |
 
 ## Ports of reeftx_core
 
@@ -105,5 +121,6 @@ network (pad, bond wire, RF choke, series tank and L-match, inductor Q of 40) ar
 | `car_lo`, `car_hi` | input | 420 and 440 MHz carriers, 0.8 V p-p at any DC level, AC-coupled on chip |
 | `data` | input | NRZ data, sampled on the reference rising edge, high selects 440 MHz |
 | `code0` to `code3` | input | power code, from a register clocked by `ref_clk` |
+| `en` | input | enable, from the sequencer's `active`; low clears every predriver latch and switches the soft cap's damping MIM onto the drain |
 | `ref_clk` | output | buffered reference for the power-ramp sequencer |
 | `drain` | analog | switch drain, to the off-core network; the drain rail `vpa` (0.35 V) reaches it through the choke |

@@ -158,21 +158,46 @@ On the first cut (schematic, unit W = 1.3 um) the new sweep read code 15 at -9.1
 against -9.161 and -10.000 dBm from the steady `pa` runs, and the 14 to 15 steps at 0.098 dB
 (420 MHz) and 0.077 dB (440 MHz), the steady runs' values.
 
+On the final design, with the three cells extracted, the sweep of the CI run of commit 64bbd5b
+agrees with steady `pa` runs at codes 14 and 15 (`signoff sim signoff/reeftx.toml pa --corner tt
+--at code=14,15`, same commit) within 0.006 dB:
+
+| Code, tone | Sweep (dBm) | Steady (dBm) | Difference (dB) |
+|---|---|---|---|
+| 14, 420 MHz | -8.4779 | -8.4742 | -0.004 |
+| 15, 420 MHz | -8.4276 | -8.4240 | -0.004 |
+| 14, 440 MHz | -9.4558 | -9.4498 | -0.006 |
+| 15, 440 MHz | -9.4179 | -9.4119 | -0.006 |
+
+Both measure the 14 to 15 step at 0.050 dB (420 MHz) and 0.038 dB (440 MHz), and 0.038 dB is the
+sweep's smallest step.
+
 ## Switch size, code span and efficiency
 
 The stretch efficiency wants a wider unit and the code span a narrower one. The span is set by code
 1, a single unit against R_E, and the efficiency by code 15, fifteen units in parallel, so with
 binary weights the two move against each other. Each row below comes from
 `tools/switch_trade.sh W C1` on schematic netlist copies with every unit at W and C1 at the side
-given (commit c283572, damping capacitor included). Efficiency is at ss_hot, total power and span
-at tt.
+given (commits c283572 and 8adef1a, damping capacitor included). Efficiency is at ss_hot, total
+power and span at tt.
 
-TRADE_TABLE
+| Unit W (um) | C1 (um) | Efficiency, 420 / 440 MHz (%) | Total power (mW) | Code span (dB) |
+|---|---|---|---|---|
+| 1.3 | 7.6 | 62.8 / 65.7 | 0.467 | 10.02 |
+| 2.2 | 7.3 | 69.5 / 71.6 | 0.501 | 6.98 |
+| 2.6 | 7.1 | 71.0 / 72.9 | 0.514 | 6.16 |
+| 3.0 | 7.0 | 72.1 / 74.0 | 0.526 | 5.48 |
+
+The `fsk` and `codes` runs had the predriver's output pfet at 0.64 um. The `pa` runs had it at
+1.0 um, except at W = 3.0 um. At W = 2.2 um a scratch run with the 0.64 um pfet also gave 69.5 % at
+420 MHz, so the table does not depend on it.
 
 The 70 % stretch with a point of margin needs about W = 3 um, which puts the span near 5.5 dB,
-below the specification's 6 dB. Doubling the unit's output inverter (1.28/0.84 um) gained only
-0.1 point at W = 2.2 um, and C1 from 6.4 to 7.6 um moved the efficiency by under 0.4 point at
-W = 2.4 um, so the switch's edges and its turn-on voltage are not what limits it. We chose
+below the specification's 6 dB. Three attempts at the stretch were recorded besides the width: doubling the unit's output
+inverter (1.28/0.84 um) gained only 0.1 point at W = 2.2 um, C1 from 6.4 to 7.6 um moved the
+efficiency by under 0.4 point at W = 2.4 um (both scratch netlist copies, `pa` at ss_hot), and
+the 1.0 um output pfet of the final predriver changed nothing on the schematic. The switch's edges
+and its turn-on voltage are therefore not what limits it. We chose
 W = 2.2 um. Extracted, the unit measures 366 ohm at tt (`switch_block`), 15 % below the
 schematic's 431 ohm, because Magic's devices carry no nrd and nrs, so the extracted span is lower
 than the schematic's. Its extracted figures are in the README.
@@ -181,7 +206,7 @@ than the schematic's. Its extracted figures are in the README.
 
 Extraction added about 35 fF to the drain: 32 fF in the switch array's drain strap over
 the unit row (`switch_block` drain_cap_ff 58.6 fF extracted against 26.6 fF on the schematic at
-tt, pitch 4.6 um) and the damping capacitor's floating bottom plate. With C1 left at 7.6 um the
+tt, pitch 4.6 um) and the damping capacitor's floating bottom plate. With C1 left at 7.6 um (and the switch array still at a 5.52 um pitch) the
 drain turned on at 0.23 V (420 MHz) and 0.27 V (440 MHz) at tt, against 0.107 and 0.064 V on the
 schematic at W = 2.2 um. Scratch runs of C1 at 6.6, 6.0 and 5.4 um (the extracted soft_cap
 netlist with the MIM resized) gave 0.169, 0.139 and 0.116 V at 420 MHz with the efficiency within
@@ -189,9 +214,22 @@ netlist with the MIM resized) gave 0.169, 0.139 and 0.116 V at 420 MHz with the 
 
 ## Predriver energy after extraction
 
-The extracted predriver takes 839 fJ a carrier cycle at tt (`driver_block`), against 425 fJ on
-the schematic. The car_buf trunk carries 49 fF of wiring, clk_b 21 fF and clk 8.5 fF, and all of
-them switch every cycle. That is about 370 uW at 440 MHz, twice the 170 uW that the architecture's
-budget gave the predriver and gates, and it is the largest part of the core's power. The total
-power row still has room. The extracted gate duty is 47.9 % against 49.2 % on the schematic,
-because the car-to-gate path is 274 ps slower.
+The extracted predriver takes 869 fJ a carrier cycle at tt (`driver_block` in the CI run of commit
+64bbd5b), against 425 fJ on the schematic with the earlier 0.64 um output pfet (`signoff sim
+signoff/predriver.toml driver_block --corner tt --schematic`, commit c283572). The car_buf trunk
+carries 49 fF of wiring, clk_b 21 fF and clk 8.5 fF, and all of them switch every cycle. That is
+about 380 uW at 440 MHz, more than twice the 170 uW that the architecture's budget gave the
+predriver and gates, and it is the largest part of the core's power. The total power row still
+has room. The extracted gate duty is 48.7 % at tt, and the car-to-gate path is about 270 ps slower
+than on the schematic.
+
+## Strap resistance
+
+Sign-off extracts capacitance only. One run with the switch array extracted with resistance as
+well (`tools/switch_rc.sh`, pa bench at ss_hot, commit 46f7f36) gave 67.2 % (420 MHz) and 69.8 %
+(440 MHz), against 70.0 % and 72.2 % from the capacitance-only pa rows of a `signoff run` of the
+same commit. The loss of about 2.5 points is far more than the drain and source straps alone
+explain (metal 3 and 4 over 69 um, well under 1 ohm), so most of it must sit in the device
+connections that Magic's resistance extraction splits out. It has not been traced further. Until
+it is, the stretch efficiency counts as met only on the capacitance-only extraction, and the
+binding 50 % row keeps about 17 points of margin even with it.
