@@ -183,9 +183,9 @@ bench rather than by a reading, and has not had a review of its own.
    * - D5
      - CI time grows once the rows run extracted.
      - serious
-     - Each deck's CPU time per simulated ns on the extracted netlists is recorded in the design
-       notes.
-     - CI run time, printed by ``.ci/run``
+     - Each deck's time per simulated ns on the extracted netlists is recorded in the design
+       notes, from the wall time of each run in CI (one thread a run, eight runs on eight cores).
+     - CI run time, printed by ``.ci/run`` (3230 s for commit 74be8be, over the 30-minute aim)
    * - D6
      - The stretch efficiency is missed by 7 points at ss_hot.
      - minor
@@ -217,3 +217,8 @@ bench rather than by a reading, and has not had a review of its own.
        corner. One resistance-and-capacitance extraction of the switch array at ss_hot is recorded
        in the design notes.
      - ``switch_array`` configuration, design notes
+
+With the three cells extracted, the ``code_step_arrival`` row of case S3 is missed at ss_hot and
+ss_cold, while the same case on the schematics passes. The cause is open and the row stands in
+``signoff/pending``, with the design notes' record of the failing waveform and of one fix that did
+not work.

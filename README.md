@@ -19,43 +19,70 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
 
 ## Results
 
-Every figure below comes from the CI run of commit fd9879a (`signoff run signoff/reeftx.toml`,
-29 rows at tt, ss_hot, ss_cold and ff_cold as each row sets, on the schematic netlists with wire
-estimates). No block is drawn yet, so none is from an extracted layout. The verdict was SIGNOFF
-OPEN: the rows of the model, the sequencer and its flow are not built yet and stand in
-`signoff/pending`.
+Every figure of the extracted column comes from the CI run of commit 74be8be (`signoff run` on
+every configuration in `signoff/`), with the switch array, predriver and soft cap drawn and
+extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
+column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of
+1.3 um, and is kept for comparison. The verdict of `signoff/reeftx.toml` is SIGNOFF OPEN: the
+model, the sequencer and its flow are not built yet, and three project rows are missed, all of them
+listed in `signoff/pending`.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output power at code 15 | at least -16 dBm | -11.07 dBm | ss_hot, 440 MHz |
-| Drain efficiency at code 15 | at least 50 % | 62.9 % | ss_hot, 420 MHz |
-| Second harmonic at the antenna | at most -30 dBc | -36.6 dBc | ff_cold, 420 MHz |
-| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | ss_hot |
-| Same, ten mismatch samples | at least 40 % | 45.5 % | tt |
-| Third-cycle period error after a data edge | at most 2 % | 0.99 % | ss_hot |
-| Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | every corner |
-| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | tt |
-| Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | tt |
-| Power span, code 1 to 15 | at least 6 dB | 11.1 dB | tt |
-| Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | tt |
-| Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns (carriers 400 ns late) | ss_hot |
-| Bias loop phase margin | at least 45 deg | 87.4 deg | ss_hot |
-| Output power, stretch | at least -13 dBm | -11.07 dBm | ss_hot |
-| Drain efficiency, stretch | at least 70 % | 62.9 %, missed | ss_hot |
+| Row | Limit | First cut, schematic | Extracted | Where, extracted |
+|---|---|---|---|---|
+| Output power at code 15 | at least -16 dBm | -11.07 dBm | -10.26 dBm | ss_hot, 440 MHz |
+| Drain efficiency at code 15 | at least 50 % | 62.9 % | 70.1 % | ss_hot, 420 MHz |
+| Second harmonic at the antenna | at most -30 dBc | -36.6 dBc | -36.6 dBc | ff_cold, 420 MHz |
+| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | 44.6 % | ss_cold |
+| Same, ten mismatch samples | at least 40 % | 45.5 % | 43.4 % | tt |
+| Third-cycle period error after a data edge | at most 2 % | 0.99 % | 0.99 % | tt |
+| Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
+| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | 0.729 mW (36.5 pJ/bit) | tt |
+| Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | 0.038 dB | tt |
+| Power span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.37 dB | tt |
+| Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.0 mV | tt |
+| Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns (18 ns after the carriers start) | ss_hot |
+| Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
+| Output power, stretch | at least -13 dBm | -11.07 dBm | -10.26 dBm | ss_hot, 440 MHz |
+| Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.1 % | ss_hot, 420 MHz |
 
-The project adds its own rows for the select timing, the code steps and the drain stress:
+The first cut's smallest power step was measurement error, and the sweep now agrees with steady
+runs within 0.006 dB (design notes). The unit switch grew from 1.3 to 2.2 um for the efficiency,
+which costs code span. The total power rose by 0.24 mW, most of it in the extracted predriver's
+wiring.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Select settled before the earlier carrier fall | at least 0.2 ns | 0.78 ns | ss_cold |
-| Same, ten mismatch samples | at least 0.2 ns | 0.92 ns | tt |
-| Same, 440 MHz carrier 150 ps early or late | at least 0.2 ns | 0.62 ns | ss_cold, 150 ps early |
-| Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | ss_cold, 150 ps early |
-| Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | tt |
-| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | ss_hot |
-| Gate skew between code bits | at most 20 ps | 7.1 ps | tt |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | ff_cold |
-| Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | ss_hot |
+The project adds its own rows:
+
+| Row | Limit | First cut, schematic | Extracted | Where, extracted |
+|---|---|---|---|---|
+| Select settled before the earlier carrier fall | at least 0.2 ns | 0.78 ns | 0.78 ns | ss_cold |
+| Same, ten mismatch samples | at least 0.2 ns | 0.92 ns | 0.92 ns | tt |
+| Same, 440 MHz carrier 150 ps early or late | at least 0.2 ns | 0.62 ns | 0.62 ns | ss_cold, 150 ps early |
+| Same, tone select alone, 30 mismatch samples | at least 0.2 ns | | 0.91 ns | tt |
+| Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | 39.7 %, missed | ss_cold, 150 ps early |
+| Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | 46.4 % | tt |
+| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | 10.5 %, missed | ss_cold, 0.9 ns |
+| Gate skew between code bits | at most 20 ps | 7.1 ps | 0.31 ps | tt |
+| Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | | 118 ps, missed | tt |
+| Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | 1.42 V | ff_cold, 420 MHz |
+| Peak drain voltage after en falls at code 15 | at most 1.8 V | | 1.36 V | ff_cold, 420 MHz |
+| Gate voltage once en has fallen at code 15 | at most 0.1 V | | 1.4 mV | ff_cold, 420 MHz |
+| Gate voltage at code 0 with en low, masters set at power-up | at most 0.1 V | | 0.97 mV | ss_hot |
+| Gate voltage through the first carrier cycles after en rises | at most 0.1 V | | 1.0 mV | ss_hot |
+| Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | 0.08 mV | ss_hot |
+| Carrier buffer output with no carrier, 30 mismatch samples | at most 0.1 V | | 0.78 uV | tt and ss_cold |
+
+Each drawn cell is signed off alone in its own configuration, DRC clean in the kit's KLayout deck
+and Magic's full rules, LVS matched, with one row from its block bench at tt, ss_hot and ff_cold.
+All three end in SIGNOFF PASS in the same CI run.
+
+| Cell | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| `switch_array` | on-resistance at code 15 | at most 50 ohm | 36.0 ohm, ss_hot | 690.6 um2 |
+| `predriver` | gate skew at code 15 | at most 20 ps | 0.29 ps, ss_hot | 2503.6 um2 |
+| `soft_cap` | capacitance at 430 MHz with its wiring | 60 to 100 fF | 70.3 fF at ff_cold, 87.7 fF at ss_hot | 896.1 um2 |
+
+The planted layout fault (a predriver unit tapped from its neighbour's code trunk) is caught by
+LVS in the predriver's configuration.
 
 ## Use
 

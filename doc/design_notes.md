@@ -132,13 +132,18 @@ for 1 pF and 2 um, and 1.47 V for 0.47 pF and 4 um. The committed schematic gave
 nfet is off and the capacitor floats on its bottom plate, which adds about 14 fF in series with
 Cdamp to the drain (extracted `soft_cap`).
 
+With the three cells extracted, the drain peaks at 1.36 V after `en` falls (ff_cold, 420 MHz), and
+at no more than 1.17 V at the other corners (CI run of commit 74be8be).
+
 ## Unit clear through a delay
 
 The unit latches clear through about 50 kohm of res_high_po and a 100 fF MIM, about 3 ns to half
 supply, so that a pulse running when `en` falls ends normally. The master latches clear at once
 and their clock is held off, so the units take code 0 at the next low half of the carrier. The
 delayed clear holds the gates low when the carrier is absent, and bounds the on-time when a
-carrier stops high.
+carrier stops high. At ss_cold the units miss the first low half, one more pulse starts, and the
+delayed clear cuts it to 26 % of a period (420 MHz, `clear` bench in the CI run of commit 74be8be).
+The damping capacitor holds the drain at 1.06 V there, so the cut pulse does no harm.
 
 A copy of the predriver without the four master clears (scratch run of the `enable` bench at tt,
 masters forced set) still passed, because the delayed unit clear outlasts the first high half of
@@ -230,6 +235,69 @@ well (`tools/switch_rc.sh`, pa bench at ss_hot, commit 46f7f36) gave 67.2 % (420
 (440 MHz), against 70.0 % and 72.2 % from the capacitance-only pa rows of a `signoff run` of the
 same commit. The loss of about 2.5 points is far more than the drain and source straps alone
 explain (metal 3 and 4 over 69 um, well under 1 ohm), so most of it must sit in the device
-connections that Magic's resistance extraction splits out. It has not been traced further. Until
-it is, the stretch efficiency counts as met only on the capacitance-only extraction, and the
-binding 50 % row keeps about 17 points of margin even with it.
+connections that Magic's resistance extraction splits out. It has not been traced further. The
+stretch efficiency (70.1 % at ss_hot in the CI run of commit 74be8be) is therefore met on the
+capacitance-only extraction alone, while the binding 50 % row keeps about 17 points of margin
+either way.
+
+## Code steps cut a pulse at slow corners
+
+With the predriver extracted, the `codestep` bench cuts the last gate pulse of the bits that turn
+off at a 7 to 8 step. The CI run of commit 64bbd5b measured 10.5 to 17.9 % at ss_cold and 17.7 to
+20.6 % at ss_hot for code arrivals 0.3 to 0.9 ns after the reference edge, against 46.3 to 47.6 %
+at tt and ff_cold. The same case on the schematics gives 46.3 % at ss_cold, 0.9 ns (`signoff sim
+signoff/reeftx.toml codestep --corner ss_cold --at code_delay=0.9e-9 --schematic`, commit 74be8be),
+so the wiring of the drawn predriver causes it. In the record at ss_cold, bits 0 to 2 end with a
+524 ps pulse while bit 3 turns on two cycles later, so a unit latch is still written after its
+NAND has started the pulse.
+
+We took it for a race between the masters opening (clk rising at the head) and the far units
+closing (clk_b falling at the end of its trunk). Doubling the clk_b inverter's nfet to 0.84 um and
+halving the clk NOR's pfets to 0.42 um made ss_cold worse (3.7 to 16.2 %) and ss_hot mixed
+(14.0 to 35.0 %), so the change was taken back and the cause is still open. The row stands in
+`signoff/pending` with its best figure of 10.5 %.
+
+## Gate skew under mismatch
+
+The predriver's gate edges spread by 0.13 ps at tt without mismatch, but by 52 to 118 ps over 30
+mismatch samples of `driver_block` (CI run of commit 64bbd5b). The unit chains are at minimum size
+(0.42 um NAND and latch devices), so their threshold mismatch moves each unit's delay by tens of
+picoseconds. A unit 50 ps late costs about 1 % of the output power. The row stands in
+`signoff/pending` until the unit chains are sized for matching.
+
+## Gate pulse with the carrier 150 ps early
+
+At ss_cold with the 440 MHz carrier 150 ps early, the shortest gate pulse at a data edge is 39.7 %
+(CI run of commit 64bbd5b), against 42.8 % on the first cut's schematic. The extracted predriver
+narrows the gate pulse at slow, cold corners (41.4 % steady duty at slow_cold in the crossings
+run). The 1.0 um output pfet raised the nominal ss_cold case from 42.7 % (a `signoff run` of commit
+46f7f36) to 44.6 % (CI run of commit 64bbd5b) but left this one
+0.3 point short.
+
+## Deck timings
+
+Each deck's wall time a run in the CI run of commit 74be8be, with the switch array, predriver and
+soft cap extracted and eight runs at once on eight cores (`python3 tools/deck_times.py
+build/signoff/reeftx/spec`). Seconds a run include the deck's start-up. The whole CI run took
+3230 s on this machine, over its 30-minute aim, and the single 1553 ns `codes` run alone took
+27 minutes.
+
+| Bench | Runs | Simulated ns a run | Seconds a run | Seconds per ns |
+|---|---|---|---|---|
+| pa | 8 | 150 | 266 | 1.78 |
+| edge | 22 | 175 | 294 | 1.68 |
+| codes | 1 | 1553 | 1644 | 1.06 |
+| fsk | 4 | 1050 | 1034 | 0.99 |
+| startup | 4 | 1400 | 526 | 0.38 |
+| codestep | 12 | 215 | 340 | 1.58 |
+| clear | 8 | 114 | 186 | 1.63 |
+| enable | 4 | 120 | 95 | 0.79 |
+| driver_block | 30 | 30 | 53 | 1.78 |
+| select_block | 30 | 108 | 17 | 0.16 |
+| buffer_idle | 60 | no transient | 1 | |
+| loop | 4 | no transient | 1 | |
+
+The decks with the whole core run at 1.0 to 1.8 s per simulated ns, about twice the schematic's
+0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's 1122
+extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split it or
+shorten its bits.
