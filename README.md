@@ -69,7 +69,7 @@ The project adds its own rows:
 | Gate voltage at code 0 with en low, masters set at power-up | at most 0.1 V | | 0.97 mV | ss_hot |
 | Gate voltage through the first carrier cycles after en rises | at most 0.1 V | | 1.0 mV | ss_hot |
 | Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | 0.08 mV | ss_hot |
-| Carrier buffer output with no carrier, 30 mismatch samples | at most 0.1 V | | 0.78 uV | tt and ss_cold |
+| Carrier buffer output with no carrier, 30 mismatch samples at tt and ss_cold | at most 0.1 V | | 0.78 uV | tt |
 
 Each drawn cell is signed off alone in its own configuration, DRC clean in the kit's KLayout deck
 and Magic's full rules, LVS matched, with one row from its block bench at tt, ss_hot and ff_cold.
