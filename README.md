@@ -19,7 +19,7 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
 
 ## Results
 
-Every figure of the extracted column comes from the CI run of commit 74be8be (`signoff run` on
+Every figure of the extracted column comes from the clean-clone `.ci/run` of commit 74be8be (`signoff run` on
 every configuration in `signoff/`), with the switch array, predriver and soft cap drawn and
 extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
 column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of

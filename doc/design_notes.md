@@ -133,7 +133,7 @@ nfet is off and the capacitor floats on its bottom plate, which adds about 14 fF
 Cdamp to the drain (extracted `soft_cap`).
 
 With the three cells extracted, the drain peaks at 1.36 V after `en` falls (ff_cold, 420 MHz), and
-at no more than 1.17 V at the other corners (CI run of commit 74be8be).
+at no more than 1.17 V at the other corners (clean-clone `.ci/run` of commit 74be8be).
 
 ## Unit clear through a delay
 
@@ -142,7 +142,7 @@ supply, so that a pulse running when `en` falls ends normally. The master latche
 and their clock is held off, so the units take code 0 at the next low half of the carrier. The
 delayed clear holds the gates low when the carrier is absent, and bounds the on-time when a
 carrier stops high. At ss_cold the units miss the first low half, one more pulse starts, and the
-delayed clear cuts it to 26 % of a period (420 MHz, `clear` bench in the CI run of commit 74be8be).
+delayed clear cuts it to 26 % of a period (420 MHz, `clear` bench in the clean-clone `.ci/run` of commit 74be8be).
 The damping capacitor holds the drain at 1.06 V there, so the cut pulse does no harm.
 
 A copy of the predriver without the four master clears (scratch run of the `enable` bench at tt,
@@ -163,7 +163,7 @@ On the first cut (schematic, unit W = 1.3 um) the new sweep read code 15 at -9.1
 against -9.161 and -10.000 dBm from the steady `pa` runs, and the 14 to 15 steps at 0.098 dB
 (420 MHz) and 0.077 dB (440 MHz), the steady runs' values.
 
-On the final design, with the three cells extracted, the sweep of the CI run of commit 64bbd5b
+On the final design, with the three cells extracted, the sweep of the clean-clone `.ci/run` of commit 64bbd5b
 agrees with steady `pa` runs at codes 14 and 15 (`signoff sim signoff/reeftx.toml pa --corner tt
 --at code=14,15`, same commit) within 0.006 dB:
 
@@ -236,14 +236,14 @@ well (`tools/switch_rc.sh`, pa bench at ss_hot, commit 46f7f36) gave 67.2 % (420
 same commit. The loss of about 2.5 points is far more than the drain and source straps alone
 explain (metal 3 and 4 over 69 um, well under 1 ohm), so most of it must sit in the device
 connections that Magic's resistance extraction splits out. It has not been traced further. The
-stretch efficiency (70.1 % at ss_hot in the CI run of commit 74be8be) is therefore met on the
+stretch efficiency (70.1 % at ss_hot in the clean-clone `.ci/run` of commit 74be8be) is therefore met on the
 capacitance-only extraction alone, while the binding 50 % row keeps about 17 points of margin
 either way.
 
 ## Code steps cut a pulse at slow corners
 
 With the predriver extracted, the `codestep` bench cuts the last gate pulse of the bits that turn
-off at a 7 to 8 step. The CI run of commit 64bbd5b measured 10.5 to 17.9 % at ss_cold and 17.7 to
+off at a 7 to 8 step. The clean-clone `.ci/run` of commit 64bbd5b measured 10.5 to 17.9 % at ss_cold and 17.7 to
 20.6 % at ss_hot for code arrivals 0.3 to 0.9 ns after the reference edge, against 46.3 to 47.6 %
 at tt and ff_cold. The same case on the schematics gives 46.3 % at ss_cold, 0.9 ns (`signoff sim
 signoff/reeftx.toml codestep --corner ss_cold --at code_delay=0.9e-9 --schematic`, commit 74be8be),
@@ -260,7 +260,7 @@ halving the clk NOR's pfets to 0.42 um made ss_cold worse (3.7 to 16.2 %) and ss
 ## Gate skew under mismatch
 
 The predriver's gate edges spread by 0.13 ps at tt without mismatch, but by 52 to 118 ps over 30
-mismatch samples of `driver_block` (CI run of commit 64bbd5b). The unit chains are at minimum size
+mismatch samples of `driver_block` (clean-clone `.ci/run` of commit 64bbd5b). The unit chains are at minimum size
 (0.42 um NAND and latch devices), so their threshold mismatch moves each unit's delay by tens of
 picoseconds. A unit 50 ps late costs about 1 % of the output power. The row stands in
 `signoff/pending` until the unit chains are sized for matching.
@@ -268,15 +268,15 @@ picoseconds. A unit 50 ps late costs about 1 % of the output power. The row stan
 ## Gate pulse with the carrier 150 ps early
 
 At ss_cold with the 440 MHz carrier 150 ps early, the shortest gate pulse at a data edge is 39.7 %
-(CI run of commit 64bbd5b), against 42.8 % on the first cut's schematic. The extracted predriver
+(clean-clone `.ci/run` of commit 64bbd5b), against 42.8 % on the first cut's schematic. The extracted predriver
 narrows the gate pulse at slow, cold corners (41.4 % steady duty at slow_cold in the crossings
 run). The 1.0 um output pfet raised the nominal ss_cold case from 42.7 % (a `signoff run` of commit
-46f7f36) to 44.6 % (CI run of commit 64bbd5b) but left this one
+46f7f36) to 44.6 % (clean-clone `.ci/run` of commit 64bbd5b) but left this one
 0.3 point short.
 
 ## Deck timings
 
-Each deck's wall time a run in the CI run of commit 74be8be, with the switch array, predriver and
+Each deck's wall time a run in the clean-clone `.ci/run` of commit 74be8be, with the switch array, predriver and
 soft cap extracted and eight runs at once on eight cores (`python3 tools/deck_times.py
 build/signoff/reeftx/spec`). Seconds a run include the deck's start-up. The whole CI run took
 3230 s on this machine, over its 30-minute aim, and the single 1553 ns `codes` run alone took
