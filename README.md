@@ -128,7 +128,7 @@ tt` runs one bench at one corner and prints its figures.
 The leaf cells are xschem schematics in `xschem/`, and the switch array, predriver and soft cap
 are drawn by the scripts in `layout/`. The figures come from the block benches at tt
 (`signoff sim signoff/reeftx.toml BENCH --corner tt --samples 0` at commit 46f7f36 for
-`buffer_block`, `buffer_idle`, `select_block`, `switch_block` and `cap_block`, and the CI run of
+`buffer_block`, `buffer_idle`, `select_block`, `switch_block` and `cap_block`, and the clean-clone `.ci/run` of
 commit 64bbd5b, `signoff run signoff/predriver.toml`, for `driver_block`), extracted with
 capacitance for the drawn cells. The top level `reeftx_core` and the off-core network (pad, bond
 wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in `spice/`.

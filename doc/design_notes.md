@@ -219,7 +219,7 @@ netlist with the MIM resized) gave 0.169, 0.139 and 0.116 V at 420 MHz with the 
 
 ## Predriver energy after extraction
 
-The extracted predriver takes 869 fJ a carrier cycle at tt (`driver_block` in the CI run of commit
+The extracted predriver takes 869 fJ a carrier cycle at tt (`driver_block` in the clean-clone `.ci/run` of commit
 64bbd5b), against 425 fJ on the schematic with the earlier 0.64 um output pfet (`signoff sim
 signoff/predriver.toml driver_block --corner tt --schematic`, commit c283572). The car_buf trunk
 carries 49 fF of wiring, clk_b 21 fF and clk 8.5 fF, and all of them switch every cycle. That is
