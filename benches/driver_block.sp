@@ -15,8 +15,8 @@ Vcar_in car_in 0 pulse({vdd} 0 {start} 100p 100p {period/2-100p} {period})
 Xcar_drive car_in 0 0 drive drive car sky130_fd_sc_hd__inv_2
 
 * CODE AND ENABLE
-* en clears every latch at power-up, then falls again 0.3 ns into the ninth carrier pulse,
-* while every gate is high.
+* en clears every latch at power-up, then falls again 0.3 ns after the ninth carrier rise,
+* before or during that cycle's gate pulse depending on the corner.
 Vcode code_source 0 {vdd}
 Rcode0 code_source code0 200
 Rcode1 code_source code1 200

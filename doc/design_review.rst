@@ -163,7 +163,9 @@ bench rather than by a reading, and has not had a review of its own.
      - Input ``en``. While it is low the masters are cleared at once and their clock is held off,
        and the unit latches are cleared through a 3 ns RC delay.
      - ``enable`` bench at every corner, masters forced set for the operating point (rows
-       ``gates_while_disabled`` and ``gates_at_enable``)
+       ``gates_while_disabled`` and ``gates_at_enable``). A scratch copy without the master
+       clears also passed, because the delayed unit clear covers power-up; the master clears are
+       exercised by the ``clear`` bench
    * - D3
      - A reset during transmission can stop the carrier with the gates high.
      - serious
