@@ -8,9 +8,9 @@ set trunk_width 0.3
 array set unit_size {
     Mcp {0.42 0.15}  Mcn {0.42 0.15}
     Mset {0.64 0.15} Mreset {0.64 0.15} Mclk {0.42 0.15} Mclr {0.42 0.15}
-    Mkp {0.42 0.5}   Mkn {0.42 0.15}   Mfp {0.42 0.5}   Mfn {0.42 0.15}
-    Mpa {0.42 0.15}  Mpb {0.42 0.15}   Mna {0.42 0.15}  Mnb {0.42 0.15}
-    Mop {1.0 0.15}   Mon {0.42 0.15}
+    Mkp {0.42 0.5}   Mkn {0.42 0.15}   Mfp {0.42 0.3}   Mfn {0.42 0.15}
+    Mpa {0.84 0.15}  Mpb {0.42 0.15}   Mna {1.26 0.15}  Mnb {0.84 0.15}
+    Mop {1.0 0.15}   Mon {0.64 0.15}
 }
 
 # unit instance driving each position, left to right
@@ -31,8 +31,8 @@ array set master_size {
 }
 array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn by bit
 array set control_size {
-    Mp1 {0.84 0.15}  Mn1 {0.42 0.15}  Mp2 {1.68 0.15}  Mn2 {0.84 0.15}
-    Mp3 {0.55 0.15}  Mn3 {0.42 0.15}  Mp4 {0.84 0.15}  Mn4 {0.42 0.15}
+    Mp1 {1.26 0.15}  Mn1 {0.64 0.15}  Mp2 {4.2 0.15}   Mn2 {2.1 0.15}
+    Mp3 {1.65 0.15}  Mn3 {0.84 0.15}  Mp4 {0.84 0.15}  Mn4 {0.42 0.15}
     Mp4e {0.84 0.15} Mn4e {0.42 0.15} Mpen {0.84 0.15} Mnen {0.42 0.15}
     Mpd1 {0.42 0.15} Mnd1 {0.42 0.15} Mpd2 {0.84 0.15} Mnd2 {0.42 0.15}
 }
@@ -678,7 +678,8 @@ riser $top_end_x $top_end_y $clk_y $en_b_y
 
 lassign $delay_cap cap_w cap_l
 set cap_x [expr {$delay_x1 + 0.1}]
-set cap_y [expr {$head_base + 4.5}]
+# placed so that the head's vss rail runs under the bottom plate's bare strip, where the via2 lands
+set cap_y [expr {[dict get $head_plan rail_vss] - 5.66}]
 box [on_grid $cap_x]um [on_grid $cap_y]um [on_grid $cap_x]um [on_grid $cap_y]um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cd w $cap_w l $cap_l
 # The generator's top plate reaches to 0.4 um from the cell's left side. The bottom plate is

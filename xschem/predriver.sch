@@ -29,42 +29,42 @@ C {opin.sym} -600 500 0 0 {name=p21 lab=g3_5}
 C {opin.sym} -600 540 0 0 {name=p22 lab=g3_6}
 C {opin.sym} -600 580 0 0 {name=p23 lab=g3_7}
 T {CARRIER BUFFER} -300 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=Mp1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=Mp1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l12 lab=car}
 C {lab_pin.sym} -280 -270 0 0 {name=l13 lab=car_b}
 C {lab_pin.sym} -280 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -280 -300 0 0 {name=l15 lab=vdd}
-T {small, keeps the car input under 10 fF} -260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=Mn1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {keeps the car input under 10 fF while driving the wide second stage} -260 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -150 0 0 {name=Mn1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -150 0 0 {name=l16 lab=car}
 C {lab_pin.sym} -280 -180 0 0 {name=l17 lab=car_b}
 C {lab_pin.sym} -280 -120 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -280 -150 0 0 {name=l19 lab=vss}
 T {half of Mp1} -260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mp2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mp2 L=0.15 W=4.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l20 lab=car_b}
 C {lab_pin.sym} 20 -270 0 0 {name=l21 lab=car_buf}
 C {lab_pin.sym} 20 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 20 -300 0 0 {name=l23 lab=vdd}
-T {drives 15 NAND inputs and the clock inverter} 40 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=Mn2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives 49 fF of trunk, 15 NAND inputs and the clock inverter with a sharp edge: a slow edge turns threshold mismatch in the units into gate skew} 40 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=Mn2 L=0.15 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l24 lab=car_b}
 C {lab_pin.sym} 20 -180 0 0 {name=l25 lab=car_buf}
 C {lab_pin.sym} 20 -120 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l27 lab=vss}
 T {half of Mp2} 40 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mp3 L=0.15 W=1.65 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l28 lab=car_buf}
 C {lab_pin.sym} 320 -270 0 0 {name=l29 lab=clk_b}
 C {lab_pin.sym} 320 -330 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 320 -300 0 0 {name=l31 lab=vdd}
-T {clk_b lags car_buf, so the latches open only after the gates fall} 340 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mn3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {opens the units soon after the carrier falls, so a code bit is written before the next rise; 15 clock gates and 21 fF of trunk} 340 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mn3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -150 0 0 {name=l32 lab=car_buf}
 C {lab_pin.sym} 320 -180 0 0 {name=l33 lab=clk_b}
 C {lab_pin.sym} 320 -120 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 320 -150 0 0 {name=l35 lab=vss}
-T {minimum} 340 -160 0 0 0.2 0.2 {}
+T {shuts the units soon after the carrier rises} 340 -160 0 0 0.2 0.2 {}
 T {MASTER LATCHES} -700 -1700 0 0 0.2 0.2 {}
 T {Each master takes its code bit while the carrier is high and hands it to the unit latches at the falling edge.
 A code that arrives just before a rising edge then waits a cycle instead of cutting the first gate pulse.} -700 -1660 0 0 0.2 0.2 {}
