@@ -187,7 +187,7 @@ bench rather than by a reading, and has not had a review of its own.
      - serious
      - Each deck's time per simulated ns on the extracted netlists is recorded in the design
        notes, from the wall time of each run in CI (one thread a run, eight runs on eight cores).
-     - CI run time, printed by ``.ci/run`` (3230 s for commit 74be8be, over the 30-minute aim)
+     - CI run time, printed by ``.ci/run`` (2934 s for commit 2ea8335, over the 30-minute aim)
    * - D6
      - The stretch efficiency is missed by 7 points at ss_hot.
      - minor
@@ -220,7 +220,8 @@ bench rather than by a reading, and has not had a review of its own.
        in the design notes.
      - ``switch_array`` configuration, design notes
 
-With the three cells extracted, the ``code_step_arrival`` row of case S3 is missed at ss_hot and
-ss_cold, while the same case on the schematics passes. The cause is open and the row stands in
-``signoff/pending``, with the design notes' record of the failing waveform and of one fix that did
-not work.
+With the three cells extracted, the ``code_step_arrival`` row of case S3 was first missed at ss_hot
+and ss_cold, while the same case on the schematics passed. The units' clock rose too late and a
+written 1 reached the latch too slowly; the design notes record the waveform, the attempt that did
+not work and the repair (a stronger clock inverter and a shorter keeper pfet), after which the row
+is met at every corner.

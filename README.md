@@ -19,36 +19,37 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
 
 ## Results
 
-Every figure of the extracted column comes from the clean-clone `.ci/run` of commit 74be8be (`signoff run` on
+Every figure of the extracted column comes from the clean-clone `.ci/run` of commit 2ea8335 (`signoff run` on
 every configuration in `signoff/`), with the switch array, predriver and soft cap drawn and
 extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
 column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of
 1.3 um, and is kept for comparison. The verdict of `signoff/reeftx.toml` is SIGNOFF OPEN: the
-model, the sequencer and its flow are not built yet, and three project rows are missed, all of them
-listed in `signoff/pending`.
+model, the sequencer and its flow are not built yet and are listed in `signoff/pending`; every other
+row is met.
 
 | Row | Limit | First cut, schematic | Extracted | Where, extracted |
 |---|---|---|---|---|
-| Output power at code 15 | at least -16 dBm | -11.07 dBm | -10.26 dBm | ss_hot, 440 MHz |
-| Drain efficiency at code 15 | at least 50 % | 62.9 % | 70.1 % | ss_hot, 420 MHz |
+| Output power at code 15 | at least -16 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
+| Drain efficiency at code 15 | at least 50 % | 62.9 % | 70.4 % | ss_hot, 420 MHz |
 | Second harmonic at the antenna | at most -30 dBc | -36.6 dBc | -36.6 dBc | ff_cold, 420 MHz |
-| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | 44.6 % | ss_cold |
-| Same, ten mismatch samples | at least 40 % | 45.5 % | 43.4 % | tt |
-| Third-cycle period error after a data edge | at most 2 % | 0.99 % | 0.99 % | tt |
+| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | 45.1 % | ss_hot |
+| Same, ten mismatch samples | at least 40 % | 45.5 % | 45.1 % | tt |
+| Third-cycle period error after a data edge | at most 2 % | 0.99 % | 1.03 % | ss_hot |
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
-| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | 0.729 mW (36.5 pJ/bit) | tt |
+| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | 0.833 mW (41.7 pJ/bit) | tt |
 | Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | 0.038 dB | tt |
-| Power span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.37 dB | tt |
-| Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.0 mV | tt |
+| Power span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.35 dB | tt |
+| Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.4 mV | tt |
 | Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns (18 ns after the carriers start) | ss_hot |
 | Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
-| Output power, stretch | at least -13 dBm | -11.07 dBm | -10.26 dBm | ss_hot, 440 MHz |
-| Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.1 % | ss_hot, 420 MHz |
+| Output power, stretch | at least -13 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
+| Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.4 % | ss_hot, 420 MHz |
 
-The first cut's smallest power step was measurement error, and the sweep now agrees with steady
-runs within 0.006 dB (design notes). The unit switch grew from 1.3 to 2.2 um for the efficiency,
-which costs code span. The total power rose by 0.24 mW, most of it in the extracted predriver's
-wiring.
+The first cut's smallest power step was measurement error; the new sweep agreed with steady runs
+within 0.006 dB on commit 64bbd5b (design notes). The unit switch grew from 1.3 to 2.2 um for the efficiency,
+which costs code span. The total power rose by 0.34 mW, most of it in the extracted predriver: its
+wiring, and the wider carrier buffer and unit devices that keep its gate edges together under
+mismatch and its latches in time at slow corners (design notes).
 
 The project adds its own rows:
 
@@ -58,17 +59,17 @@ The project adds its own rows:
 | Same, ten mismatch samples | at least 0.2 ns | 0.92 ns | 0.92 ns | tt |
 | Same, 440 MHz carrier 150 ps early or late | at least 0.2 ns | 0.62 ns | 0.62 ns | ss_cold, 150 ps early |
 | Same, tone select alone, 30 mismatch samples | at least 0.2 ns | | 0.91 ns | tt |
-| Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | 39.7 %, missed | ss_cold, 150 ps early |
-| Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | 46.4 % | tt |
-| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | 10.5 %, missed | ss_cold, 0.9 ns |
-| Gate skew between code bits | at most 20 ps | 7.1 ps | 0.31 ps | tt |
-| Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | | 118 ps, missed | tt |
+| Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | 43.3 % | ss_cold, 150 ps early |
+| Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | 45.7 % | tt |
+| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | 45.1 % | ss_hot, 0.3 ns |
+| Gate skew between code bits | at most 20 ps | 7.1 ps | 0.34 ps | tt |
+| Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | | 18.7 ps | tt |
 | Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | 1.42 V | ff_cold, 420 MHz |
 | Peak drain voltage after en falls at code 15 | at most 1.8 V | | 1.36 V | ff_cold, 420 MHz |
-| Gate voltage once en has fallen at code 15 | at most 0.1 V | | 1.4 mV | ff_cold, 420 MHz |
-| Gate voltage at code 0 with en low, masters set at power-up | at most 0.1 V | | 0.97 mV | ss_hot |
-| Gate voltage through the first carrier cycles after en rises | at most 0.1 V | | 1.0 mV | ss_hot |
-| Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | 0.08 mV | ss_hot |
+| Gate voltage once en has fallen at code 15 | at most 0.1 V | | 1.6 mV | ff_cold, 420 MHz |
+| Gate voltage at code 0 with en low, masters set at power-up | at most 0.1 V | | 1.4 mV | ff_cold |
+| Gate voltage through the first carrier cycles after en rises | at most 0.1 V | | 1.4 mV | ff_cold |
+| Gate voltage at code 15 with the carriers absent | at most 0.1 V | 0.04 mV | 0.05 mV | ss_hot |
 | Carrier buffer output with no carrier, 30 mismatch samples at tt and ss_cold | at most 0.1 V | | 0.78 uV | tt |
 
 Each drawn cell is signed off alone in its own configuration, DRC clean in the kit's KLayout deck
@@ -78,7 +79,7 @@ All three end in SIGNOFF PASS in the same CI run.
 | Cell | Row | Limit | Worst | Area |
 |---|---|---|---|---|
 | `switch_array` | on-resistance at code 15 | at most 50 ohm | 36.0 ohm, ss_hot | 690.6 um2 |
-| `predriver` | gate skew at code 15 | at most 20 ps | 0.29 ps, ss_hot | 2503.6 um2 |
+| `predriver` | gate skew at code 15 | at most 20 ps | 0.44 ps, ss_hot | 2766.3 um2 |
 | `soft_cap` | capacitance at 430 MHz with its wiring | 60 to 100 fF | 70.3 fF at ff_cold, 87.7 fF at ss_hot | 896.1 um2 |
 
 The planted layout fault (a predriver unit tapped from its neighbour's code trunk) is caught by
@@ -121,7 +122,7 @@ tt` runs one bench at one corner and prints its figures.
 |---|---|---|
 | `carrier_buffer` | 150 fF MIM coupling, first inverter biased by a skewed replica through 190 kohm of res_high_po, 100 to 150 mV below its trip point, three more inverters | duty 51.5 %, delay 192 ps, 32.4 uA, bias 133 mV below the trip point |
 | `tone_select` | reference buffer, static master-slave DFF on the reference rising edge, latch transparent while both carriers are high, transmission-gate 2:1 mux, output buffer | select settled 0.51 ns after the reference edge, 0.93 ns before the earlier carrier fall, output duty 51.7 % |
-| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit, one gate net per unit, and the `en` clear (masters at once, units through a 3 ns RC delay) | gate duty 48.7 %, skew 0.13 ps, 869 fJ a 440 MHz cycle |
+| `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit, one gate net per unit, and the `en` clear (masters at once, units through a 3 ns RC delay) | gate duty 49.6 %, skew 0.15 ps, 1104 fJ a 440 MHz cycle |
 | `switch_array` | 15 unit nfet_01v8 of W = 2.2 um, L = 0.15 um, each its own device, at a 4.6 um slice pitch | 24.4 ohm at code 15, 366 ohm a unit, 58.6 fF drain |
 | `soft_cap` | C1, cap_mim_m3_1 of 5.2 x 5.2 um, and a 22 x 22 um damping MIM switched onto the drain by a 2 um nfet while `en` is low | 78.6 fF, 537 fF with the damping MIM on |
 
@@ -129,14 +130,14 @@ The leaf cells are xschem schematics in `xschem/`, and the switch array, predriv
 are drawn by the scripts in `layout/`. The figures come from the block benches at tt
 (`signoff sim signoff/reeftx.toml BENCH --corner tt --samples 0` at commit 46f7f36 for
 `buffer_block`, `buffer_idle`, `select_block`, `switch_block` and `cap_block`, and the clean-clone `.ci/run` of
-commit 64bbd5b, `signoff run signoff/predriver.toml`, for `driver_block`), extracted with
+commit 2ea8335, `signoff run signoff/predriver.toml`, for `driver_block`), extracted with
 capacitance for the drawn cells. The top level `reeftx_core` and the off-core network (pad, bond
 wire, RF choke, series tank and L-match, inductor Q of 40) are SPICE in `spice/`.
 
 | Drawn cell | Size | Area |
 |---|---|---|
 | `switch_array` | 15 units and two dummies at 4.6 um | 690.6 um2 |
-| `predriver` | 17 slice positions at 4.6 um, head above the centre | 2503.6 um2 |
+| `predriver` | 17 slice positions at 4.6 um, head above the centre | 2766.3 um2 |
 | `soft_cap` | C1 and the damping MIM with its switch | 896.1 um2 |
 
 ## Ports of reeftx_core

@@ -3,7 +3,7 @@
 The locked corners move process, supply, temperature and the passives together. We ran every
 block bench once at four corners that take them apart, outside CI, with `make crossings`
 (configuration `crossings/reeftx_crossings.toml`, vpa at 0.35 V, the switch array, predriver and
-soft cap extracted with capacitance). Every figure below is from that run at commit 8adef1a, and
+soft cap extracted with capacitance). Every figure below is from that run at commit 8adef1a, except the second predriver table, and
 all 24 runs completed.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -51,6 +51,20 @@ for only 41.4 % of a period at 440 MHz. A run of the same bench at slow_cold wit
 with the bench's window fixed), and the pfet was widened to 1.0 um. The narrowest gate pulse at a data edge is held at 40 % or more by
 the `gate_pulse` row at ss_cold, which is the same process, supply and temperature with slow
 passives.
+
+The predriver was resized after this run (wider carrier buffer and clock inverter, NAND and
+output nfet above minimum; see the design notes). Its four runs were repeated on commit b821e04
+(`signoff sim crossings/reeftx_crossings.toml driver_block --corner CORNER`); the other benches do
+not contain it and were not rerun.
+
+| Corner | Gate duty (%) | Gate skew (ps) | Energy (fJ a cycle) | Clear to gates low (ps) |
+|---|---|---|---|---|
+| slow_cold | 47.6 | 0.39 | 897 | 1229 |
+| fast_hot | 49.8 | 0.17 | 918 | 1096 |
+| ff_rc_high | 49.9 | 0.13 | 1125 | 1042 |
+| ss_rc_low | 49.4 | 0.18 | 1096 | 1141 |
+
+The slow, cold gate duty rose from 41.4 to 47.6 %, at 23 to 33 % more energy a cycle.
 
 The first crossings run also showed that the `driver_block` window could open on a falling gate
 edge at slow corners, where the gate lags the carrier by more than 0.6 ns, and 60 measurements

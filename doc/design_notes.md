@@ -163,7 +163,7 @@ On the first cut (schematic, unit W = 1.3 um) the new sweep read code 15 at -9.1
 against -9.161 and -10.000 dBm from the steady `pa` runs, and the 14 to 15 steps at 0.098 dB
 (420 MHz) and 0.077 dB (440 MHz), the steady runs' values.
 
-On the final design, with the three cells extracted, the sweep of the clean-clone `.ci/run` of commit 64bbd5b
+On the design of commit 64bbd5b, with the three cells extracted, the sweep of the clean-clone `.ci/run` of commit 64bbd5b
 agrees with steady `pa` runs at codes 14 and 15 (`signoff sim signoff/reeftx.toml pa --corner tt
 --at code=14,15`, same commit) within 0.006 dB:
 
@@ -219,14 +219,14 @@ netlist with the MIM resized) gave 0.169, 0.139 and 0.116 V at 420 MHz with the 
 
 ## Predriver energy after extraction
 
-The extracted predriver takes 869 fJ a carrier cycle at tt (`driver_block` in the clean-clone `.ci/run` of commit
+The extracted predriver took 869 fJ a carrier cycle at tt (`driver_block` in the clean-clone `.ci/run` of commit
 64bbd5b), against 425 fJ on the schematic with the earlier 0.64 um output pfet (`signoff sim
 signoff/predriver.toml driver_block --corner tt --schematic`, commit c283572). The car_buf trunk
-carries 49 fF of wiring, clk_b 21 fF and clk 8.5 fF, and all of them switch every cycle. That is
-about 380 uW at 440 MHz, more than twice the 170 uW that the architecture's budget gave the
-predriver and gates, and it is the largest part of the core's power. The total power row still
-has room. The extracted gate duty is 48.7 % at tt, and the car-to-gate path is about 270 ps slower
-than on the schematic.
+carries 49 fF of wiring, clk_b 21 fF and clk 8.5 fF, and all of them switch every cycle. The
+resize for the code steps and for matching (below) raised it to 1104 fJ (clean-clone `.ci/run` of
+commit 2ea8335), about 490 uW at 440 MHz, nearly three times the 170 uW that the architecture's
+budget gave the predriver and gates, and the largest part of the core's power. The total power is
+0.833 mW at tt in the same run, against the 1.2 mW limit. The extracted gate duty is 49.6 % at tt.
 
 ## Strap resistance
 
@@ -236,68 +236,115 @@ well (`tools/switch_rc.sh`, pa bench at ss_hot, commit 46f7f36) gave 67.2 % (420
 same commit. The loss of about 2.5 points is far more than the drain and source straps alone
 explain (metal 3 and 4 over 69 um, well under 1 ohm), so most of it must sit in the device
 connections that Magic's resistance extraction splits out. It has not been traced further. The
-stretch efficiency (70.1 % at ss_hot in the clean-clone `.ci/run` of commit 74be8be) is therefore met on the
+stretch efficiency (70.4 % at ss_hot in the clean-clone `.ci/run` of commit 2ea8335) is therefore met on the
 capacitance-only extraction alone, while the binding 50 % row keeps about 17 points of margin
 either way.
 
 ## Code steps cut a pulse at slow corners
 
-With the predriver extracted, the `codestep` bench cuts the last gate pulse of the bits that turn
-off at a 7 to 8 step. The clean-clone `.ci/run` of commit 64bbd5b measured 10.5 to 17.9 % at ss_cold and 17.7 to
-20.6 % at ss_hot for code arrivals 0.3 to 0.9 ns after the reference edge, against 46.3 to 47.6 %
-at tt and ff_cold. The same case on the schematics gives 46.3 % at ss_cold, 0.9 ns (`signoff sim
-signoff/reeftx.toml codestep --corner ss_cold --at code_delay=0.9e-9 --schematic`, commit 74be8be),
-so the wiring of the drawn predriver causes it. In the record at ss_cold, bits 0 to 2 end with a
-524 ps pulse while bit 3 turns on two cycles later, so a unit latch is still written after its
-NAND has started the pulse.
+With the predriver extracted, the `codestep` bench cut a gate pulse at a 7 to 8 step. The
+clean-clone `.ci/run` of commit 64bbd5b measured 10.5 to 17.9 % at ss_cold and 17.7 to 20.6 % at
+ss_hot for code arrivals 0.3 to 0.9 ns after the reference edge, against 46.3 to 47.6 % at tt and
+ff_cold. The schematics pass the same case (46.3 % at ss_cold, 0.9 ns, `signoff sim
+signoff/reeftx.toml codestep --corner ss_cold --at code_delay=0.9e-9 --schematic`, commit
+74be8be), so the cause lay in the drawn predriver.
 
-We took it for a race between the masters opening (clk rising at the head) and the far units
-closing (clk_b falling at the end of its trunk). Doubling the clk_b inverter's nfet to 0.84 um and
-halving the clk NOR's pfets to 0.42 um made ss_cold worse (3.7 to 16.2 %) and ss_hot mixed
-(14.0 to 35.0 %), so the change was taken back and the cause is still open. The row stands in
-`signoff/pending` with its best figure of 10.5 %.
+Attempt 1 took it for a race between the masters opening and the far units closing. Doubling the
+clk_b inverter's nfet to 0.84 um and halving the clk NOR's pfets to 0.42 um made ss_cold worse (3.7
+to 16.2 %) and ss_hot mixed (14.0 to 35.0 %), and was taken back.
+
+A record of the ss_cold, 0.9 ns case with the latch nodes probed (a copy of the bench's run folder
+at commit 56a506c) showed the real cause. clk_b rose 0.76 ns after car_buf fell, because the 0.55
+um pfet of its inverter drives 15 clock gates, 21 fF of trunk and 2.5 fF of coupling to car_buf.
+That left about 0.54 ns for a unit to take its bit before car_buf rose again. A 0 reached `hold`
+in 0.44 ns, but a 1 took 1.1 to 1.4 ns, because `hold` rises through the keeper F's 0.5 um long
+pfet. At the 8 to 7 step bit 0 came back with a 640 ps first pulse, and at the 7 to 8 step bit 3
+came on two cycles late. Trials on copies of the extracted netlist in the same case, run with
+ngspice directly and without the start-up file that `signoff` writes:
+
+| Change | Result |
+|---|---|
+| F's pfet 0.84/0.3 um | the latch no longer takes a 0: gates keep running at the old code |
+| F's pfet 0.84/0.5 um | bits change one cycle earlier, but with 515 to 667 ps pulses |
+| clk_b inverter 1.65/0.84 um | shortest pulse at a step 979 ps (43 %) |
+| clk_b inverter 1.65/0.84 um, F's pfet 0.42/0.3 um | shortest pulse at a step 1046 ps |
+
+Attempt 2 drew the last of these. `signoff sim signoff/reeftx.toml codestep` (all corners, the
+three arrival times) then gave 44.6 % at ss_cold, 45.6 % at ss_hot, 46.4 % at tt and 47.6 % at
+ff_cold, 0.3 ns (the other ff_cold runs were stopped for the next change). The resize
+for matching below then raised the gate duty to 57 % at ss_hot, and the shortest low time at a
+step fell to 40.8 % there (same command, scratch run before the NAND pfet was widened). With the
+NAND pfet at 0.84 um, the design of commit b821e04 gives 45.1 to 47.5 % over all twelve runs
+(same command at that commit), and the row is met.
 
 ## Gate skew under mismatch
 
-The predriver's gate edges spread by 0.13 ps at tt without mismatch, but by 52 to 118 ps over 30
-mismatch samples of `driver_block` (clean-clone `.ci/run` of commit 64bbd5b). The unit chains are at minimum size
-(0.42 um NAND and latch devices), so their threshold mismatch moves each unit's delay by tens of
-picoseconds. A unit 50 ps late costs about 1 % of the output power. The row stands in
-`signoff/pending` until the unit chains are sized for matching.
+The predriver's 15 gate edges spread by 0.13 ps at tt without mismatch, but by 52 to 118 ps over 30
+mismatch samples of `driver_block` (clean-clone `.ci/run` of commit 64bbd5b). The kit draws a
+threshold sigma of about 35 mV for a 0.42 x 0.15 um nfet (ten devices in one DC run). Shifting one device of one unit by 30 mV
+in the extracted netlist at tt moved that unit's gate rise by 11.3 ps for the NAND's carrier nfet,
+2.5 ps for the output pfet and 0.4 ps for the NAND's hold nfet, and its gate fall by 8.2 ps for the
+NAND's carrier pfet and 3.2 ps for the output nfet. The carrier nfet weighs most because car_buf
+rose slowly (550 ps from 10 to 90 %, a 1.68 um pfet on 49 fF of trunk and 15 NAND inputs) and the
+NAND switched late in that rise, at 1.0 to 1.25 V, where car_buf moved only about 2.4 mV a ps.
+
+Attempts on copies of the extracted netlist of commit 56a506c, run on the three worst samples of the 30 (10, 2 and
+15, at 117.6, 116.6 and 113.1 ps), then the drawn design on all 30 (`signoff sim
+signoff/predriver.toml driver_block --corner tt --samples 30`):
+
+| Attempt | Change | Spread |
+|---|---|---|
+| 1 | carrier buffer 2.5 times wider (1.26/0.64 um, then 4.2/2.1 um) | 98.3, 93.9, 78.5 ps |
+| 2 | 1, and NAND nfets 0.84 um | rise 15.9 to 22.3 ps, fall 18.9 to 27.4 ps |
+| 3 | 1, and NAND nfets 1.26 um | rise 11.6 to 16.8 ps, fall 19.6 to 28.2 ps |
+| 4 | 2, and output nfet 0.64 um | rise 16.0 to 22.4 ps, fall 12.5 to 16.7 ps |
+| 5 | 4, and NAND carrier pfet 0.84 um | rise 16.8 to 23.7 ps, fall 7.2 to 10.1 ps |
+| drawn | 1, carrier nfet 1.26 um, hold nfet 0.84 um, output nfet 0.64 um | 14.1 to 29.1 ps, 12 of 30 above 20 ps; in the worst, sample 16, the fall edges spread by 29.1 ps and the rises by 9.7 ps |
+| drawn | and the NAND's carrier pfet 0.84 um (commit b821e04) | 9.6 to 18.7 ps, met |
+
+The rise and fall figures of attempts 2 to 5 are the steady edges. In those attempts the first
+edge after the clear spread by 51 to 92 ps, because the wider hold nfet slowed the first write of
+`hold` through the keeper's long pfet. The drawn design writes it through the shorter pfet of the
+code-step repair: in its two worst samples (15 and 3) every rise spreads by 18.6 and 18.0 ps and
+every fall by 11.0 and 12.0 ps, the first edges included. The price is energy: 1104 fJ a cycle
+at tt against 869 fJ, and the duty at tt is 48.7 to 49.7 % over the samples.
 
 ## Gate pulse with the carrier 150 ps early
 
-At ss_cold with the 440 MHz carrier 150 ps early, the shortest gate pulse at a data edge is 39.7 %
-(clean-clone `.ci/run` of commit 64bbd5b), against 42.8 % on the first cut's schematic. The extracted predriver
-narrows the gate pulse at slow, cold corners (41.4 % steady duty at slow_cold in the crossings
-run). The 1.0 um output pfet raised the nominal ss_cold case from 42.7 % (a `signoff run` of commit
-46f7f36) to 44.6 % (clean-clone `.ci/run` of commit 64bbd5b) but left this one
-0.3 point short.
+At ss_cold with the 440 MHz carrier 150 ps early, the shortest gate pulse at a data edge was 39.7 %
+(clean-clone `.ci/run` of commit 64bbd5b), against 42.8 % on the first cut's schematic. Attempt 1,
+the 1.0 um output pfet, raised the nominal ss_cold case from 42.7 % (a `signoff run` of commit
+46f7f36) to 44.6 % but left this one 0.3 point short. Attempt 2 is the predriver resize above:
+the sharper car_buf edge and the stronger NAND pull-down start the gate pulse earlier, and the
+case gives 43.3 % (`signoff sim signoff/reeftx.toml edge --corner ss_cold --samples 0 --at
+skew=-150e-12,150e-12`, commit b821e04). The same runs print a third-cycle period error of 1.07 %
+(150 ps early) and 2.20 % (150 ps late), which the tone-settling row does not hold at these skews.
 
 ## Deck timings
 
-Each deck's wall time a run in the clean-clone `.ci/run` of commit 74be8be, with the switch array, predriver and
+Each deck's wall time a run in the clean-clone `.ci/run` of commit 2ea8335, with the switch array, predriver and
 soft cap extracted and eight runs at once on eight cores (`python3 tools/deck_times.py
 build/signoff/reeftx/spec`). Seconds a run include the deck's start-up. The whole CI run took
-3230 s on this machine, over its 30-minute aim, and the single 1553 ns `codes` run alone took
-27 minutes.
+2934 s on this machine, over its 30-minute aim, and the single 1553 ns `codes` run alone took
+22 minutes. The run of commit 74be8be, before the predriver resize, took 3230 s, with 1644 s for
+`codes`.
 
 | Bench | Runs | Simulated ns a run | Seconds a run | Seconds per ns |
 |---|---|---|---|---|
-| pa | 8 | 150 | 266 | 1.78 |
-| edge | 22 | 175 | 294 | 1.68 |
-| codes | 1 | 1553 | 1644 | 1.06 |
-| fsk | 4 | 1050 | 1034 | 0.99 |
-| startup | 4 | 1400 | 526 | 0.38 |
-| codestep | 12 | 215 | 340 | 1.58 |
-| clear | 8 | 114 | 186 | 1.63 |
-| enable | 4 | 120 | 95 | 0.79 |
-| driver_block | 30 | 30 | 53 | 1.78 |
-| select_block | 30 | 108 | 17 | 0.16 |
+| pa | 8 | 150 | 232 | 1.55 |
+| edge | 22 | 175 | 237 | 1.35 |
+| codes | 1 | 1553 | 1343 | 0.86 |
+| fsk | 4 | 1050 | 852 | 0.81 |
+| startup | 4 | 1400 | 463 | 0.33 |
+| codestep | 12 | 215 | 327 | 1.52 |
+| clear | 8 | 114 | 193 | 1.69 |
+| enable | 4 | 120 | 124 | 1.04 |
+| driver_block | 30 | 30 | 67 | 2.23 |
+| select_block | 30 | 108 | 25 | 0.23 |
 | buffer_idle | 60 | no transient | 1 | |
 | loop | 4 | no transient | 1 | |
 
-The decks with the whole core run at 1.0 to 1.8 s per simulated ns, about twice the schematic's
-0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's 1122
-extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split it or
-shorten its bits.
+The decks with the whole core run at 0.8 to 1.7 s per simulated ns, up to two and a half times the
+schematic's 0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's
+1150 extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split
+it or shorten its bits. On a machine with two cores the same decks would take well over an hour.
