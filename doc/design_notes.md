@@ -327,7 +327,9 @@ soft cap extracted and eight runs at once on eight cores (`python3 tools/deck_ti
 build/signoff/reeftx/spec`). Seconds a run include the deck's start-up. The whole CI run took
 2934 s on this machine, over its 30-minute aim, and the single 1553 ns `codes` run alone took
 22 minutes. The run of commit 74be8be, before the predriver resize, took 3230 s, with 1644 s for
-`codes`.
+`codes`. A second clean-clone run, of commit 6c3601b (documents only on top of
+2ea8335), gave the same figures in 3802 s, with 1700 s for `codes`: the times vary by a quarter
+from run to run on the same machine.
 
 | Bench | Runs | Simulated ns a run | Seconds a run | Seconds per ns |
 |---|---|---|---|---|
