@@ -307,7 +307,10 @@ edge after the clear spread by 51 to 92 ps, because the wider hold nfet slowed t
 `hold` through the keeper's long pfet. The drawn design writes it through the shorter pfet of the
 code-step repair: in its two worst samples (15 and 3) every rise spreads by 18.6 and 18.0 ps and
 every fall by 11.0 and 12.0 ps, the first edges included. The price is energy: 1104 fJ a cycle
-at tt against 869 fJ, and the duty at tt is 48.7 to 49.7 % over the samples.
+at tt against 869 fJ, and the duty at tt is 48.7 to 49.7 % over the samples. The wider first stage of the carrier
+buffer still loads the tone select lightly: a 100 ps ramp into the `car` pin of the extracted
+predriver of the CI run of commit 6c3601b draws 4.4 fF at tt (a scratch deck that integrates the
+pin current over the edge), under the 10 fF that the schematic's comment allows.
 
 ## Gate pulse with the carrier 150 ps early
 
