@@ -1,10 +1,11 @@
-reeftx code steps at the sequencer's arrival time: 7 and 8 alternating, data alternating
+reeftx code steps at the sequencer's arrival time: 7 and 8 alternating, both tones
 .param vdd=1.8 vpa=0.35 code_delay=0.6n
 .include fixture.inc
 
 * Each step reaches half supply code_delay after a reference edge, as a code from a register
-* clocked by ref_clk does. The tone changes at the same edges.
-Vdata data_source 0 pulse(0 {vdd} 5n 300p 300p {50n-300p} 100n)
+* clocked by ref_clk does. The data changes every 100 ns, so each tone takes a step up (7 to 8)
+* and a step down (8 to 7): 440 MHz at 50 and 100 ns, 420 MHz at 150 and 200 ns.
+Vdata data_source 0 pulse(0 {vdd} 5n 300p 300p {100n-300p} 200n)
 Vcode0 code0_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)
 Vcode1 code1_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)
 Vcode2 code2_source 0 pulse({vdd} 0 {50n+code_delay} 300p 300p {50n-300p} 100n)

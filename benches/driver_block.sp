@@ -174,6 +174,17 @@ foreach gate $gates
   end
 end
 
+* ENERGY WITH EN LOW
+* Two whole cycles once the clear has settled, with the carrier still running into the cleared units.
+let idle_start = 1e-9 + 10 * cycle + 0.2e-9
+let idle_stop = idle_start + 2 * cycle
+let idle_charge = 1e30
+meas tran idle_charge INTEG i(vsupply) FROM=$&idle_start TO=$&idle_stop
+if idle_charge > 1e29
+  let failures = failures + 1
+end
+let idle_energy = -idle_charge * supply_v / 2
+
 if failures > 0
   echo "error: $&failures measurements failed"
   quit 1
@@ -185,6 +196,7 @@ let gate_skew_ps = skew * 1e12
 let energy_fj_per_cycle = energy * 1e15
 let clear_delay_ps = (cleared - en_fall) * 1e12
 let gate_cleared_max_v = residue
-print gate_duty_min_pct gate_duty_max_pct gate_skew_ps energy_fj_per_cycle clear_delay_ps gate_cleared_max_v
+let energy_idle_fj_per_cycle = idle_energy * 1e15
+print gate_duty_min_pct gate_duty_max_pct gate_skew_ps energy_fj_per_cycle energy_idle_fj_per_cycle clear_delay_ps gate_cleared_max_v
 .endc
 .end

@@ -42,7 +42,7 @@ Cload_wire car_sel 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_source) v(data_source) v(supply) v(xsel.sel) v(xsel.sel_b) v(clo) v(chi) v(car_sel)
+save v(ref_source) v(data_source) v(supply) v(xsel.sel) v(xsel.sel_b) v(clo) v(chi) v(car_sel) v(ref) v(ref_clk) i(vsupply)
 tran 5p 108.2n 0 5p
 let sel = v(xsel.sel)
 let sel_b = v(xsel.sel_b)
@@ -50,5 +50,25 @@ let car_lo = v(clo)
 let car_hi = v(chi)
 let car_sel = v(car_sel)
 wrdata select_block.dat v(ref_source) v(data_source) v(supply) sel sel_b car_lo car_hi car_sel
+
+* SUPPLY AND REF_CLK
+* Two whole reference periods, one of each tone, with both buffers and the select on the supply.
+* Each value starts at a sentinel, since a failed meas keeps its old value.
+let supply_v = -1
+meas tran supply_v FIND v(supply) AT=1n
+let half = supply_v / 2
+let charge = 1e30
+meas tran charge INTEG i(vsupply) FROM=8n TO=108n
+let ref_rise = -1
+let clock_rise = -1
+meas tran ref_rise WHEN v(ref)=$&half RISE=2
+meas tran clock_rise WHEN v(ref_clk)=$&half RISE=1 TD=$&ref_rise
+if supply_v < 0 or charge > 1e29 or ref_rise < 0 or clock_rise < ref_rise
+  echo "error: the supply or ref_clk measurement failed"
+  quit 1
+end
+let carrier_path_uw = -1e6 * charge * supply_v / 100e-9
+let ref_clk_delay_ps = 1e12 * (clock_rise - ref_rise)
+print carrier_path_uw ref_clk_delay_ps
 .endc
 .end

@@ -69,6 +69,26 @@ let ron_unit_ohm = ron_bit0_ohm
 print ron_bit0_ohm
 print ron_unit_ohm
 
+* BINARY WEIGHTS
+* Every op opens a plot of its own, so bits 3, 2 and 1 are read back from op2, op3 and op4.
+let weight_bit1 = ron_bit0_ohm / op4.ron_bit1_ohm
+let weight_bit2 = ron_bit0_ohm / op3.ron_bit2_ohm
+let weight_bit3 = ron_bit0_ohm / op2.ron_bit3_ohm
+let error_bit1_pct = 100 * abs(weight_bit1 / 2 - 1)
+let error_bit2_pct = 100 * abs(weight_bit2 / 4 - 1)
+let error_bit3_pct = 100 * abs(weight_bit3 / 8 - 1)
+let weight_error_pct = error_bit1_pct
+if error_bit2_pct > weight_error_pct
+  let weight_error_pct = error_bit2_pct
+end
+if error_bit3_pct > weight_error_pct
+  let weight_error_pct = error_bit3_pct
+end
+print weight_bit1
+print weight_bit2
+print weight_bit3
+print weight_error_pct
+
 * DRAIN CAPACITANCE
 alter vbit0 dc = 0
 alter vdrain dc = $rail_level

@@ -109,8 +109,11 @@ architecture and the specification.
      - The power-ramp sequencer gets an ``active`` output, high from enable until one reference
        period after the code reaches 0. The SoC keeps the reference and both carriers running
        while it is high.
-     - not built yet: the sequencer and its bench are listed in ``signoff/pending`` with this
-       rule
+     - ``sequencer`` bench, row ``logic_bench`` (``benches/power_ramp_tb.sv``: ``active`` one
+       edge after enable or a non-zero code, and low one period after the code reaches 0, through
+       whole ramps, reversals, a mid-ramp target change, one-cycle enable pulses and a reset at
+       code 15), row ``logic_reset`` (``active`` and ``code`` known and low after reset), and
+       ``make stopped_carrier`` for the drain peak that the rule avoids
    * - S3
      - A code that reaches the predriver late in the carrier's low half is written into the unit
        latches after the carrier has risen, because they close only when ``clk_b`` falls. The
@@ -203,9 +206,14 @@ bench rather than by a reading, and has not had a review of its own.
    * - D8
      - The sequencer's code can reach the masters near the carrier's fall.
      - minor
-     - not built yet: the flow's constraints and the ``codestep`` window come with the sequencer,
-       which is listed in ``signoff/pending``
-     - not built yet
+     - The flow holds the sequencer's code pins between 0.3 and 1.5 ns after the reference edge
+       at the core, at its slow and fast corners with a 5 % derate. The ``codestep`` bench steps
+       7 to 8 and back on both tones at 0.3, 0.9 and 1.5 ns at every corner and counts the
+       carrier cycles at neither code, which the pulse row alone does not see. A sweep of the
+       arrival from 0.3 to 2.0 ns placed the masters' closing at 1.7 to 2.0 ns, by corner.
+     - ``flow`` bench, rows ``flow_setup``, ``flow_hold``, ``code_arrival_early`` and
+       ``code_arrival_late``; ``codestep`` rows ``code_step_arrival`` and ``code_step_stray``;
+       ``tests/test_codestep.py``; the sweep in the design notes under Code arrival window
    * - D9
      - The start-up figure is mostly the bench's own 400 ns carrier delay.
      - minor

@@ -11,21 +11,22 @@ SETTLE = 100e-9
 CYCLES = 20
 
 
-def figures(path):
+def figures(path, settle=SETTLE, cycles=CYCLES):
+    """The figures over the first whole cycles after settle."""
     wave = read(path, ["v(ant)", "v(drain)", "gate", "v(vpa_source)", "i(vvpa)"])
     time, antenna, drain, gate = wave["time"], wave["v(ant)"], wave["v(drain)"], wave["gate"]
 
     # tone from the antenna's own zero crossings
-    rising = crossings(time, antenna, 0.0, "rise", start=SETTLE)
-    if len(rising) < CYCLES + 1:
-        raise MeasureError(f"{len(rising)} antenna cycles after {SETTLE * 1e9:g} ns, {CYCLES + 1} needed")
+    rising = crossings(time, antenna, 0.0, "rise", start=settle)
+    if len(rising) < cycles + 1:
+        raise MeasureError(f"{len(rising)} antenna cycles after {settle * 1e9:g} ns, {cycles + 1} needed")
     start = rising[0]
-    frequency = TONE_HZ[tone_of((rising[CYCLES] - start) / CYCLES)]
-    stop = start + CYCLES / frequency
+    frequency = TONE_HZ[tone_of((rising[cycles] - start) / cycles)]
+    stop = start + cycles / frequency
 
     # output power and harmonics over whole cycles
-    fundamental = harmonic(time, antenna, frequency, start, CYCLES)
-    second = harmonic(time, antenna, frequency, start, CYCLES, order=2)
+    fundamental = harmonic(time, antenna, frequency, start, cycles)
+    second = harmonic(time, antenna, frequency, start, cycles, order=2)
     pout = fundamental ** 2 / (2 * ANTENNA_OHMS)
 
     # drain rail power; the source current is negative while it delivers power

@@ -23,9 +23,8 @@ Every figure of the extracted column comes from the clean-clone `.ci/run` of com
 every configuration in `signoff/`), with the switch array, predriver and soft cap drawn and
 extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
 column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of
-1.3 um, and is kept for comparison. The verdict of `signoff/reeftx.toml` is SIGNOFF OPEN: the
-model, the sequencer and its flow are not built yet and are listed in `signoff/pending`; every other
-row is met.
+1.3 um, and is kept for comparison. The real-number model, the power-ramp sequencer and its flow,
+and the planted faults came after that run, and their rows name their own runs.
 
 | Row | Limit | First cut, schematic | Extracted | Where, extracted |
 |---|---|---|---|---|
@@ -42,6 +41,7 @@ row is met.
 | Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.4 mV | tt |
 | Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns (18 ns after the carriers start) | ss_hot |
 | Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
+| Model output power against the transistors, code 15 | at most 1 dB | | 0.41 dB (model bench) | ff_cold |
 | Output power, stretch | at least -13 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
 | Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.4 % | ss_hot, 420 MHz |
 
@@ -83,7 +83,15 @@ All three end in SIGNOFF PASS in the same CI run.
 | `soft_cap` | capacitance at 430 MHz with its wiring | 60 to 100 fF | 70.3 fF at ff_cold, 87.7 fF at ss_hot | 896.1 um2 |
 
 The planted layout fault (a predriver unit tapped from its neighbour's code trunk) is caught by
-LVS in the predriver's configuration.
+LVS in the predriver's configuration. The bit-2 units of the switch array drawn and netlisted at
+half width are caught by the row `bit_weights` of the switch array's configuration (51 to 54 %
+weight error against a 2 % bar). A carrier buffer with an odd number of inversions is caught by
+`buffer_rests_low` (its output rests at the supply).
+
+The real-number model, its parameters and its agreement with the transistors at each corner are
+in the model notes (`doc/model.md`), and the datasheet (`doc/datasheet.md`) carries the results by
+corner, the operating rules from the recorded sweeps and the error budget. The recorded sweeps are
+`make stopped_carrier` and `make skew_sweep`, outside CI, with their tables in `doc/`.
 
 ## Use
 
@@ -98,6 +106,8 @@ make sim          # netlists from the schematics, then the whole-path fsk bench 
 make layout       # the switch array, predriver and soft cap drawn by their Magic scripts into build/layout/
 make plots        # the layout pictures in doc/plots/, from the built GDS
 make crossings    # every block bench at the four crossings of the ranges, outside CI
+make stopped_carrier skew_sweep   # the recorded sweeps, outside CI, tables into doc/
+make model-params # the model's typical parameters, from the model bench at tt
 bash .ci/run      # what CI runs: pytest installed, netlists, layout, measurement tests, signoff run on every configuration
 ```
 
@@ -113,8 +123,11 @@ tt` runs one bench at one corner and prints its figures.
 | `measure/` | the figures computed from the decks' records, with tests in `tests/` |
 | `signoff/` | the configurations (the whole path, and each drawn cell alone), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run |
+| `sweeps/` | the configuration and deck of the recorded sweeps |
+| `model/` | the real-number model, its testbenches, its short transistor deck and its typical parameters |
+| `rtl/`, `flow/` | the power-ramp sequencer and its OpenROAD flow configuration |
 | `tools/` | plot, crossings, switch-size trade, resistance extraction and deck-timing scripts |
-| `doc/` | design review, design notes, crossings, power-ramp note, plots |
+| `doc/` | datasheet, design review, design notes, model notes, crossings, recorded sweeps, power-ramp note, plots |
 
 ## Cells
 

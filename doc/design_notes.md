@@ -323,6 +323,73 @@ case gives 43.3 % (`signoff sim signoff/reeftx.toml edge --corner ss_cold --samp
 skew=-150e-12,150e-12`, commit b821e04). The same runs print a third-cycle period error of 1.07 %
 (150 ps early) and 2.20 % (150 ps late), which the tone-settling row does not hold at these skews.
 
+## Code arrival window
+
+The first flow of the sequencer (stock clock tree, code outputs left unbuffered) put the code pins
+0.537 to 1.662 ns after the reference edge at the core, over its slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C) corners with a 5 % derate, against a window of 0.3 to 0.9 ns that the
+`codestep` bench then covered: setup slack -0.762 ns (`signoff sim signoff/reeftx.toml flow
+--corner tt` on the tree of commit 0786ec3 with the sequencer added). The slow path was the core's
+reference-to-`ref_clk` delay (0.251 ns), the clock port (0.05 ns), two levels of clock tree (0.47
+ns) and the reset flip-flop's clock to output (0.89 ns). The flow's repair left the flip-flop at
+dfrtp_1: dfrtp_2 and dfrtp_4 are slower into the 15 fF of the pin and the ramp's own logic.
+
+Attempts:
+
+1. Output buffers off (`BUFFER_PORTS_ARGS = -inputs`): 1.83 to 1.66 ns at the slow corner.
+2. The window widened instead, if the predriver allows it. `signoff sim signoff/reeftx.toml
+   codestep --corner CORNER --at code_delay=...` on the same tree swept the arrival. With the
+   bench's earlier data pattern (7 to 8 on the 440 MHz tone only, 8 to 7 on the 420 MHz one) it
+   ran 1.0 to 2.0 ns in 0.1 ns steps at ss_cold, 1.2, 1.5 and 1.8 ns at ss_hot, and 1.0 to 2.0 ns
+   in 0.2 ns steps at tt and ff_cold. With the bench changed to step 7 to 8 and back on both
+   tones, it ran 0.3 to 1.9 ns in 0.2 ns steps at all four corners, then 1.55, 1.6 and 1.65 ns
+   at tt and ff_cold. Every gate pulse
+   stayed at 45 % or more except at 2.0 ns at ss_cold (24.7 %), but the gates ran one cycle of
+   code 15, 12 or 11 at a 7 to 8 or 8 to 7 step at 1.7 ns at ff_cold, 1.8 and 1.9 ns at tt and
+   2.0 ns at ss_cold: the masters' closing,
+   where the code's rising bits are taken one cycle before its falling bits. 1.55, 1.6 and 1.65 ns
+   were clean at ff_cold and tt. The pulse row alone could not see this, so the `codestep` bench
+   now also counts the carrier cycles at neither the old nor the new code (`step_stray_cycles`,
+   row `code_step_stray`, at most 0), and the window is 0.3 to 1.5 ns, 0.15 ns clear of the
+   earliest closing.
+3. The stock tree builder puts a leaf level under its root buffer even for the sequencer's nine
+   registers, whatever its cluster size and diameter. A post-CTS step (`flow/one_level_clock.tcl`)
+   moves the registers onto the root buffer, takes the leaf buffers out and repairs timing. With
+   the window's SDC this gave 1.601 ns, because synthesis had merged the code pins' register with
+   the ramp's state and the worst bit drove 30 fF of pin and logic. The code pins now have a
+   register of their own, kept apart as its own module (`power_ramp_code_register`), and the
+   code arrives 0.487 to 1.492 ns after the reference edge: setup slack 0.008 ns, hold slack
+   0.145 ns, no route violation (`bash tools/flow.sh` on the tree of the commit that adds the
+   sequencer). A root buffer with a sharper edge is the next step if the slack has to grow.
+
+The planted layout fault (a bit-2 unit tapped from the bit-3 trunk) gives 33 stray cycles at tt
+(`signoff sim signoff/reeftx.toml codestep --corner tt --at code_delay=0.9e-9` on a patched copy),
+while the pulse row still passes it, so it is planted in the whole path's configuration too.
+
+## Sequencer flow set-up
+
+The flow script runs the kit's stock OpenROAD flow on sky130hd with both Liberty corners at once,
+a 5 % derate early and late, a hold margin of 0.05 ns and a setup margin of 0.02 ns. The clock's
+source latency is the core's reference-to-`ref_clk` delay from the `select_block` bench (238.8 ps
+at ss_cold plus 5 %, 128.7 ps at ff_cold less 5 %), so every arrival counts from the reference
+edge at the core. `enable`, `target` and the reset release are taken as registers on `ref_clk` in
+the SoC, and the first step comes 16 periods after `enable`, so their paths have a whole period.
+Each corner's final timing is read in its own OpenROAD session with its own Liberty and the
+routed parasitics.
+
+## Model bench set-up faults
+
+Two faults in the model's own testbench were found while the model was first compared with the
+transistors at tt, and both are fixed.
+
+- The testbench changed `data` on the reference edge itself, the same moment at which the model
+  samples it, so the tone did not alternate and the total power read as the 440 MHz tone's
+  alone (0.773 mW). Data now changes 5 ns after the edge, as in the benches, and the total reads
+  0.783 mW, the mean of the tones.
+- Icarus looks for an included file in the folder it runs in before the `-I` folders, so a stray
+  `reeftx_params.svh` there silently replaced the corner's parameters. The model bench compiles
+  from the project's root, which holds none, and the plot script compiles in an empty folder.
+
 ## Deck timings
 
 Each deck's wall time a run in the clean-clone `.ci/run` of commit 2ea8335, with the switch array, predriver and
