@@ -15,9 +15,11 @@ def simulated_ns(deck):
 
 
 def runs(folder):
-    """(bench, seconds, simulated ns) for each run folder below folder."""
+    """(bench, seconds, simulated ns) for each run folder of a deck bench below folder, which
+    signoff names BENCH/RUN. The command benches (model, sequencer, flow) have none, and the
+    decks that the model bench runs inside its own folder are left out."""
     found = []
-    for deck in sorted(Path(folder).glob("**/run.sp")):
+    for deck in sorted(Path(folder).glob("*/*/run.sp")):
         start, end = deck.parent / "run.log.cmd", deck.parent / "run.log"
         if not start.is_file() or not end.is_file():
             raise SystemExit(f"error: {deck.parent} has no run.log.cmd or run.log")

@@ -19,12 +19,12 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
 
 ## Results
 
-Every figure of the extracted column comes from the clean-clone `.ci/run` of commit 2ea8335 (`signoff run` on
-every configuration in `signoff/`), with the switch array, predriver and soft cap drawn and
+Every figure of the extracted column comes from the clean-clone `.ci/run` of commit dfddf2f (`signoff run` on
+every configuration in `signoff/`, 2016 s), with the switch array, predriver and soft cap drawn and
 extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
 column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of
-1.3 um, and is kept for comparison. The real-number model, the power-ramp sequencer and its flow,
-and the planted faults came after that run, and their rows name their own runs.
+1.3 um, and is kept for comparison. Every configuration ends in SIGNOFF PASS, every row is met,
+all four planted faults are caught, and `signoff/pending` is empty.
 
 | Row | Limit | First cut, schematic | Extracted | Where, extracted |
 |---|---|---|---|---|
@@ -41,7 +41,12 @@ and the planted faults came after that run, and their rows name their own runs.
 | Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.4 mV | tt |
 | Carrier buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns (18 ns after the carriers start) | ss_hot |
 | Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
-| Model output power against the transistors, code 15 | at most 1 dB | | 0.41 dB (model bench) | ff_cold |
+| Model output power against the transistors, code 15 | at most 1 dB | | 0.41 dB | ff_cold |
+| Power-ramp sequencer bench failures, around the model | 0 | | 0 | register transfer |
+| Unknown sequencer outputs after reset | 0 | | 0 | register transfer |
+| Sequencer route violations, sky130hd | 0 | | 0 | flow |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 0.0083 ns | slow |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.145 ns | fast |
 | Output power, stretch | at least -13 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
 | Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.4 % | ss_hot, 420 MHz |
 
@@ -61,7 +66,10 @@ The project adds its own rows:
 | Same, tone select alone, 30 mismatch samples | at least 0.2 ns | | 0.91 ns | tt |
 | Gate pulse at a data edge, carrier 150 ps early or late | at least 40 % | 42.8 % | 43.3 % | ss_cold, 150 ps early |
 | Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | 45.7 % | tt |
-| Gate pulse at a code step 0.3 to 0.9 ns after the reference edge | at least 40 % | 45.9 % | 45.1 % | ss_hot, 0.3 ns |
+| Gate pulse at a code step 0.3 to 1.5 ns after the reference edge, both tones | at least 40 % | 45.9 % (0.3 to 0.9 ns) | 45.3 % | ss_hot, 0.3 ns |
+| Carrier cycles at a stray code at the same steps | 0 | | 0 | every corner |
+| Sequencer code pins' change after the reference edge | 0.3 to 1.5 ns | | 0.487 to 1.492 ns | fast, slow |
+| Bit weights against 2, 4 and 8 units | at most 2 % | | 0.00002 % | ss_hot |
 | Gate skew between code bits | at most 20 ps | 7.1 ps | 0.34 ps | tt |
 | Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | | 18.7 ps | tt |
 | Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | 1.42 V | ff_cold, 420 MHz |
@@ -82,11 +90,13 @@ All three end in SIGNOFF PASS in the same CI run.
 | `predriver` | gate skew at code 15 | at most 20 ps | 0.44 ps, ss_hot | 2766.3 um2 |
 | `soft_cap` | capacitance at 430 MHz with its wiring | 60 to 100 fF | 70.3 fF at ff_cold, 87.7 fF at ss_hot | 896.1 um2 |
 
-The planted layout fault (a predriver unit tapped from its neighbour's code trunk) is caught by
-LVS in the predriver's configuration. The bit-2 units of the switch array drawn and netlisted at
-half width are caught by the row `bit_weights` of the switch array's configuration (51 to 54 %
-weight error against a 2 % bar). A carrier buffer with an odd number of inversions is caught by
-`buffer_rests_low` (its output rests at the supply).
+The four planted faults are caught by `signoff run signoff/reeftx.toml` in the same CI run: the
+bit-2 units of the switch array drawn and netlisted at half width by `bit_weights` (51.0 to 53.5 %
+weight error against 2 %), a carrier buffer with an odd number of inversions by
+`buffer_rests_low` (output at 1.62 to 1.80 V), a predriver unit tapped from its neighbour's code
+trunk by `code_step_stray` (31 to 33 stray cycles), and a sequencer that steps every 15 reference
+cycles by `logic_bench` (173 failures). The layout fault is also caught by LVS in the predriver's
+configuration, and the switch fault by `bit_weights` in the switch array's.
 
 The real-number model, its parameters and its agreement with the transistors at each corner are
 in the model notes (`doc/model.md`), and the datasheet (`doc/datasheet.md`) carries the results by

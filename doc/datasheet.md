@@ -11,7 +11,7 @@ A power-ramp sequencer steps the 4-bit code up on enable and down on disable.
 ## Results
 
 Worst corner of each row, on transistors. The extracted column is the clean-clone `.ci/run` of
-commit 2ea8335, with the switch array, predriver and soft cap drawn and extracted with capacitance
+commit dfddf2f (every configuration SIGNOFF PASS), with the switch array, predriver and soft cap drawn and extracted with capacitance
 and the carrier buffers and tone select as schematics. The schematic column is the CI run of
 commit fd9879a, the first cut with wire estimates and a 1.3 um unit switch. The schematic was not
 rerun with the present sizes.
@@ -35,8 +35,8 @@ The project's further rows (select margin, gate skew, clear and enable) are in t
 results table, from the same runs.
 
 By corner at code 15, extracted transistors against the real-number model, from the `model` bench
-(`signoff sim signoff/reeftx.toml model --corner CORNER`, the model notes give the run). The
-transistor figures come from the model bench's own short steady-tone deck.
+in the clean-clone `.ci/run` of commit dfddf2f. The transistor figures come from the model bench's
+own short steady-tone deck.
 
 | Corner | Transistors, 420 / 440 MHz | Model, 420 / 440 MHz | Efficiency, transistors | Efficiency, model | Model error |
 |---|---|---|---|---|---|
@@ -86,8 +86,8 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
 
 At tt, code 15, 20 Mb/s with the data alternating between the tones. Each line names its source:
 the block benches (`signoff sim signoff/reeftx.toml BENCH --corner tt` with the drawn cells
-extracted, on the tree of the commit that adds the model) or the model's steady state with those
-parameters.
+extracted, on the working tree that became commit dfddf2f, whose block decks are unchanged in
+it) or the model's steady state with those parameters.
 
 | Step | 420 MHz | 440 MHz | Source |
 |---|---|---|---|
@@ -110,7 +110,7 @@ parameters.
 | Drain rail, mean of the tones | 161.2 uW | model |
 | Sum | 781.8 uW, 39.1 pJ/bit | |
 | Model, alternating data | 783.0 uW, 39.2 pJ/bit | model bench's steady-tone testbench |
-| Whole core on transistors, 20 bits of PRBS7 (`fsk`) | 833 uW, 41.7 pJ/bit | CI run of commit 2ea8335 |
+| Whole core on transistors, 20 bits of PRBS7 (`fsk`) | 833 uW, 41.7 pJ/bit | CI run of commit dfddf2f |
 
 The sum of the block lines falls 51 uW (6 %) short of the whole-core run. The block benches leave
 out the reference buffer's load (the sequencer's clock buffer), the select's output stage driving
@@ -120,6 +120,32 @@ extracted wiring and the wider devices that keep its gate edges together under m
 
 ## Power-ramp sequencer
 
-The sequencer's RTL, bench and flow results are listed in the README. It steps the code one
-step every 16 reference cycles and holds `active` high until one reference period after the code
-reaches 0, as the power-ramp note sets out.
+`rtl/power_ramp.sv` steps the code one step every 16 reference cycles toward the target while
+`enable` is high and toward 0 while it is low, from wherever the ramp stands, and holds `active`
+high from `enable` until one reference period after the code reaches 0. `active` drives the core's
+`en` and resets low. Figures from the clean-clone `.ci/run` of commit dfddf2f:
+
+| Figure | Limit | Result |
+|---|---|---|
+| Failures of the self-checking bench around the model (89 steps, each with the model's antenna power checked) | 0 | 0 |
+| Unknown outputs after reset, whatever the inputs do | 0 | 0 |
+| Route violations, stock OpenROAD flow on sky130hd | 0 | 0 |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0083 ns (slow) |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.145 ns (fast) |
+| Code pins' change after the reference edge at the core | 0.3 to 1.5 ns | 0.487 (fast) to 1.492 ns (slow) |
+
+The code window keeps the step clear of the predriver masters' closing, which the `codestep` sweep
+put at 1.7 ns (ff_cold) to 2.0 ns (ss_cold); there a 7 to 8 step runs one carrier cycle at code
+15 (design notes, Code arrival window). The `codestep` rows hold the gate pulse at 45.26 % or more
+and count no cycle at a stray code at 0.3, 0.9 and 1.5 ns on both tones at all four corners.
+
+## Planted faults
+
+Each is a patch applied to a copy of the project, and each is caught in the same CI run:
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| Bit-2 switch units drawn and netlisted at half width | `bit_weights` | 51.0 to 53.5 % weight error, against 2 % |
+| Carrier buffer with an odd number of inversions | `buffer_rests_low` | output rests at 1.62 to 1.80 V, against 0.1 V |
+| A bit-2 predriver unit tapped from the bit-3 code trunk | `code_step_stray` (and LVS in the predriver's own configuration) | 31 to 33 stray cycles, against 0 |
+| Sequencer stepping every 15 reference cycles | `logic_bench` | 173 failures, against 0 |

@@ -358,9 +358,8 @@ Attempts:
    the window's SDC this gave 1.601 ns, because synthesis had merged the code pins' register with
    the ramp's state and the worst bit drove 30 fF of pin and logic. The code pins now have a
    register of their own, kept apart as its own module (`power_ramp_code_register`), and the
-   code arrives 0.487 to 1.492 ns after the reference edge: setup slack 0.008 ns, hold slack
-   0.145 ns, no route violation (`bash tools/flow.sh` on the tree of the commit that adds the
-   sequencer). A root buffer with a sharper edge is the next step if the slack has to grow.
+   code arrives 0.487 to 1.492 ns after the reference edge: setup slack 0.0083 ns, hold slack
+   0.145 ns, no route violation (`flow` bench in the clean-clone `.ci/run` of commit dfddf2f). A root buffer with a sharper edge is the next step if the slack has to grow.
 
 The planted layout fault (a bit-2 unit tapped from the bit-3 trunk) gives 33 stray cycles at tt
 (`signoff sim signoff/reeftx.toml codestep --corner tt --at code_delay=0.9e-9` on a patched copy),
@@ -415,6 +414,15 @@ from run to run on the same machine.
 | select_block | 30 | 108 | 25 | 0.23 |
 | buffer_idle | 60 | no transient | 1 | |
 | loop | 4 | no transient | 1 | |
+
+The clean-clone `.ci/run` of commit dfddf2f, which adds the model, the sequencer and its flow and
+four planted faults, took 2016 s in all on the same machine: 1204 s for the rows of the whole
+path and 755 s for the faults, 586 s for `codes`, 125 s a `codestep` run, about 115 s a corner
+for the `model` bench, 65 s for the flow and 37 s for the sequencer's benches. Every deck ran
+2.1 to 3.4 times faster a simulated ns than in the table above, with no change to the decks that
+would explain it. The machine's load during either run was not recorded, and the 30-minute aim is
+judged on the slower figures. The layout fault's rerun of the twelve `codestep` runs takes most of the
+faults' time.
 
 The decks with the whole core run at 0.8 to 1.7 s per simulated ns, up to two and a half times the
 schematic's 0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's

@@ -1,13 +1,15 @@
 # Power-ramp sequencer
 
-The sequencer is not built yet. This note holds the rules that it must follow when it is, so that
-its bench and the SoC integration guide can be written against them.
+This note holds the rules that the sequencer (`rtl/power_ramp.sv`) follows, which its bench
+(`benches/power_ramp_tb.sv`) checks and the SoC integration relies on.
 
 The sequencer is synthesisable SystemVerilog on the kit's high-density cells, clocked by
 `ref_clk` from `reeftx_core`. On enable it steps `code` from 0 up to its target, one step every 16
 reference cycles, and on disable it steps back down to 0 at the same rate. The code changes just
 after a reference rising edge, which the predriver's clock-gating latches then hold off until the
-next carrier rising edge.
+next carrier rising edge. The flow holds the code pins' change between 0.3 and 1.5 ns after the
+reference edge at the core, clear of the predriver masters' closing at 1.7 to 2.0 ns (design
+notes, Code arrival window).
 
 | Port | Direction | Description |
 |---|---|---|
