@@ -33,8 +33,8 @@ Ren en_source en 200
 * CORE
 Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain reeftx_core
 
-* sequencer clock load
-Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_2
+* sequencer clock load: the root buffer of its flow's clock tree
+Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_8
 
 * OFF-CORE NETWORK AND ANTENNA
 Xnetwork drain vpa ant 0 offcore

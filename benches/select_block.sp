@@ -31,8 +31,8 @@ Xbuf_hi vdd 0 car_hi chi carrier_buffer
 Xsel vdd 0 ref data clo chi ref_clk car_sel tone_select
 
 * LOADS
-* sequencer clock
-Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_2
+* sequencer clock: the root buffer of its flow's clock tree
+Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_8
 * predriver input inverter and its wire estimate
 XMload_p car_sel_b car_sel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
 XMload_n car_sel_b car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
@@ -61,14 +61,22 @@ let charge = 1e30
 meas tran charge INTEG i(vsupply) FROM=8n TO=108n
 let ref_rise = -1
 let clock_rise = -1
+let clock_low = -1
+let clock_high = -1
+let low_level = supply_v * 0.2
+let high_level = supply_v * 0.8
 meas tran ref_rise WHEN v(ref)=$&half RISE=2
 meas tran clock_rise WHEN v(ref_clk)=$&half RISE=1 TD=$&ref_rise
-if supply_v < 0 or charge > 1e29 or ref_rise < 0 or clock_rise < ref_rise
+meas tran clock_low WHEN v(ref_clk)=$&low_level RISE=1 TD=$&ref_rise
+meas tran clock_high WHEN v(ref_clk)=$&high_level RISE=1 TD=$&ref_rise
+if supply_v < 0 or charge > 1e29 or ref_rise < 0 or clock_rise < ref_rise or clock_low < ref_rise or clock_high < clock_low
   echo "error: the supply or ref_clk measurement failed"
   quit 1
 end
 let carrier_path_uw = -1e6 * charge * supply_v / 100e-9
 let ref_clk_delay_ps = 1e12 * (clock_rise - ref_rise)
-print carrier_path_uw ref_clk_delay_ps
+* 20 to 80 % rise of ref_clk, the sequencer's clock edge
+let ref_clk_rise_ps = 1e12 * (clock_high - clock_low)
+print carrier_path_uw ref_clk_delay_ps ref_clk_rise_ps
 .endc
 .end

@@ -5,14 +5,15 @@ set period 50.0
 # CLOCKS
 # ref_clk comes out of reeftx_core, delayed from the reference edge at the core's ref pin. Its
 # source latency holds that delay, so every arrival below counts from the reference edge.
-# ref_clk_delay_ps of the select_block bench, ref pin to ref_clk at half supply, from
-# signoff sim signoff/reeftx.toml select_block --corner tt,ss_hot,ss_cold,ff_cold --samples 2
-# (two mismatch samples each): tt 172.4 and 173.1 ps, ss_hot 235.5 and 236.4, ss_cold 238.6
-# and 238.8, ff_cold 128.7 and 129.2. The pin lags the bench's ref source by under 1 ps.
-# The late value is ss_cold's 238.8 ps plus 5 %, the early value ff_cold's 128.7 ps less 5 %.
+# ref_clk_delay_ps of the select_block bench, ref pin to ref_clk at half supply with the clock
+# tree's root buffer (clkbuf_8) as load, from signoff sim signoff/reeftx.toml select_block
+# --corner ss_cold,ss_hot,ff_cold --samples 2 (two mismatch samples each): ss_hot 244.5 and
+# 245.6 ps, ss_cold 247.9 and 248.4, ff_cold 134.6 and 135.5. The pin lags the bench's ref source
+# by under 1 ps. The late value is ss_cold's 248.4 ps plus 5 %, the early value ff_cold's 134.6
+# ps less 5 %.
 create_clock -name ref_clk -period $period [get_ports clk]
-set_clock_latency -source -early 0.122 [get_clocks ref_clk]
-set_clock_latency -source -late 0.251 [get_clocks ref_clk]
+set_clock_latency -source -early 0.128 [get_clocks ref_clk]
+set_clock_latency -source -late 0.261 [get_clocks ref_clk]
 
 # reference edge at the core, for the code window
 create_clock -name reference -period $period
@@ -22,7 +23,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports clk]
+# The core's ref_clk driver is in the latency above, so the clock port takes its edge alone:
+# ref_clk_rise_ps (20 to 80 %) of the same runs, ss_cold's 80.5 ps plus 5 % and ff_cold's 52.3 ps
+# less 5 %.
+set_input_transition -max 0.085 [get_ports clk]
+set_input_transition -min 0.050 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n enable target[*]}]
 set_load 0.01 [all_outputs]
 

@@ -81,8 +81,7 @@ def deck(source, header, netlist, standard_cells, params):
     lines = Path(source).read_text().split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     body = [re.sub(r"(?i)^\.include\s+(?!/)(\S+)", lambda match: f".include {Path(source).parent / match[1]}", line) for line in body]
-    tail = [".param " + " ".join(f"{name}={value}" for name, value in params.items()),
-            ".param " + " ".join(f"model_spare{n}=0" for n in range(20))]
+    tail = [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {standard_cells}", *body, *tail, ".end", ""])
 
 
@@ -101,10 +100,12 @@ def simulate(folder, name, text):
 def run_model(folder, vpa):
     """Compile and run the model's steady-tone bench, and return its printed figures."""
     build = [
-        "iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"),
+        "iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(folder / "model.vvp"),
         str(ROOT / "model/reeftx_model.sv"), str(ROOT / "model/reeftx_model_tb.sv"),
     ]
-    done = subprocess.run(build, capture_output=True, text=True)
+    # Icarus looks for an included file in the folder it runs in before the -I folders, so it runs
+    # in the corner's own folder, which holds that corner's parameters.
+    done = subprocess.run(build, cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+vpa={vpa}"], capture_output=True, text=True)

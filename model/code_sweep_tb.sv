@@ -10,23 +10,7 @@ module code_sweep_tb;
 
   reeftx_model dut (.reference, .car_lo, .car_hi, .data, .code, .en, .vpa, .ref_clk, .tone, .pout_w, .energy_j);
 
-  always begin
-    reference = 1;
-    #25000 reference = 0;
-    #25000;
-  end
-
-  always begin
-    car_lo = 1;
-    #(1e12 / 420e6 / 2) car_lo = 0;
-    #(1e12 / 420e6 / 2);
-  end
-
-  always begin
-    car_hi = 1;
-    #(1e12 / 440e6 / 2) car_hi = 0;
-    #(1e12 / 440e6 / 2);
-  end
+  `include "sources.svh"
 
   // each code held for one reference period, read 45 ns in, far past the tank's 3.7 ns
   initial begin

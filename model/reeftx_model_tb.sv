@@ -24,23 +24,7 @@ module reeftx_model_tb;
     code = 4'd15;
   end
 
-  always begin
-    reference = 1;
-    #25000 reference = 0;
-    #25000;
-  end
-
-  always begin
-    car_lo = 1;
-    #(1e12 / 420e6 / 2) car_lo = 0;
-    #(1e12 / 420e6 / 2);
-  end
-
-  always begin
-    car_hi = 1;
-    #(1e12 / 440e6 / 2) car_hi = 0;
-    #(1e12 / 440e6 / 2);
-  end
+  `include "sources.svh"
 
   // TONES
   // Each tone held for six reference periods, far longer than the tank's 3.7 ns, then 20 bits

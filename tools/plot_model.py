@@ -21,7 +21,10 @@ def sweep(parameters):
     with tempfile.TemporaryDirectory() as folder:
         program = Path(folder) / "sweep.vvp"
         sources = [str(ROOT / "model/reeftx_model.sv"), str(ROOT / "model/code_sweep_tb.sv")]
-        subprocess.run(["iverilog", "-g2012", "-I", str(parameters), "-o", str(program), *sources], check=True)
+        # Icarus looks for an included file in the folder it runs in before the -I folders, so it
+        # runs in the empty temporary folder.
+        includes = ["-I", str(Path(parameters).resolve()), "-I", str(ROOT / "model")]
+        subprocess.run(["iverilog", "-g2012", *includes, "-o", str(program), *sources], cwd=folder, check=True)
         text = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
     rows = [(int(m[1]), int(m[2]), float(m[3]), float(m[4])) for m in map(LINE.match, text.split("\n")) if m]
     if len(rows) != 30:

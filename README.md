@@ -45,8 +45,8 @@ all four planted faults are caught, and `signoff/pending` is empty.
 | Power-ramp sequencer bench failures, around the model | 0 | | 0 | register transfer |
 | Unknown sequencer outputs after reset | 0 | | 0 | register transfer |
 | Sequencer route violations, sky130hd | 0 | | 0 | flow |
-| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 0.0083 ns | slow |
-| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.145 ns | fast |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | | 0.0435 ns | slow |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.151 ns | fast |
 | Output power, stretch | at least -13 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
 | Drain efficiency, stretch | at least 70 % | 62.9 %, missed | 70.4 % | ss_hot, 420 MHz |
 
@@ -68,7 +68,7 @@ The project adds its own rows:
 | Gate pulse at a code step, every carrier phase | at least 40 % | 46.4 % | 45.7 % | tt |
 | Gate pulse at a code step 0.3 to 1.5 ns after the reference edge, both tones | at least 40 % | 45.9 % (0.3 to 0.9 ns) | 45.3 % | ss_hot, 0.3 ns |
 | Carrier cycles at a stray code at the same steps | 0 | | 0 | every corner |
-| Sequencer code pins' change after the reference edge | 0.3 to 1.5 ns | | 0.487 to 1.492 ns | fast, slow |
+| Sequencer code pins' change after the reference edge | 0.3 to 1.5 ns | | 0.475 to 1.457 ns | fast, slow |
 | Bit weights against 2, 4 and 8 units | at most 2 % | | 0.00002 % | ss_hot |
 | Gate skew between code bits | at most 20 ps | 7.1 ps | 0.34 ps | tt |
 | Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | | 18.7 ps | tt |
@@ -105,19 +105,22 @@ corner, the operating rules from the recorded sweeps and the error budget. The r
 
 ## Use
 
-The project needs the `signoff` sign-off command, ngspice 45, xschem, Magic and the SKY130 kit in
-`$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. The layout pictures are
-rendered with KLayout's Python module. Only a run whose last
+The project needs the `signoff` sign-off command, ngspice 45, xschem, Magic, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit
+in `$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. The layout pictures
+are rendered with KLayout's Python module, and the model's plot with matplotlib (from PyPI). Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 in `signoff/pending`, which CI prints.
 
 ```
 make sim          # netlists from the schematics, then the whole-path fsk bench at the typical corner
 make layout       # the switch array, predriver and soft cap drawn by their Magic scripts into build/layout/
-make plots        # the layout pictures in doc/plots/, from the built GDS
+make plots        # the layout pictures and the model's code plot in doc/plots/
 make crossings    # every block bench at the four crossings of the ranges, outside CI
 make stopped_carrier skew_sweep   # the recorded sweeps, outside CI, tables into doc/
 make model-params # the model's typical parameters, from the model bench at tt
+make rtl-test     # the sequencer's Icarus benches around the model
+make flow         # the sequencer through the stock OpenROAD flow on sky130hd, with its slack and code arrival
 bash .ci/run      # what CI runs: pytest installed, netlists, layout, measurement tests, signoff run on every configuration
 ```
 

@@ -1,7 +1,7 @@
 # Crossings of the ranges
 
-The locked corners move process, supply, temperature and the passives together. We ran every
-block bench once at four corners that take them apart, outside CI, with `make crossings`
+The locked corners move process, supply, temperature and the passives together. Every
+block bench ran once at four corners that take them apart, outside CI, with `make crossings`
 (configuration `crossings/reeftx_crossings.toml`, vpa at 0.35 V, the switch array, predriver and
 soft cap extracted with capacitance). Every figure below is from that run at commit 8adef1a, except the second predriver table, and
 all 24 runs completed.

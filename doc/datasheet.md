@@ -130,9 +130,9 @@ high from `enable` until one reference period after the code reaches 0. `active`
 | Failures of the self-checking bench around the model (89 steps, each with the model's antenna power checked) | 0 | 0 |
 | Unknown outputs after reset, whatever the inputs do | 0 | 0 |
 | Route violations, stock OpenROAD flow on sky130hd | 0 | 0 |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0083 ns (slow) |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.145 ns (fast) |
-| Code pins' change after the reference edge at the core | 0.3 to 1.5 ns | 0.487 (fast) to 1.492 ns (slow) |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.0435 ns (slow) |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.151 ns (fast) |
+| Code pins' change after the reference edge at the core | 0.3 to 1.5 ns | 0.475 (fast) to 1.457 ns (slow) |
 
 The code window keeps the step clear of the predriver masters' closing, which the `codestep` sweep
 put at 1.7 ns (ff_cold) to 2.0 ns (ss_cold); there a 7 to 8 step runs one carrier cycle at code

@@ -6,7 +6,7 @@ the repository; every later note names the committed bench and run that made its
 
 ## Carrier buffer bias offset set by width ratio
 
-We first skewed the replica inverter by its width ratio alone, to put the gate bias about
+The first cut skewed the replica inverter by its width ratio alone, to put the gate bias about
 100 mV below the first stage's trip point. At the buffer's bias currents both replica devices sit
 near subthreshold, so the ratio moved the trip point by only about 10 mV, and at ss_cold the
 offset had the wrong sign. The replica now uses an lvt nfet and an hvt pfet at the first stage's
@@ -202,7 +202,7 @@ below the specification's 6 dB. Three attempts at the stretch were recorded besi
 inverter (1.28/0.84 um) gained only 0.1 point at W = 2.2 um, C1 from 6.4 to 7.6 um moved the
 efficiency by under 0.4 point at W = 2.4 um (both scratch netlist copies, `pa` at ss_hot), and
 the 1.0 um output pfet of the final predriver changed nothing on the schematic. The switch's edges
-and its turn-on voltage are therefore not what limits it. We chose
+and its turn-on voltage are therefore not what limits it. The unit is
 W = 2.2 um. Extracted, the unit measures 366 ohm at tt (`switch_block`), 15 % below the
 schematic's 431 ohm, because Magic's devices carry no nrd and nrs, so the extracted span is lower
 than the schematic's. Its extracted figures are in the README.
@@ -359,7 +359,17 @@ Attempts:
    the ramp's state and the worst bit drove 30 fF of pin and logic. The code pins now have a
    register of their own, kept apart as its own module (`power_ramp_code_register`), and the
    code arrives 0.487 to 1.492 ns after the reference edge: setup slack 0.0083 ns, hold slack
-   0.145 ns, no route violation (`flow` bench in the clean-clone `.ci/run` of commit dfddf2f). A root buffer with a sharper edge is the next step if the slack has to grow.
+   0.145 ns, no route violation (`flow` bench in the clean-clone `.ci/run` of commit dfddf2f).
+4. Two errors in the constraints, found on reading them again, cost and gained about as much as
+   that slack. The benches loaded `ref_clk` with a clkbuf_2, while the flow's root buffer is a
+   clkbuf_8 (3.9 fF against 2.2 fF), so the measured latency was about 10 ps short: with the
+   clkbuf_8 in the `select_block` bench and the whole-path fixture it is 248.4 ps at ss_cold and
+   134.6 ps at ff_cold. And the clock port's driving cell (inv_2) added its own delay, 0.05 ns at
+   the slow corner, to a latency that already holds the core's `ref_clk` driver; the port now
+   takes the edge that the same bench measures (`ref_clk_rise_ps`, 20 to 80 %, 80.5 ps at ss_cold
+   and 52.3 ps at ff_cold) as its transition. The code then arrives 0.475 to 1.457 ns after the
+   reference edge, with setup slack 0.0435 ns and hold slack 0.151 ns (`bash tools/flow.sh` on
+   the tree of the commit after d65a743).
 
 The planted layout fault (a bit-2 unit tapped from the bit-3 trunk) gives 33 stray cycles at tt
 (`signoff sim signoff/reeftx.toml codestep --corner tt --at code_delay=0.9e-9` on a patched copy),
@@ -369,8 +379,9 @@ while the pulse row still passes it, so it is planted in the whole path's config
 
 The flow script runs the kit's stock OpenROAD flow on sky130hd with both Liberty corners at once,
 a 5 % derate early and late, a hold margin of 0.05 ns and a setup margin of 0.02 ns. The clock's
-source latency is the core's reference-to-`ref_clk` delay from the `select_block` bench (238.8 ps
-at ss_cold plus 5 %, 128.7 ps at ff_cold less 5 %), so every arrival counts from the reference
+source latency is the core's reference-to-`ref_clk` delay from the `select_block` bench with the
+flow's root clock buffer as load (248.4 ps at ss_cold plus 5 %, 134.6 ps at ff_cold less 5 %), and
+the clock port's transition is that bench's `ref_clk` edge, so every arrival counts from the reference
 edge at the core. `enable`, `target` and the reset release are taken as registers on `ref_clk` in
 the SoC, and the first step comes 16 periods after `enable`, so their paths have a whole period.
 Each corner's final timing is read in its own OpenROAD session with its own Liberty and the
@@ -387,7 +398,9 @@ transistors at tt, and both are fixed.
   0.783 mW, the mean of the tones.
 - Icarus looks for an included file in the folder it runs in before the `-I` folders, so a stray
   `reeftx_params.svh` there silently replaced the corner's parameters. The model bench compiles
-  from the project's root, which holds none, and the plot script compiles in an empty folder.
+  in the corner's own folder, which holds that corner's parameters, and the plot script in an
+  empty temporary folder. Up to commit d65a743 the plot script only wrote its program there and
+  still compiled in the folder it was called from.
 
 ## Deck timings
 
