@@ -192,7 +192,7 @@ bench rather than by a reading, and has not had a review of its own.
        notes, from the wall time of each run in CI (one thread a run, eight runs on eight cores).
      - CI run time, printed by ``.ci/run`` (2934 s for commit 2ea8335, over the 30-minute aim;
        2016 s for commit dfddf2f, with the model, the sequencer, its flow and four faults added,
-       on a less loaded machine)
+       and 2002 s for commit 53fc0eb, on a less loaded machine)
    * - D6
      - The stretch efficiency is missed by 7 points at ss_hot.
      - minor

@@ -19,8 +19,8 @@ rate. A 4-bit code sets the output power through a binary-weighted switch array.
 
 ## Results
 
-Every figure of the extracted column comes from the clean-clone `.ci/run` of commit dfddf2f (`signoff run` on
-every configuration in `signoff/`, 2016 s), with the switch array, predriver and soft cap drawn and
+Every figure of the extracted column comes from the clean-clone `.ci/run` of commit 53fc0eb (`signoff run` on
+every configuration in `signoff/`, 2002 s), with the switch array, predriver and soft cap drawn and
 extracted with capacitance, and the carrier buffers and tone select as schematics. The first-cut
 column is the CI run of commit fd9879a, on the schematics with wire estimates and a unit switch of
 1.3 um, and is kept for comparison. Every configuration ends in SIGNOFF PASS, every row is met,
@@ -35,7 +35,7 @@ all four planted faults are caught, and `signoff/pending` is empty.
 | Same, ten mismatch samples | at least 40 % | 45.5 % | 45.1 % | tt |
 | Third-cycle period error after a data edge | at most 2 % | 0.99 % | 1.03 % | ss_hot |
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
-| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | 0.833 mW (41.7 pJ/bit) | tt |
+| Total power at code 15 and 20 Mb/s | at most 1.2 mW | 0.489 mW (24.5 pJ/bit) | 0.834 mW (41.7 pJ/bit) | tt |
 | Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | 0.038 dB | tt |
 | Power span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.35 dB | tt |
 | Highest gate voltage at code 0 | at most 0.1 V | 0.8 mV | 1.4 mV | tt |

@@ -11,7 +11,7 @@ A power-ramp sequencer steps the 4-bit code up on enable and down on disable.
 ## Results
 
 Worst corner of each row, on transistors. The extracted column is the clean-clone `.ci/run` of
-commit dfddf2f (every configuration SIGNOFF PASS), with the switch array, predriver and soft cap drawn and extracted with capacitance
+commit 53fc0eb (every configuration SIGNOFF PASS), with the switch array, predriver and soft cap drawn and extracted with capacitance
 and the carrier buffers and tone select as schematics. The schematic column is the CI run of
 commit fd9879a, the first cut with wire estimates and a 1.3 um unit switch. The schematic was not
 rerun with the present sizes.
@@ -26,7 +26,7 @@ rerun with the present sizes.
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
 | Code span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.35 dB | tt |
 | Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | 0.038 dB | tt |
-| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.489 mW | 0.833 mW (41.7 pJ/bit) | tt |
+| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.489 mW | 0.834 mW (41.7 pJ/bit) | tt |
 | Buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns | ss_hot |
 | Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
 | Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | 1.42 V | ff_cold, 420 MHz |
@@ -35,7 +35,7 @@ The project's further rows (select margin, gate skew, clear and enable) are in t
 results table, from the same runs.
 
 By corner at code 15, extracted transistors against the real-number model, from the `model` bench
-in the clean-clone `.ci/run` of commit dfddf2f. The transistor figures come from the model bench's
+in the clean-clone `.ci/run` of commit 53fc0eb. The transistor figures come from the model bench's
 own short steady-tone deck.
 
 | Corner | Transistors, 420 / 440 MHz | Model, 420 / 440 MHz | Efficiency, transistors | Efficiency, model | Model error |
@@ -85,9 +85,11 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
 ## Error budget
 
 At tt, code 15, 20 Mb/s with the data alternating between the tones. Each line names its source:
-the block benches (`signoff sim signoff/reeftx.toml BENCH --corner tt` with the drawn cells
-extracted, on the working tree that became commit dfddf2f, whose block decks are unchanged in
-it) or the model's steady state with those parameters.
+the block benches with the drawn cells extracted, or the model's steady state with their
+parameters. `switch_block`, `select_block` and `driver_block` and the model are those that the
+model bench ran at tt in the clean-clone `.ci/run` of commit 53fc0eb. `buffer_block`, which no row
+uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt` on the working tree that
+became commit dfddf2f; its deck and the buffer have not changed since.
 
 | Step | 420 MHz | 440 MHz | Source |
 |---|---|---|---|
@@ -105,15 +107,15 @@ it) or the model's steady state with those parameters.
 | Core power | Power | Source |
 |---|---|---|
 | Two carrier buffers, 32.4 uA each at 1.8 V | 116.6 uW | `buffer_block` |
-| Tone select (carrier path less the buffers) | 29.3 uW | `select_block` |
+| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.4 uW | `select_block` |
 | Predriver and switch gates, 1104 fJ a cycle at 430 MHz on average | 474.7 uW | `driver_block` |
 | Drain rail, mean of the tones | 161.2 uW | model |
-| Sum | 781.8 uW, 39.1 pJ/bit | |
-| Model, alternating data | 783.0 uW, 39.2 pJ/bit | model bench's steady-tone testbench |
-| Whole core on transistors, 20 bits of PRBS7 (`fsk`) | 833 uW, 41.7 pJ/bit | CI run of commit dfddf2f |
+| Sum | 782.9 uW, 39.1 pJ/bit | |
+| Model, alternating data | 784.0 uW, 39.2 pJ/bit | model bench's steady-tone testbench |
+| Whole core on transistors, 20 bits of PRBS7 (`fsk`) | 834 uW, 41.7 pJ/bit | CI run of commit 53fc0eb |
 
 The sum of the block lines falls 51 uW (6 %) short of the whole-core run. The block benches leave
-out the reference buffer's load (the sequencer's clock buffer), the select's output stage driving
+out the select's output stage driving
 the predriver, and the supply's 0.5 ohm. These have not been measured apart. The predriver takes
 61 % of the core power, nearly three times the 170 uW of the original budget, because of its
 extracted wiring and the wider devices that keep its gate edges together under mismatch.
@@ -123,7 +125,7 @@ extracted wiring and the wider devices that keep its gate edges together under m
 `rtl/power_ramp.sv` steps the code one step every 16 reference cycles toward the target while
 `enable` is high and toward 0 while it is low, from wherever the ramp stands, and holds `active`
 high from `enable` until one reference period after the code reaches 0. `active` drives the core's
-`en` and resets low. Figures from the clean-clone `.ci/run` of commit dfddf2f:
+`en` and resets low. Figures from the clean-clone `.ci/run` of commit 53fc0eb:
 
 | Figure | Limit | Result |
 |---|---|---|

@@ -368,8 +368,9 @@ Attempts:
    the slow corner, to a latency that already holds the core's `ref_clk` driver; the port now
    takes the edge that the same bench measures (`ref_clk_rise_ps`, 20 to 80 %, 80.5 ps at ss_cold
    and 52.3 ps at ff_cold) as its transition. The code then arrives 0.475 to 1.457 ns after the
-   reference edge, with setup slack 0.0435 ns and hold slack 0.151 ns (`bash tools/flow.sh` on
-   the tree of the commit after d65a743).
+   reference edge, with setup slack 0.0435 ns and hold slack 0.151 ns (`flow` bench in the
+   clean-clone `.ci/run` of commit 53fc0eb). The heavier clock load raised the whole core's power
+   at tt from 0.833 to 0.834 mW and moved no other transistor row by more than 0.001 of its unit.
 
 The planted layout fault (a bit-2 unit tapped from the bit-3 trunk) gives 33 stray cycles at tt
 (`signoff sim signoff/reeftx.toml codestep --corner tt --at code_delay=0.9e-9` on a patched copy),

@@ -60,10 +60,10 @@ then 10 whole antenna cycles. On the `pa` deck at tt (one 100 ns run of each ton
 power over 10 cycles moved by under 0.003 dB from 30 ns on, and the rail power by 0.3 % between
 50 and 70 ns, so the short deck's efficiency reads at most about 0.3 points high.
 
-Figures from the `model` bench in the clean-clone `.ci/run` of commit dfddf2f (the row
+Figures from the `model` bench in the clean-clone `.ci/run` of commit 53fc0eb (the row
 `model_agreement`, 0.408 dB at worst), with the switch array, predriver and soft cap extracted. The
-same bench run by `signoff sim signoff/reeftx.toml model --corner CORNER` on that tree before it
-was committed gave the same figures.
+same figures came from the CI run of commit dfddf2f, and from `signoff sim signoff/reeftx.toml
+model --corner CORNER` on that tree before it was committed.
 
 | Corner | Model, 420 / 440 MHz, dBm | Transistors, dBm | Model efficiency, % | Transistor efficiency, % | Error, dB |
 |---|---|---|---|---|---|
