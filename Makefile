@@ -43,11 +43,19 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl xschem/%.sch
 
 $(LAYOUT_DIR)/predriver.gds: xschem/predriver_unit.sch
 
-# committed layout pictures, rendered from the built GDS
-plots: $(DRAWN:%=doc/plots/%_layout.png) doc/plots/model_codes_tt.png
+# committed pictures: the layouts from the built GDS, the edge plot from an edge-bench run at tt with
+# the drawn cells extracted, and the model's code plot from parameters that the model bench has just made
+plots: $(DRAWN:%=doc/plots/%_layout.png) doc/plots/edge_tt.png model-params doc/plots/model_codes_tt.png
 
 doc/plots/%_layout.png: $(LAYOUT_DIR)/%.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
+
+doc/plots/edge_tt.png: build tools/plot_edge.py
+	rm -rf build/plots/edge
+	signoff sim $(SIGNOFF_CONFIG) edge --corner tt --samples 0 --at skew=30e-12 --out build/plots/edge
+	@test "$$(find build/plots/edge -name edge.dat | wc -l)" = 1 || { echo "error: expected one edge.dat below build/plots/edge" >&2; exit 1; }
+	$(PYTHON) tools/plot_edge.py "$$(find build/plots/edge -name edge.dat)" $@ \
+	  --title "edge bench at tt, drawn cells extracted, $$(git describe --always --dirty)"
 
 doc/plots/model_codes_tt.png: model/reeftx_model.sv model/code_sweep_tb.sv model/typical/reeftx_params.svh tools/plot_model.py
 	$(PYTHON) tools/plot_model.py model/typical $@

@@ -91,6 +91,18 @@ def skew(time, wave, start, stop, supply):
     return worst
 
 
+def gate_map_errors(time, wave, spans, supply):
+    """Settled spans in which a probed gate disagrees with its own bit of the code: it must switch
+    (at least one rising crossing) exactly when its bit is set. Gate g<bit> belongs to code bit <bit>."""
+    errors = 0
+    for begin, end, _, code in spans:
+        for bit, gate in enumerate(GATES):
+            switching = bool(crossings(time, wave[gate], supply / 2, "rise", begin, end))
+            if switching != bool(code >> bit & 1):
+                errors += 1
+    return errors
+
+
 def step_pulse_share(time, wave, moments, edges, tones, supply):
     """Shortest gate pulse within STEP_SPAN carrier cycles of each step, in % of the tone's period then."""
     shortest = None
@@ -120,7 +132,8 @@ def figures(path):
     if code_at(time, wave, time[0], supply) != 0 or [code for _, code in steps] != list(range(1, 16)):
         raise MeasureError(f"the pins step through codes {[code for _, code in steps]}, not 1 to 15 from 0")
 
-    powers = power_by_code(time, wave["v(ant)"], windows(edges, tones, steps, time[-1]))
+    spans = windows(edges, tones, steps, time[-1])
+    powers = power_by_code(time, wave["v(ant)"], spans)
     missing = [(code, tone) for code in range(1, 16) for tone in (0, 1) if (code, tone) not in powers]
     if missing:
         raise MeasureError(f"no settled single-tone span for (code, tone) {missing}")
@@ -134,6 +147,7 @@ def figures(path):
         "span_db": min(powers[15, tone] - powers[1, tone] for tone in (0, 1)),
         "code0_gate_max_v": code0,
         "step_pulse_min_pct": step_pulse_share(time, wave, [moment for moment, _ in steps], edges, tones, supply),
+        "gate_map_errors": gate_map_errors(time, wave, spans, supply),
         "gate_skew_ps": skew(time, wave, steps[-1][0] + 5e-9, time[-1], supply) * 1e12,
     }
     for code in (1, 14, 15):

@@ -78,6 +78,27 @@ def test_skew_of_a_late_gate(tmp_path, late):
     assert codes.skew(record["time"], record, 2e-9, 18e-9, 1.8) == pytest.approx(30e-12, abs=1e-12)
 
 
+def gate_record(tmp_path, active):
+    """Four gates over two 50 ns spans, each gate switching at 420 MHz where active says so."""
+    def gate(bit):
+        wave = square(420e6, delay=1e-9)
+        return lambda moment: wave(moment) if active[bit][min(int(moment // 50e-9), 1)] else 0.0
+
+    columns = {name: gate(bit) for bit, name in enumerate(codes.GATES)}
+    return codes.read(write_record(tmp_path / "g.dat", columns, step=20e-12, stop=100e-9), codes.GATES)
+
+
+@pytest.mark.parametrize("spans, errors", [
+    ([(5e-9, 45e-9, 0, 5), (55e-9, 95e-9, 1, 10)], 0),   # gates follow codes 5 then 10
+    ([(5e-9, 45e-9, 0, 10), (55e-9, 95e-9, 1, 5)], 8),   # codes swapped: every gate wrong in both spans
+    ([(5e-9, 45e-9, 0, 7), (55e-9, 95e-9, 1, 10)], 1),   # bit 1 set but g1 idle in the first span
+])
+def test_gate_map_errors(tmp_path, spans, errors):
+    # g0 and g2 switch in the first span, g1 and g3 in the second
+    record = gate_record(tmp_path, [(1, 0), (0, 1), (1, 0), (0, 1)])
+    assert codes.gate_map_errors(record["time"], record, spans, 1.8) == errors
+
+
 def test_missing_codes_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         codes.figures(tmp_path / "codes.dat")
