@@ -47,6 +47,8 @@ def figures(path):
     changes = data_edges(time, wave["v(ref_source)"], wave["v(data_source)"], supply)
     if not changes:
         raise MeasureError("the data never changes at a reference edge in the record")
+    if sorted(tone for _, tone in changes) != [0, 1]:
+        raise MeasureError(f"the record holds data edges to tones {[tone for _, tone in changes]}, not one to each tone")
 
     shortest, worst_error, margin = None, None, None
     for edge, tone in changes:

@@ -120,6 +120,16 @@ def test_record_without_a_data_change_fails(tmp_path):
         edge.figures(path)
 
 
+def test_record_with_one_data_edge_fails(tmp_path):
+    # cut before the edge back to 420 MHz at 150 ns
+    path = record(tmp_path / "edge.dat")
+    lines = path.read_text().split("\n")
+    kept = [lines[0]] + [line for line in lines[1:] if line and float(line.split()[0]) < 140e-9]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match="not one to each tone"):
+        edge.figures(path)
+
+
 def test_missing_edge_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         edge.figures(tmp_path / "edge.dat")
