@@ -16,7 +16,7 @@ Ven en_source 0 pwl(0 {vdd} 100.95n {vdd} 101.25n 0)
 .control
 set num_threads=1
 save v(drain) v(vdd_source) v(en_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-tran 10p 114n 95n 10p
+tran 25p 114n 95n 25p
 let half = vecmax(v(vdd_source))/2
 
 * normal peak in the cycles before, and the peak after the clear

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-tran 20p 1553n 0 20p
+tran 50p 1553n 0 50p
 let g0 = v(xdut.g0_0)
 let g1 = v(xdut.g1_0)
 let g2 = v(xdut.g2_0)

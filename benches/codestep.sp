@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref_source) v(data_source) v(vdd_source) v(code0_source) v(code1_source) v(code2_source) v(code3_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-tran 10p 215n 40n 10p
+tran 25p 215n 40n 25p
 let g0 = v(xdut.g0_0)
 let g1 = v(xdut.g1_0)
 let g2 = v(xdut.g2_0)

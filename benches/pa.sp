@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(drain) v(xdut.g3_0) v(vpa_source) i(vvpa)
-tran 10p 150n 95n 10p
+tran 25p 150n 95n 25p
 let gate = v(xdut.g3_0)
 wrdata pa.dat v(ant) v(drain) gate v(vpa_source) i(vvpa)
 .endc
