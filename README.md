@@ -107,21 +107,21 @@ corner, the operating rules from the recorded sweeps and the error budget. The r
 
 The project needs the `signoff` sign-off command, ngspice 45, xschem, Magic, Icarus Verilog,
 Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit
-in `$PDK_ROOT`, as the machine image provides them, and Python 3 with pytest. The layout pictures
+in `$PDK_ROOT` (default `/opt/pdk`, where the Makefile stops with a message if the kit is missing), as the machine image provides them, and Python 3 with pytest. The layout pictures
 are rendered with KLayout's Python module, and the model's plot with matplotlib (from PyPI). Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
 in `signoff/pending`, which CI prints.
 
 ```
-make sim          # netlists from the schematics, then the whole-path fsk bench at the typical corner
-make layout       # the switch array, predriver and soft cap drawn by their Magic scripts into build/layout/
-make plots        # the layout pictures and the model's code plot in doc/plots/
+make sim          # make build (netlists and drawn cells), then the whole-path fsk bench at the typical corner
+make build        # what every configuration reads: the netlists, and the drawn cells' GDS from their Magic scripts
+make plots        # the layout pictures, the edge plot from an edge run at tt, the model's code plot after make model-params
 make crossings    # every block bench at the four crossings of the ranges, outside CI
 make stopped_carrier skew_sweep   # the recorded sweeps, outside CI, tables into doc/
 make model-params # the model's typical parameters, from the model bench at tt
 make rtl-test     # the sequencer's Icarus benches around the model
 make flow         # the sequencer through the stock OpenROAD flow on sky130hd, with its slack and code arrival
-bash .ci/run      # what CI runs: pytest installed, netlists, layout, measurement tests, signoff run on every configuration
+bash .ci/run      # what CI runs: pytest installed, make build, measurement tests, signoff run on every configuration, CPU time
 ```
 
 `make test` runs the measurement tests alone, and `signoff sim signoff/reeftx.toml BENCH --corner
