@@ -67,12 +67,12 @@ C {lab_pin.sym} 320 -230 0 0 {name=l22 lab=p2}
 C {lab_pin.sym} 320 -170 0 0 {name=l23 lab=car_buf}
 C {lab_pin.sym} 320 -200 0 0 {name=l24 lab=vdd}
 T {drives the trunk's rise: a sharp edge keeps threshold mismatch in the units from turning into skew} 340 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=Mn2 L=0.15 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=Mn2 L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l25 lab=car_b}
 C {lab_pin.sym} 320 -130 0 0 {name=l26 lab=car_buf}
 C {lab_pin.sym} 320 -70 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 320 -100 0 0 {name=l28 lab=vss}
-T {drives the trunk's fall} 340 -110 0 0 0.2 0.2 {}
+T {drives the trunk's fall, wide enough to bring the gate duty back to 50 %} 340 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mn2d L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=fired}
 C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=car_buf}
@@ -88,11 +88,11 @@ C {lab_pin.sym} 1020 -330 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1020 -270 0 0 {name=l35 lab=t_top}
 C {lab_pin.sym} 1020 -300 0 0 {name=l36 lab=vdd}
 T {on while the carrier is high, small against Rt} 1040 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=Rt W=0.35 L=115 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=Rt W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -180 0 0 {name=l37 lab=t_top}
 C {lab_pin.sym} 1000 -120 0 0 {name=l38 lab=tn}
 C {lab_pin.sym} 980 -150 0 0 {name=l39 lab=vss}
-T {res_high_po, about 115 kohm: the bound's time constant with Ct} 1020 -160 0 0 0.2 0.2 {}
+T {res_high_po, about 108 kohm: the bound's time constant with Ct} 1020 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -150 0 0 {name=Ct L=1.0 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -150 0 0 {name=l40 lab=tn}
 C {lab_pin.sym} 1320 -180 0 0 {name=l41 lab=vdd}
