@@ -442,3 +442,107 @@ The decks with the whole core run at 0.8 to 1.7 s per simulated ns, up to two an
 schematic's 0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's
 1150 extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split
 it or shorten its bits. On a machine with two cores the same decks would take well over an hour.
+
+## Lean predriver
+
+The predriver now retimes the code once per bit in a head at the row's centre, and each of the
+15 units is a NAND of the carrier trunk and its bit followed by an output inverter. The schematic
+is written by `tools/predriver_sch.py`. Every figure below is from the schematic with the estimated
+wire loads of a 17-slice row at a 3 um pitch (trunk 25 fF, code wires 4 to 25 fF, 1 fF a gate),
+run with `signoff sim signoff/reeftx.toml BENCH --corner C --schematic` at commit 5fe936c unless
+said otherwise. The layout is not redrawn yet (see the end of this section).
+
+### Head
+
+- `car_b` is NAND(car, en), the carrier that the bound times. It is gated by `en` only, so a
+  bound that fires cannot restart its own timer while the carrier is stopped high, and nothing in
+  the predriver toggles while `en` is low.
+- The trunk `car_buf` is NOR(car_b, fired), which is the carrier AND NOT damp. The NOR's series
+  pfets are 8.4 um and its carrier nfet 3.0 um, for a sharp trunk edge into 25 fF of wire and 15
+  unit inputs.
+- Four masters (open while the trunk is high) and four slaves (open while it is low) are written by
+  nfet pull-downs into cross-coupled keepers, as the old masters were. Their clocks `clk_m` and
+  `clk_s` come from the trunk through cross-coupled NOR2 gates, so neither opens before the other
+  has closed, and they stop while `en` is low. `en_b` clears all eight latches at once.
+- Each slave drives its bit wire through a buffer sized for its 1, 2, 4 or 8 unit inputs.
+
+### Pulse bound
+
+A pfet switched by `car_b` charges node `tn` through `Rt` (res_high_po, 0.35 x 108 um, about
+108 kohm) while the carrier is high, and an nfet resets it while the carrier is low. An inverter
+with a low threshold (`bound_b`) and a second inverter (`fired`) end the trunk's pulse, and
+damp = NAND(en, bound_b) turns on the soft cap's damping switch.
+
+| Corner | Bound (ns) | Gate high at 57 % duty, 420 MHz (ns) | damp at 57 % duty (V) |
+|---|---|---|---|
+| ff_cold | 1.83 | 1.37 | 0.006 |
+| tt | 2.28 | 1.37 | 0.000 |
+| ss_cold | 2.53 | 1.33 | 0.000 |
+| ss_hot | 2.81 | 1.36 | 0.000 |
+
+The bound is the gate's high time when the carrier stays high (`driver_block`, `bound_ns`). The
+carrier of the 57 % case is 1.33 ns high at the `car` pin, 20 ps short of the nominal 1.357 ns,
+because of the bench's input inverter.
+
+Failures met on the way:
+
+- A MIM timer (3.2 um square, 100 kohm) gave a bound of 1.58 ns at ff_cold and 3.62 ns at
+  ss_hot, and at ff_cold `damp` rose to 0.86 V at 57 % duty, half-way to firing. The MIM moves by
+  18 % with its corner (18.9, 22.4 and 26.5 fF at ff_cold, tt and ss_hot, against 87, 100 and
+  114 kohm for the resistor), so RC spread by 1.85 times. A pfet's gate capacitance (3 x 1 um,
+  gate on `tn`, inverted over `tn`'s swing) spreads far less, and a scratch deck of the timer alone
+  put the time to half supply at 1.62 to 2.08 ns from ff_cold to ss_hot against 1.51 to 2.78 ns
+  with the MIM.
+- With `damp` driving the trunk's NOR, the bound stretched by 0.3 ns at ff_cold and 0.7 ns at
+  ss_hot beyond the timer, because a 0.84 um NAND had to charge the NOR's 4.2 um header. The
+  NOR now takes `fired` from its own inverter, and `damp` serves only the soft cap.
+
+### Units and skew
+
+| Device | W (um) | Why |
+|---|---|---|
+| Mpa, carrier pfet | 0.64 | spread of the gate fall |
+| Mna, carrier nfet | 1.26 | spread of the gate rise, the largest term |
+| Mpb, Mnb, bit | 0.42, 0.64 | static |
+| Mop, output pfet | 0.84 | gate rise at slow cold corners |
+| Mon, output nfet | 0.64 | spread of the gate fall |
+
+The skew rows set these sizes. With minimum NAND devices and a 0.42 um output nfet the gate falls
+spread by up to 27.5 ps over 30 mismatch samples (`driver_block --samples 30`, tt). A 0.84 um
+carrier pfet and a 0.64 um output nfet brought the falls to 11 ps, and the rises then set the
+figure at 28.5 ps. A wider carrier nfet and trunk driver gave 17.3 ps without the wire loads, and
+23.8 ps once the 25 fF trunk was added, 2 of 30 samples over 20 ps. The drawn sizes (trunk NOR
+8.4 um series pfets, carrier nfet 1.26 um, carrier pfet 0.64 um) gave 15.9 ps on the same samples.
+Scratch runs of single samples must load signoff's start-up file (`set ngbehavior=hsa`): without
+it the same sample gave 12.9 ps instead of 27.5 ps.
+
+The gate duty came out at 51.9 % at tt, and the `pa` run at tt lost 0.11 point of efficiency at
+440 MHz against the design of commit bb01943 (72.42 against 72.54 %, both schematics). The
+trunk's nfet went from 2.1 to 3.0 um, which brings the duty to 50.4 % for 9 fJ a cycle.
+
+### Energy
+
+| Case, tt | Energy a cycle (fJ) |
+|---|---|
+| code 15 | 851 |
+| code 1 | 401 |
+| en low | 0.3 |
+
+At 430 MHz code 15 is about 366 uW, over the 300 uW budget (about 700 fJ). The schematic of commit
+bb01943 gives 661 fJ in its own `driver_block` with no wire loads, and 1104 fJ drawn and extracted. The
+code-15 increment, about 32 fJ a unit, is the switch gate and the unit's own NAND and inverter.
+The fixed part, about 370 fJ at code 0, is mostly the trunk (about 80 fF with its 15 inputs and
+driver), the NOR's input `car_b`, the latch clocks (about 60 fJ) and the timer (about 25 fJ).
+The skew rows hold the unit and trunk sizes, so the remaining options are structural: gating
+`car` itself by the bound in a NAND3 so that the trunk driver is a plain inverter (about 45 fJ by
+estimate), or latch clocks that switch only when the code changes.
+
+### Layout not redrawn
+
+`layout/predriver.tcl` still draws the old predriver and cannot pass LVS against this schematic, so
+the predriver is simulated from its schematic until it is redrawn. The switch array's pitch is
+3.0 um in `layout/switch_array.tcl`, the pitch planned for the new predriver row.
+At that pitch the switch array passes its own sign-off (`signoff run signoff/switch_array.toml -j 2`,
+SIGNOFF PASS, 464.6 um2 against about 692 um2 at 4.6 um). Its extracted drain capacitance falls
+to 52.7 fF at tt from the 58.6 fF of the 4.6 um row, so C1 must be checked again with
+`drain_turn_on_v` once the predriver row is drawn at the same pitch.
