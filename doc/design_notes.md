@@ -518,7 +518,11 @@ it the same sample gave 12.9 ps instead of 27.5 ps.
 
 The gate duty came out at 51.9 % at tt, and the `pa` run at tt lost 0.11 point of efficiency at
 440 MHz against the design of commit bb01943 (72.42 against 72.54 %, both schematics). The
-trunk's nfet went from 2.1 to 3.0 um, which brings the duty to 50.4 % for 9 fJ a cycle.
+trunk's nfet went from 2.1 to 3.0 um, which brings the duty to 50.4 % for 9 fJ a cycle, and
+the `pa` run at tt then gives 71.04 % (420 MHz) and 72.45 % (440 MHz) against 71.08 and 72.54 %
+for commit bb01943. A 1.0 um output pfet with a 0.74 um output nfet (scratch netlist copy, same
+bench) recovered only 0.02 point, so the 0.04 and 0.09 point that remain are not the output
+stage's edges, and they are left open.
 
 ### Energy
 
@@ -536,6 +540,11 @@ driver), the NOR's input `car_b`, the latch clocks (about 60 fJ) and the timer (
 The skew rows hold the unit and trunk sizes, so the remaining options are structural: gating
 `car` itself by the bound in a NAND3 so that the trunk driver is a plain inverter (about 45 fJ by
 estimate), or latch clocks that switch only when the code changes.
+
+### Deck timing
+
+The new `driver_block` simulates 35.5 ns and then 16 ns for the bound, 51.5 ns in all, in 13.8 s
+at tt on the schematic (0.27 s per simulated ns, ngspice alone with signoff's start-up file).
 
 ### Layout not redrawn
 
