@@ -532,14 +532,22 @@ stage's edges, and they are left open.
 | code 1 | 401 |
 | en low | 0.3 |
 
-At 430 MHz code 15 is about 366 uW, over the 300 uW budget (about 700 fJ). The schematic of commit
-bb01943 gives 661 fJ in its own `driver_block` with no wire loads, and 1104 fJ drawn and extracted. The
+At 430 MHz code 15 is about 366 uW, over the 300 uW budget (about 700 fJ). With the wire loads
+set to zero (scratch netlist copy) the same bench gives 719 fJ, against 661 fJ for the schematic of
+commit bb01943 in its own `driver_block`, which extracted at 1104 fJ. On schematics alone the lean
+predriver therefore saves nothing. Its saving can only come from the drawn row, which loses the
+clock trunk, the 15 unit latches and their wiring and a third of its length, and extraction will
+tell how much. The whole core on schematics (`fsk` at tt) takes 0.724 mW with the new predriver
+and its wire estimates, against 0.639 mW for commit bb01943 with none. The
 code-15 increment, about 32 fJ a unit, is the switch gate and the unit's own NAND and inverter.
 The fixed part, about 370 fJ at code 0, is mostly the trunk (about 80 fF with its 15 inputs and
 driver), the NOR's input `car_b`, the latch clocks (about 60 fJ) and the timer (about 25 fJ).
 The skew rows hold the unit and trunk sizes, so the remaining options are structural: gating
 `car` itself by the bound in a NAND3 so that the trunk driver is a plain inverter (about 45 fJ by
 estimate), or latch clocks that switch only when the code changes.
+
+The `edge` rows at ss_cold, where the gate rise is slowest, hold a 46.5 % gate pulse (44.9 % with
+the 440 MHz carrier 150 ps early).
 
 ### Deck timing
 
