@@ -524,6 +524,9 @@ for commit bb01943. A 1.0 um output pfet with a 0.74 um output nfet (scratch net
 bench) recovered only 0.02 point, so the 0.04 and 0.09 point that remain are not the output
 stage's edges, and they are left open.
 
+The `edge` rows at ss_cold, where the gate rise is slowest, hold a 46.5 % gate pulse (44.9 % with
+the 440 MHz carrier 150 ps early).
+
 ### Energy
 
 | Case, tt | Energy a cycle (fJ) |
@@ -545,9 +548,6 @@ driver), the NOR's input `car_b`, the latch clocks (about 60 fJ) and the timer (
 The skew rows hold the unit and trunk sizes, so the remaining options are structural: gating
 `car` itself by the bound in a NAND3 so that the trunk driver is a plain inverter (about 45 fJ by
 estimate), or latch clocks that switch only when the code changes.
-
-The `edge` rows at ss_cold, where the gate rise is slowest, hold a 46.5 % gate pulse (44.9 % with
-the 440 MHz carrier 150 ps early).
 
 ### Deck timing
 
