@@ -7,7 +7,7 @@ Rsupply supply vdd 0.5
 Vcar car_source 0 0
 Rcar car_source in 1k
 
-Xdut vdd 0 in out carrier_buffer
+Xdut vdd 0 in out vdd carrier_buffer
 
 * next stage, one mux input and one NAND2 input
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 MF=1 m=1

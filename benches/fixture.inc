@@ -33,8 +33,10 @@ Ren en_source en 200
 * CORE
 Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain reeftx_core
 
-* sequencer clock load: the root buffer of its flow's clock tree
-Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_8
+* sequencer clock load: the root buffer of its flow's clock tree, on its own branch of vdd so that
+* a bench can take its current out of the core's
+Vclock_supply vdd clock_supply 0
+Xclock_load ref_clk 0 0 clock_supply clock_supply ref_clk_out sky130_fd_sc_hd__clkbuf_8
 
 * OFF-CORE NETWORK AND ANTENNA
 Xnetwork drain vpa ant 0 offcore

@@ -14,7 +14,7 @@ Rvdd vsup vdd 0.5
 Vcar src 0 dc 0
 Rsrc src in 1k
 
-Xdut vdd 0 in out carrier_buffer
+Xdut vdd 0 in out vdd carrier_buffer
 
 * load at out: one tone_select mux input and one NAND2 input, estimated at 10 fF and drawn
 * as a kit MIM capacitor (the cell carries its own 5 fF wire estimate on out)

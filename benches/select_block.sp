@@ -26,8 +26,8 @@ Vhi_start car_hi_source car_hi_pulse pwl(0 {preset} {tref+skew} {preset} {tref+s
 Rcar_hi car_hi_source car_hi 1k
 
 * BUFFERS AND SELECT
-Xbuf_lo vdd 0 car_lo clo carrier_buffer
-Xbuf_hi vdd 0 car_hi chi carrier_buffer
+Xbuf_lo vdd 0 car_lo clo vdd carrier_buffer
+Xbuf_hi vdd 0 car_hi chi vdd carrier_buffer
 Xsel vdd 0 ref data clo chi ref_clk car_sel tone_select
 
 * LOADS

@@ -6,7 +6,7 @@ from pathlib import Path
 from . import run
 from .wave import MeasureError, crossings, read
 
-RECORDS = ("startup_running.dat", "startup_late.dat")
+RECORDS = ("startup_running.dat", "startup_late.dat", "startup_enable.dat")
 OUTPUTS = ("out_lo", "out_hi")
 GATES = ("g0", "g1", "g2", "g3")
 DUTY = (45.0, 55.0)
@@ -69,12 +69,28 @@ def case(path):
     return max(settled - ready, 0.0), since_carrier, max(absent) if absent else None, max(ramp) if ramp else None
 
 
+def enable_case(path):
+    """Time from en's rise until both outputs settle, and the highest output before it."""
+    wave = read(path, ["v(vdd_source)", "v(en_source)", *OUTPUTS])
+    time = wave["time"]
+    supply = wave["v(vdd_source)"][-1]
+    rises = crossings(time, wave["v(en_source)"], supply / 2, "rise")
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: en rises {len(rises)} times, once expected")
+    settled = max(settle(time, wave[name], supply) for name in OUTPUTS)
+    resting = [value for name in OUTPUTS for moment, value in zip(time, wave[name]) if moment < rises[0]]
+    if not resting:
+        raise MeasureError(f"{path}: no point before en rises")
+    return max(settled - rises[0], 0.0), max(resting)
+
+
 def figures(folder):
     folder = Path(folder)
     running, running_own, _, _ = case(folder / RECORDS[0])
     late, late_own, absent, ramp = case(folder / RECORDS[1])
     if absent is None or ramp is None:
         raise MeasureError("the late-carrier record has no point between the ramp end and the carrier start")
+    from_enable, disabled = enable_case(folder / RECORDS[2])
     return {
         "settle_ns": max(running, late) * 1e9,
         "settle_running_ns": running * 1e9,
@@ -82,6 +98,8 @@ def figures(folder):
         "settle_from_carrier_ns": max(running_own, late_own) * 1e9,
         "gate_absent_max_v": absent,
         "gate_ramp_max_v": ramp,
+        "settle_from_en_ns": from_enable * 1e9,
+        "out_disabled_max_v": disabled,
     }
 
 

@@ -3,8 +3,8 @@
 .subckt reeftx_core vdd vss ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain
 
 * CARRIER BUFFERS
-Xbuf_lo vdd vss car_lo clo carrier_buffer
-Xbuf_hi vdd vss car_hi chi carrier_buffer
+Xbuf_lo vdd vss car_lo clo en carrier_buffer
+Xbuf_hi vdd vss car_hi chi en carrier_buffer
 
 * RETIMING AND SELECT
 Xsel vdd vss ref data clo chi ref_clk car_sel tone_select

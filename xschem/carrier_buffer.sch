@@ -63,7 +63,7 @@ C {lab_pin.sym} -220 360 0 0 {name=l8 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -180 390 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 360 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -60 300 0 0 {name=Rb W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb}
+C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} -60 330 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 300 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -60 0 0 {name=MP1
@@ -220,3 +220,97 @@ C {lab_pin.sym} 280 630 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {capa.sym} 400 600 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 570 0 0 {name=l56 sig_type=std_logic lab=out}
 C {lab_pin.sym} 400 630 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {ipin.sym} -600 60 0 0 {name=p5 lab=en}
+T {STANDBY} 640 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=MPe
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 680 -60 0 0 {name=l60 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 -90 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 -30 0 1 {name=l62 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 720 -60 0 1 {name=l63 sig_type=std_logic lab=vdd}
+T {minimum, en is static} 740 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 60 0 0 {name=MNe
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 680 60 0 0 {name=l64 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 30 0 1 {name=l65 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 720 90 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 60 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {minimum, en is static} 740 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 240 0 0 {name=MNoff
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 680 240 0 0 {name=l68 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 720 210 0 1 {name=l69 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 720 270 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 240 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {about 1 kohm, holds the gate under 0.3 V against the carrier through Cc} 740 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 420 0 0 {name=MNpass
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 680 420 0 0 {name=l72 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 390 0 1 {name=l73 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 720 450 0 1 {name=l74 sig_type=std_logic lab=fb_pass}
+C {lab_pin.sym} 720 420 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {transmission gate, since fb swings rail to rail with the carrier and an nfet alone clips its top and pulls the bias down; a few kohm against Rb, and open in standby, so no current flows from fb into the held gate} 740 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MPpass
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 880 420 0 0 {name=l78 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 920 390 0 1 {name=l79 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 920 450 0 1 {name=l80 sig_type=std_logic lab=fb_pass}
+C {lab_pin.sym} 920 420 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {capa.sym} 520 600 0 0 {name=Cw_en_b m=1 value=0.5f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 520 570 0 0 {name=l76 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 520 630 0 0 {name=l77 sig_type=std_logic lab=vss}
