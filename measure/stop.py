@@ -7,8 +7,8 @@ from .wave import MeasureError, crossings, pulses, read
 
 RECORD = "stop.dat"
 GATES = ("g0", "g1", "g2", "g3")
-BEFORE_PERIODS = 10  # normal cycles ahead of the stop
-RESTART_PERIODS = 4  # cycles after the restart that are searched
+BEFORE_PERIODS = 8  # normal cycles ahead of the stop
+RESTART_PERIODS = 4  # cycles searched once the gates switch again
 RUNT = 0.1  # share of the supply that an excursion must pass to count as a pulse at all
 
 
@@ -56,20 +56,24 @@ def figures(path):
     before = [value for moment, value in zip(time, drain) if stop - BEFORE_PERIODS * period <= moment < stop]
     if time[0] > stop - BEFORE_PERIODS * period:
         raise MeasureError(f"the record starts {(stop - time[0]) / period:.1f} periods before the stop")
-    end = restart + RESTART_PERIODS * period
-    if time[-1] < end + period:
+    # The buffer's bias recovers from the stop over several cycles, so the search starts at the
+    # first gate rise after the restart, and runts from the restart on count.
+    resumed = [moment for gate in GATES for moment in crossings(time, wave[gate], supply / 2, "rise", start=restart)]
+    first = min(resumed) if resumed else time[-1]
+    end = first + RESTART_PERIODS * period
+    if resumed and time[-1] < end + period:
         raise MeasureError("the record ends within the cycles searched after the restart")
     stopped = [value for moment, value in zip(time, drain) if stop <= moment <= end]
 
     shortest, whole, runt_count = None, 0, 0
     for gate in GATES:
-        found = pulses(time, wave[gate], supply / 2, restart, end)
+        found = pulses(time, wave[gate], supply / 2, first, end)
         whole += len(found)
         runt_count += runts(time, wave[gate], supply, restart, end)
         for _, width, _ in found:
             share = width / period * 100
             shortest = share if shortest is None else min(shortest, share)
-    # A runt, or a gate that never switches again, leaves no whole pulse to measure.
+    # A runt, or gates that never switch again, leave no whole pulse to measure.
     if runt_count or shortest is None:
         shortest = 0.0
 
@@ -79,6 +83,7 @@ def figures(path):
         "pulse_after_restart_pct": shortest,
         "restart_pulses": whole,
         "restart_runts": runt_count,
+        "resume_ns": (first - restart) * 1e9,
         "stopped_ns": (restart - stop) * 1e9,
         "period_ns": period * 1e9,
     }

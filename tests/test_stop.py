@@ -79,6 +79,14 @@ def test_a_low_runt_counts_as_no_pulse(tmp_path):
     assert values["pulse_after_restart_pct"] == 0
 
 
+def test_gates_that_resume_late_are_searched_from_their_first_rise(tmp_path):
+    late = square(420e6, delay=0.3e-9, duty=0.45)
+    gates = {name: gate_wave(lambda t: late(t) if t >= RELEASE + 10e-9 else 0.0) for name in stop.GATES}
+    values = stop.figures(record(tmp_path / "a.dat", gates=gates))
+    assert values["resume_ns"] == pytest.approx(10.6, abs=0.3)
+    assert values["pulse_after_restart_pct"] == pytest.approx(45, abs=1)
+
+
 def test_gates_that_never_resume_give_zero(tmp_path):
     gates = {name: gate_wave(lambda t: 0.0) for name in stop.GATES}
     values = stop.figures(record(tmp_path / "a.dat", gates=gates))
