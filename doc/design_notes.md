@@ -442,3 +442,74 @@ The decks with the whole core run at 0.8 to 1.7 s per simulated ns, up to two an
 schematic's 0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's
 1150 extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split
 it or shorten its bits. On a machine with two cores the same decks would take well over an hour.
+
+## Carrier buffer standby
+
+While `en` is low the carrier buffer's bias is off and its output rests low. An inverter makes
+`en_b` from `en`. `MNoff` (1.0 um) pulls the first stage's gate to vss, so the replica and the
+first stage carry no crowbar current, and the four inversions hold `out` low. A transmission gate
+(`MNpass`, lvt, and `MPpass`, 0.42 um each) between `fb` and the bias resistor opens at the same
+time, so no current flows from the replica's output, now at vdd, through the resistor into the
+held gate. The carrier still reaches the gate through Cc, and the pull-down holds it at 0.35 V at
+tt and 0.38 V at ss_cold, about 0.4 V under the first stage's trip point. The core's two buffer
+instances take the core's `en`, and the block benches tie `en` to vdd.
+
+The first version switched the bias resistor with the lvt nfet alone. Since `fb` swings rail to
+rail with the carrier, the nfet cut off the top of that swing and pulled the bias down. The
+duty fell from 51.5 to 43.0 % at tt and from 51.1 to 26.2 % at ss_cold, with the delay rising
+from 318 to 857 ps at ss_cold. The transmission gate restores the swing. A wider gate (1.0 um)
+moved the duty by less than 0.15 point and drew 1.5 uA more, so the minimum size was kept.
+
+| Figure | tt before | tt | ss_cold before | ss_cold |
+|---|---|---|---|---|
+| `buffer_block` duty (%) | 51.48 | 51.03 | 51.14 | 49.82 |
+| `buffer_block` delay (ps) | 192.0 | 198.8 | 317.7 | 340.5 |
+| `buffer_block` supply current (uA) | 32.4 | 33.7 | 29.1 | 29.7 |
+| `loop` phase margin (deg) | 92.9 | 91.0 | 100.2 | 98.0 |
+| `buffer_idle` highest resting output, 30 samples (V) | 7.8e-7 | 7.8e-7 | | 2.8e-9 |
+| `startup` settle_ns | | 405.0 | | 416.5 |
+| `startup` settle_from_en_ns | | 17.0 | | 30.0 |
+| `standby` standby_uw | | 1.91 | | 1.49 |
+
+Each figure comes from `signoff sim signoff/reeftx.toml BENCH --corner C` on the schematic
+buffer, with the switch array, predriver and soft cap extracted. The "before" columns are the
+same commands on commit bb01943. The `buffer_idle` figure before the change at ss_cold was not
+run. The operating point is the same with `en` high, so the 30 resting-output samples at tt
+match the earlier run exactly. `standby` gives 2.35 uW at ff_cold.
+
+The `standby` bench holds `en` low at code 15 with both carriers, the reference and the data
+running, and averages the core's supply power over two reference periods. The sequencer's clock
+buffer, which `ref_clk` drives, is fed from its own branch of vdd in the fixture, so its power is
+left out. `ref_clk` keeps its 50.0 ns period and swings 1.85 V at tt, while both buffered carriers,
+the selected carrier and the switch gates stay under 0.1 mV. With the buffers at rest,
+`car_sel` is still, so the predriver of this core draws almost nothing in standby either. The
+third `startup` case holds `en` low for 200 ns with the supply up and the carriers running, then
+raises it, and `settle_from_en_ns` counts from that rise until every later buffer period swings
+rail to rail at 45 to 55 % duty.
+
+## Stopped carrier
+
+The `stop` bench runs the whole core at code 15 with `en` high. After 34 cycles the selected
+carrier's pin is held at the level it already has, in the middle of the high half (`stop` = 0) or
+of the low half (`stop` = 1), and released ten cycles (23.8 ns) later at the same phase, so the
+edges that follow are the source's own, through its 1 kohm. `measure/stop.py` prints the drain peak
+from the stop until four periods after the gates switch again (`drain_peak_stop_v`), and the
+shortest switch-gate pulse within those four periods (`pulse_after_restart_pct`), where a runt
+counts as 0 %. It also prints the time from the release to the first gate rise (`resume_ns`).
+Results at tt on this core (`signoff sim signoff/reeftx.toml stop --corner tt --at stop=0,1`):
+
+| Case | Drain peak before (V) | Drain peak after the stop (V) | Gate pulse after restart (%) | Gates resume after (ns) |
+|---|---|---|---|---|
+| stopped high | 1.285 | 5.386 | 38.6 | 9.8 |
+| stopped low | 1.285 | 2.426 | 43.9 | 1.2 |
+
+Stopped high, the switch stays on until the AC-coupled gate decays to the trip point (12.5 ns),
+as in the stopped-carrier sweep. The pulse bound of the predriver is meant to end that pulse.
+Both cases miss the 1.8 V drain limit on this core.
+
+The carrier buffer itself sets the restart figure. Held high for 24 ns, the coupling capacitor
+settles with the pin at 0.8 V, so on restart the gate swings from 0.8 V below its bias up to the
+bias. The first stage does not trip until the bias loop, slewing on about 5 uA through the
+190 kohm resistor, has moved the gate by the offset, which takes about four cycles. The gates
+then start with a 38.6 % pulse and reach 45 % after about four more cycles. Stopped low, the
+swing sits above the bias instead and the first low pulses are 43.9 to 46 % long.
