@@ -496,12 +496,14 @@ edges that follow are the source's own, through its 1 kohm. `measure/stop.py` pr
 from the stop until four periods after the gates switch again (`drain_peak_stop_v`), and the
 shortest switch-gate pulse within those four periods (`pulse_after_restart_pct`), where a runt
 counts as 0 %. It also prints the time from the release to the first gate rise (`resume_ns`).
-Results at tt on this core (`signoff sim signoff/reeftx.toml stop --corner tt --at stop=0,1`):
+Results on this core (`signoff sim signoff/reeftx.toml stop --corner C --at stop=0,1`):
 
-| Case | Drain peak before (V) | Drain peak after the stop (V) | Gate pulse after restart (%) | Gates resume after (ns) |
-|---|---|---|---|---|
-| stopped high | 1.285 | 5.386 | 38.6 | 9.8 |
-| stopped low | 1.285 | 2.426 | 43.9 | 1.2 |
+| Corner | Case | Drain peak before (V) | Drain peak after the stop (V) | Gate pulse after restart (%) | Gates resume after (ns) |
+|---|---|---|---|---|---|
+| tt | stopped high | 1.285 | 5.386 | 38.6 | 9.8 |
+| tt | stopped low | 1.285 | 2.426 | 43.9 | 1.2 |
+| ff_cold | stopped high | 1.422 | 5.221 | 41.4 | 7.2 |
+| ff_cold | stopped low | 1.422 | 2.707 | 46.0 | 1.0 |
 
 Stopped high, the switch stays on until the AC-coupled gate decays to the trip point (12.5 ns),
 as in the stopped-carrier sweep. The pulse bound of the predriver is meant to end that pulse.
@@ -513,3 +515,118 @@ bias. The first stage does not trip until the bias loop, slewing on about 5 uA t
 190 kohm resistor, has moved the gate by the offset, which takes about four cycles. The gates
 then start with a 38.6 % pulse and reach 45 % after about four more cycles. Stopped low, the
 swing sits above the bias instead and the first low pulses are 43.9 to 46 % long.
+
+## Damping a stop in the low half
+
+After a stop in the low half the drain rings up about 1.5 ns after the missed rising edge (1.9 ns
+after the last turn-off), slewing at about 4.4 V/ns as it passes 1.8 V. The damping switch must be
+on within about 0.3 to 0.6 ns of the missed edge, and nothing may fire in normal operation, where
+the drain peaks at up to 1.45 V (ff_cold, extracted). Three attempts were made and none meets the
+limit at every corner. Each was simulated with `signoff sim signoff/reeftx.toml stop --corner C
+--at stop=1` on a scratch copy of the tree, outside the repository, in which `soft_cap` was taken
+from its schematic and gained a `vdd` port (`Xcap drain vss en_b vdd soft_cap`). The reference
+runs below use the same set-up with the committed `soft_cap`, so they differ from the extracted
+figures of the previous section. Only 420 MHz was run.
+
+| Run | Stop low, tt (V) | Stop low, ff_cold (V) | Normal peak, tt (V) | Normal peak, ff_cold (V) |
+|---|---|---|---|---|
+| committed `soft_cap` from its schematic | 2.610 | 2.931 | 1.367 | 1.524 |
+| (a) first detector, reference node without a capacitor | 2.546 | | 1.340 | |
+| (a) reference node with 200 fF | 2.162 | 2.295 | 1.324 | 1.472 |
+| (a) weaker reference diode (L = 0.5 um), 4 um switch | 1.948 | 2.025 | 1.319 | 1.466 |
+| (a) L = 1 um, 8 um switch | 1.861 | 1.923 | 1.307 | 1.452 |
+| (a) L = 2 um, 8 um switch, best | 1.773 | 1.809 | 1.306 | 1.451 |
+| (b) timer on the other carrier | 2.610 | 2.931 | | |
+| (c) pfet clamp on the drain, 20 um | 2.055 | 2.180 | 1.281 | 1.418 |
+
+### (a) Drain-level detector
+
+A pfet `MPdet` (8 um) has its source and body on the drain and its gate on a reference `refp`,
+and its drain `det` is held low by two 20 um long nfets in series. A second damping switch,
+`Mdamp_level`, in parallel with `Mdamp` and driven by `det`, turns Cdamp on once the drain
+passes `refp` plus a pfet's source-gate voltage. `refp` is a diode-connected 0.42 um pfet from vdd
+on about 0.7 uA from four 20 um long nfets in series, so both pfets share their threshold and
+the trip follows the process and temperature. A DC sweep of the detector alone, with single
+80 um and 40 um long nfets in place of the stacks (drain swept, `det` at 0.6 V), put the trip of the first two
+detector rows at 1.62 V at tt, 1.80 V at ff_cold, 1.48 V at ss_cold and 1.39 V at ss_hot. The trip also follows vdd, which is why ff_cold is highest.
+
+- Without a capacitor on `refp` the 8 um pfet's gate capacitance coupled the drain's swing into
+  the weak reference, `det` never passed 0.24 V, and the peak fell only from 2.61 to 2.55 V. A
+  10 um MIM (about 200 fF) on `refp` fixed it.
+- With the reference held, `det` rose only after the drain had passed about 1.9 V, 0.1 ns late,
+  because `det` needs a few tenths of a volt of overdrive on `MPdet` to charge. The weaker diode
+  lowers `refp` and the wider switch needs less of `det`'s swing, which brought the peak to
+  1.773 V at tt and 1.809 V at ff_cold.
+- The margin in normal operation shrank with each step. In the best version `det` reaches 0.29 V
+  at tt and 0.43 V at ff_cold at the normal peak, close to the 8 um switch's threshold, and
+  mismatch was not run.
+- The pfet's n-well and junctions add capacitance to the drain. The `pa` bench (`--at tone=0`)
+  gave, against the committed cell: -8.354 against -8.185 dBm and 72.96 against 72.90 % at tt,
+  -7.582 against -7.389 dBm and 74.45 against 74.66 % at ff_cold, with the normal drain peak
+  0.06 to 0.07 V lower. C1 would have to be retuned for that capacitance, and that was not done.
+
+The best version misses the 1.8 V limit by 9 mV at ff_cold, and its detector nearly turns on in
+normal operation there. It was not drawn, so `soft_cap` is unchanged. Its devices were: `MPref`
+pfet 0.42/2, `MNsink1` to `MNsink4` nfet 0.42/20, `Cref` MIM 10 x 10 um on `refp`, `MPdet` pfet
+8/0.15 with its body on the drain, `MNload1` and `MNload2` nfet 0.42/20, and `Mdamp_level` nfet
+8/0.15 from `damp_node` to vss.
+
+### (b) Missing-edge timer on the other carrier
+
+The carriers rise together on the reference edge, and in 50 ns the 420 MHz carrier has 21 periods
+against 22 at 440 MHz. With 420 MHz selected, one 440 MHz period in every reference period holds no
+420 MHz rise in normal operation, so a timer counting 440 MHz rises must wait for the third rise
+without a selected rise. It then fires 2.17 to 4.44 ns after the missed edge, depending on the
+phase between the carriers, while the drain peaks 1.46 ns after the missed edge (tt run above).
+With 440 MHz selected, two 420 MHz rises suffice and the timer fires 0.11 to 2.49 ns after the
+missed edge, inside the 0.3 to 0.6 ns needed for only about a sixth of the phases, before any
+carrier skew. This attempt was decided by that timing and not simulated. Its figure is the
+undamped peak, since the damping would turn on after it.
+
+### (c) Clamp on the drain
+
+A 20 um pfet with its source and body on the drain, its gate on the same `refp` (L = 0.15 um
+diode) and its drain on vss conducts the ring's current directly, with no detector node to
+charge. It gave 2.055 V at tt and 2.180 V at ff_cold. Its trip cannot be sharp, since the pfet's
+current grows slowly with the drain voltage, so it already conducts at the normal peak, which fell
+from 1.367 to 1.281 V at tt and from 1.524 to 1.418 V at ff_cold. It would cost output power in
+every cycle, and the `pa` bench was not run with it.
+
+### Outcome
+
+The stop-low peak stays at 2.43 V at tt and 2.71 V at ff_cold on the committed core (extracted
+soft cap), above the 1.8 V limit, and the best attempt, (a), reached 1.773 V at tt and 1.809 V at
+ff_cold on the schematic soft cap. The limit would need the detector to act within about 0.05 ns
+at 4.4 V/ns while staying off at 1.45 V, which leaves about 0.2 V for its whole spread over
+process, temperature, supply and mismatch. A next try would retune C1 for the detector's
+capacitance and reference the trip to the drain rail rather than to vdd.
+
+## Failures in the standby and stop work
+
+- The bias-off switch first used an nfet alone between `fb` and the bias resistor. It clipped
+  the rail-to-rail swing on `fb`, and the buffer's duty fell to 43.0 % at tt and 26.2 % at
+  ss_cold. A transmission gate replaced it (see Carrier buffer standby).
+- The first `stop` measurement searched a fixed four periods from the release. After a stop high
+  the gates switch again only 9.8 ns (tt) after the release, so it found no pulse at all. It now
+  searches four periods from the first gate rise after the release and prints that delay.
+- The stop bench's first record began 9.1 periods before the stop, and the measurement asked for
+  ten periods of normal running, so it stopped with an error. It now takes eight.
+- The level detector's reference followed the drain through the detector's gate capacitance
+  until a 200 fF capacitor held it (attempt (a) above).
+- Carrier restart after a stop high is open. The first gate pulses are 38.6 % at tt against the
+  40 % that the restart figure asks for, set by the buffer's bias loop, which slews at about 5 uA
+  through its 190 kohm resistor. A clear on loss of lock holds `en` low until the synthesizer has
+  relocked, far longer than this recovery, so in the system the restart happens with the buffer
+  in standby. The bench holds `en` high.
+- The recorded carrier-slide sweep was not built.
+
+## Deck timings of the standby and stop benches
+
+Wall time of single runs with `signoff sim ... -j 1` on this machine, with the switch array,
+predriver and soft cap extracted, shared with other work:
+
+| Bench | Simulated ns a run | Seconds a run | Seconds per ns |
+|---|---|---|---|
+| standby, tt | 200 | 50 | 0.25 |
+| stop, tt, each case | 150 | 68 | 0.45 |
+| startup, tt, three cases | 2000 | 251 | 0.13 |
