@@ -504,6 +504,8 @@ Results on this core (`signoff sim signoff/reeftx.toml stop --corner C --at stop
 | tt | stopped low | 1.285 | 2.426 | 43.9 | 1.2 |
 | ff_cold | stopped high | 1.422 | 5.221 | 41.4 | 7.2 |
 | ff_cold | stopped low | 1.422 | 2.707 | 46.0 | 1.0 |
+| ss_cold | stopped high | 1.167 | 5.894 | 20.5 | 10.6 |
+| ss_cold | stopped low | 1.167 | 2.172 | 34.8 | 1.5 |
 
 Stopped high, the switch stays on until the AC-coupled gate decays to the trip point (12.5 ns),
 as in the stopped-carrier sweep. The pulse bound of the predriver is meant to end that pulse.
@@ -513,8 +515,9 @@ The carrier buffer itself sets the restart figure. Held high for 24 ns, the coup
 settles with the pin at 0.8 V, so on restart the gate swings from 0.8 V below its bias up to the
 bias. The first stage does not trip until the bias loop, slewing on about 5 uA through the
 190 kohm resistor, has moved the gate by the offset, which takes about four cycles. The gates
-then start with a 38.6 % pulse and reach 45 % after about four more cycles. Stopped low, the
-swing sits above the bias instead and the first low pulses are 43.9 to 46 % long.
+then start with a 38.6 % pulse at tt and 20.5 % at ss_cold, where the loop is slowest, and reach
+45 % after about four more cycles. Stopped low, the swing sits above the bias instead, and the
+first low pulses are 43.9 % long at tt and 34.8 % at ss_cold.
 
 ## Damping a stop in the low half
 
@@ -613,8 +616,8 @@ capacitance and reference the trip to the drain rail rather than to vdd.
   ten periods of normal running, so it stopped with an error. It now takes eight.
 - The level detector's reference followed the drain through the detector's gate capacitance
   until a 200 fF capacitor held it (attempt (a) above).
-- Carrier restart after a stop high is open. The first gate pulses are 38.6 % at tt against the
-  40 % that the restart figure asks for, set by the buffer's bias loop, which slews at about 5 uA
+- Carrier restart after a stop high is open. The first gate pulses are 38.6 % at tt and 20.5 % at ss_cold
+  (34.8 % after a stop low) against the 40 % that the restart figure asks for, set by the buffer's bias loop, which slews at about 5 uA
   through its 190 kohm resistor. A clear on loss of lock holds `en` low until the synthesizer has
   relocked, far longer than this recovery, so in the system the restart happens with the buffer
   in standby. The bench holds `en` high.
