@@ -506,6 +506,8 @@ Results on this core (`signoff sim signoff/reeftx.toml stop --corner C --at stop
 | ff_cold | stopped low | 1.422 | 2.707 | 46.0 | 1.0 |
 | ss_cold | stopped high | 1.167 | 5.894 | 20.5 | 10.6 |
 | ss_cold | stopped low | 1.167 | 2.172 | 34.8 | 1.5 |
+| ss_hot | stopped high | 1.147 | 5.435 | 26.4 | 10.4 |
+| ss_hot | stopped low | 1.147 | 2.145 | 39.3 | 1.5 |
 
 Stopped high, the switch stays on until the AC-coupled gate decays to the trip point (12.5 ns),
 as in the stopped-carrier sweep. The pulse bound of the predriver is meant to end that pulse.
