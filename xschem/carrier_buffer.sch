@@ -275,7 +275,7 @@ C {lab_pin.sym} 680 240 0 0 {name=l68 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 720 210 0 1 {name=l69 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 720 270 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 240 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {about 1 kohm, holds the gate under 0.3 V against the carrier through Cc} 740 260 0 0 0.2 0.2 {}
+T {about 1 kohm, holds the gate under 0.4 V against the carrier through Cc} 740 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 420 0 0 {name=MNpass
 L=0.15
 W=0.42
@@ -293,7 +293,7 @@ C {lab_pin.sym} 680 420 0 0 {name=l72 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 390 0 1 {name=l73 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 720 450 0 1 {name=l74 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} 720 420 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {transmission gate, since fb swings rail to rail with the carrier and an nfet alone clips its top and pulls the bias down; a few kohm against Rb, and open in standby, so no current flows from fb into the held gate} 740 460 0 0 0.2 0.2 {}
+T {transmission gate, since an nfet alone clips the rail-to-rail swing on fb and pulls the bias down. Open in standby, so fb drives no current into the held gate} 740 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MPpass
 L=0.15
 W=0.42
