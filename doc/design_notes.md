@@ -467,13 +467,16 @@ moved the duty by less than 0.15 point and drew 1.5 uA more, so the minimum size
 | `buffer_block` supply current (uA) | 32.4 | 33.7 | 29.1 | 29.7 |
 | `loop` phase margin (deg) | 92.9 | 91.0 | 100.2 | 98.0 |
 | `buffer_idle` highest resting output, 30 samples (V) | 7.8e-7 | 7.8e-7 | | 2.8e-9 |
+| `edge` pulse_min_pct | 45.64 | 46.09 | 47.41 | 46.07 |
+| `edge` select_margin_ns | 0.927 | 0.916 | 0.776 | 0.745 |
+| `edge` period_error_pct | 1.023 | 1.007 | 0.948 | 0.896 |
 | `startup` settle_ns | | 405.0 | | 416.5 |
 | `startup` settle_from_en_ns | | 17.0 | | 30.0 |
 | `standby` standby_uw | | 1.91 | | 1.49 |
 
 Each figure comes from `signoff sim signoff/reeftx.toml BENCH --corner C` on the schematic
 buffer, with the switch array, predriver and soft cap extracted. The "before" columns are the
-same commands on commit bb01943. The `buffer_idle` figure before the change at ss_cold was not
+same commands on commit bb01943, and `edge` ran with `--samples 0`. The `buffer_idle` figure before the change at ss_cold was not
 run. The operating point is the same with `en` high, so the 30 resting-output samples at tt
 match the earlier run exactly. `standby` gives 2.35 uW at ff_cold.
 
