@@ -482,7 +482,7 @@ match the earlier run exactly. `standby` gives 2.35 uW at ff_cold.
 
 Since `en` low now also stops the buffered carrier, a clear in the middle of a gate pulse can
 end that pulse early. The `clear` bench (`--at tone=0,1`) gave a last pulse of 47.4 % and a drain
-peak of 1.130 V at tt, and 44.6 % and 1.282 V at ff_cold (420 MHz, the higher tone of the two),
+peak of 1.130 V at tt, and 44.6 % and 1.282 V at ff_cold (420 MHz, the worse tone),
 below the 1.36 V recorded before at ff_cold, with every gate under 0.3 mV after the clear.
 
 The `standby` bench holds `en` low at code 15 with both carriers, the reference and the data
