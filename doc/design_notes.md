@@ -450,8 +450,8 @@ While `en` is low the carrier buffer's bias is off and its output rests low. An 
 first stage carry no crowbar current, and the four inversions hold `out` low. A transmission gate
 (`MNpass`, lvt, and `MPpass`, 0.42 um each) between `fb` and the bias resistor opens at the same
 time, so no current flows from the replica's output, now at vdd, through the resistor into the
-held gate. The carrier still reaches the gate through Cc, and the pull-down holds it at 0.35 V at
-tt and 0.38 V at ss_cold, about 0.4 V under the first stage's trip point. The core's two buffer
+held gate. The carrier still reaches the gate through Cc, and with the pull-down on, the gate's peaks
+reach 0.35 V at tt and 0.38 V at ss_cold, about 0.4 V under the first stage's trip point. The core's two buffer
 instances take the core's `en`, and the block benches tie `en` to vdd.
 
 The first version switched the bias resistor with the lvt nfet alone. Since `fb` swings rail to
