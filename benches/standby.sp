@@ -13,7 +13,7 @@ Ven en_source 0 0
 set num_threads=1
 save v(vdd) v(vdd_source) i(vvdd) i(vclock_supply) v(ref_clk) v(xdut.clo) v(xdut.chi) v(xdut.xbuf_lo.gate) v(xdut.xbuf_hi.gate)
 + v(xdut.car_sel) v(xdut.g0_0) v(xdut.g3_0)
-tran 20p 200n 0 20p
+tran 50p 200n 0 50p
 
 * CORE POWER
 * Two whole reference periods, which hold one rise and one fall of data. The sequencer's clock

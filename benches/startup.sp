@@ -40,14 +40,14 @@ let g2 = v(xdut.g2_0)
 let g3 = v(xdut.g3_0)
 wrdata startup_late.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
 
-* supply up and carriers running from the start, en rising after 200 ns
+* supply up and carriers running from the start, en rising after 60 ns
 alterparam late=0
 alterparam supply_start=1
 alterparam ramp=1p
-alterparam en_start=200n
+alterparam en_start=60n
 alterparam en_rise=300p
 reset
-tran 20p 600n 0 50p
+tran 20p 360n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
