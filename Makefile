@@ -1,7 +1,7 @@
 # reeftx build, simulation and checks
 
-CELLS := carrier_buffer tone_select predriver switch_array soft_cap
-DRAWN := switch_array predriver soft_cap
+CELLS := carrier_buffer tone_select predriver switch_array soft_cap decap
+DRAWN := switch_array predriver soft_cap decap
 LAYOUT_DIR := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST_DIR := build/netlist

@@ -14,6 +14,15 @@ Vvpa vpa_source 0 {vpa}
 Rvpa vpa_source vpa 1
 Cvpa vpa 0 10n
 
+* BOND WIRES AND PADS
+* vdd is the board end of the supply bond wire, vdd_core and vss_core are the core's rails at
+* its pads. Sources, the off-core network and the antenna return to the board ground (node 0),
+* so the switch current comes back through the vss bond wire as on the board.
+Lbond_vdd vdd vdd_core 1n
+Cpad_vdd vdd_core 0 50f
+Lbond_vss vss_core 0 1n
+Cpad_vss vss_core 0 50f
+
 * REFERENCE AND CARRIERS
 Vref ref_source 0 pulse(0 {vdd} 0 300p 300p {25n-300p} 50n)
 Rref ref_source ref 200
@@ -31,10 +40,10 @@ Rcode3 code3_source code3 200
 Ren en_source en 200
 
 * CORE
-Xdut vdd 0 ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain reeftx_core
+Xdut vdd_core vss_core ref car_lo car_hi data code0 code1 code2 code3 en ref_clk drain reeftx_core
 
-* sequencer clock load: the root buffer of its flow's clock tree
-Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_8
+* sequencer clock load: the root buffer of its flow's clock tree, on the core's rails
+Xclock_load ref_clk vss_core vss_core vdd_core vdd_core ref_clk_out sky130_fd_sc_hd__clkbuf_8
 
 * OFF-CORE NETWORK AND ANTENNA
 Xnetwork drain vpa ant 0 offcore

@@ -17,8 +17,9 @@ Ven en_source 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
+save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) v(vdd_core) v(vss_core)
 tran 20p 1050n 40n 20p
-wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source)
+let supply = v(vdd_core) - v(vss_core)
+wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) supply
 .endc
 .end

@@ -2,8 +2,8 @@
 
 import sys
 
-from . import REFERENCE_HZ, run
-from .wave import MeasureError, average, crossings, read, value_at
+from . import ANTENNA_OHMS, REFERENCE_HZ, run
+from .wave import MeasureError, average, crossings, integral, read, value_at
 
 RECORD = "fsk.dat"
 WINDOW = (10e-9, 45e-9)  # after each reference edge
@@ -26,8 +26,52 @@ def decide(moments, edges, window=WINDOW, threshold=THRESHOLD):
     return bits
 
 
+def peak_deviation(time, values, windows, mean):
+    """Largest distance of values from mean at the samples inside any of the windows."""
+    inside = [abs(value - mean) for moment, value in zip(time, values)
+              if any(start <= moment <= stop for start, stop in windows)]
+    if not inside:
+        raise MeasureError("no sample inside the windows")
+    return max(inside)
+
+
+def periods_by_tone(edges, sent):
+    """The reference periods (edge to next edge) of each tone, by the bit sent from their edge."""
+    periods = {0: [], 1: []}
+    for start, stop, bit in zip(edges, edges[1:], sent):
+        periods[bit].append((start, stop))
+    if not periods[0] or not periods[1]:
+        raise MeasureError("a tone has no whole reference period in the record")
+    return periods
+
+
+def tone_figures(time, wave, periods):
+    """Supply ripple at the core and antenna over supply power, for each tone and overall.
+
+    The ripple is measured from the supply's mean over all the periods, so a tone whose
+    supply sits off that mean reads higher.
+    """
+    supply = wave["supply"]
+    start, stop = min(a for windows in periods.values() for a, _ in windows), max(b for windows in periods.values() for _, b in windows)
+    mean = average(time, supply, start, stop)
+    antenna_power = [value * value / ANTENNA_OHMS for value in wave["v(ant)"]]
+    supply_power = [-(vdd * idd + vpa * ipa) for vdd, idd, vpa, ipa in
+                    zip(wave["v(vdd_source)"], wave["i(vvdd)"], wave["v(vpa_source)"], wave["i(vvpa)"])]
+    values = {}
+    for tone, windows in periods.items():
+        delivered = sum(integral(time, antenna_power, a, b) for a, b in windows)
+        drawn = sum(integral(time, supply_power, a, b) for a, b in windows)
+        if drawn <= 0:
+            raise MeasureError(f"the supplies deliver no power on tone {tone}")
+        values[f"supply_ripple_tone{tone}_mv"] = 1e3 * peak_deviation(time, supply, windows, mean)
+        values[f"global_efficiency_tone{tone}_pct"] = 100 * delivered / drawn
+    values["supply_ripple_mv"] = max(values["supply_ripple_tone0_mv"], values["supply_ripple_tone1_mv"])
+    values["global_efficiency_pct"] = (values["global_efficiency_tone0_pct"] + values["global_efficiency_tone1_pct"]) / 2
+    return values
+
+
 def figures(path):
-    wave = read(path, ["v(ant)", "v(ref_source)", "v(data_source)", "i(vvdd)", "i(vvpa)", "v(vdd_source)", "v(vpa_source)"])
+    wave = read(path, ["v(ant)", "v(ref_source)", "v(data_source)", "i(vvdd)", "i(vvpa)", "v(vdd_source)", "v(vpa_source)", "supply"])
     time = wave["time"]
     supply = max(wave["v(vdd_source)"])
     edges = crossings(time, wave["v(ref_source)"], supply / 2, "rise")
@@ -56,6 +100,7 @@ def figures(path):
         "core_power_mw": core * 1e3,
         "rail_power_mw": rail * 1e3,
         "energy_pj_per_bit": total / REFERENCE_HZ * 1e12,
+        **tone_figures(time, wave, periods_by_tone(edges, sent)),
     }
 
 

@@ -4,6 +4,7 @@ import math
 import sys
 
 from . import ANTENNA_OHMS, TONE_HZ, run, tone_of
+from .fsk import peak_deviation
 from .wave import MeasureError, average, crossings, dbm, harmonic, read, value_at
 
 RECORD = "pa.dat"
@@ -13,7 +14,7 @@ CYCLES = 20
 
 def figures(path, settle=SETTLE, cycles=CYCLES):
     """The figures over the first whole cycles after settle."""
-    wave = read(path, ["v(ant)", "v(drain)", "gate", "v(vpa_source)", "i(vvpa)"])
+    wave = read(path, ["v(ant)", "v(drain)", "gate", "v(vpa_source)", "i(vvpa)", "supply"])
     time, antenna, drain, gate = wave["time"], wave["v(ant)"], wave["v(drain)"], wave["gate"]
 
     # tone from the antenna's own zero crossings
@@ -40,6 +41,10 @@ def figures(path, settle=SETTLE, cycles=CYCLES):
     if not turn_on:
         raise MeasureError("the switch gate never turns on in the window")
     inside = [value for moment, value in zip(time, drain) if start <= moment <= stop]
+
+    # core supply, vdd_core less vss_core, about its mean
+    supply_mean = average(time, wave["supply"], start, stop)
+    ripple = peak_deviation(time, wave["supply"], [(start, stop)], supply_mean)
     return {
         "pout_dbm": dbm(fundamental, ANTENNA_OHMS),
         "efficiency_pct": 100 * pout / supply,
@@ -48,6 +53,7 @@ def figures(path, settle=SETTLE, cycles=CYCLES):
         "drain_min_v": min(inside),
         "drain_turn_on_v": max(turn_on),
         "frequency_mhz": frequency / 1e6,
+        "supply_ripple_mv": 1e3 * ripple,
     }
 
 

@@ -20,4 +20,7 @@ Xsw drain vss
 * the soft cap's damping switch is on while en is low
 Xcap drain vss en_b soft_cap
 
+* SUPPLY DECOUPLING
+Xdecap vdd vss decap
+
 .ends reeftx_core
