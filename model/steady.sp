@@ -14,9 +14,10 @@ Ven en_source 0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(drain) v(xdut.g3_0) v(vpa_source) i(vvpa)
+save v(ant) v(drain) v(xdut.g3_0) v(vpa_source) i(vvpa) v(vdd_core) v(vss_core)
 tran 10p 75n 45n 10p
 let gate = v(xdut.g3_0)
-wrdata steady.dat v(ant) v(drain) gate v(vpa_source) i(vvpa)
+let supply = v(vdd_core) - v(vss_core)
+wrdata steady.dat v(ant) v(drain) gate v(vpa_source) i(vvpa) supply
 .endc
 .end
