@@ -442,3 +442,129 @@ The decks with the whole core run at 0.8 to 1.7 s per simulated ns, up to two an
 schematic's 0.67 s per ns (one `pa` run at tt on the first cut), mostly because of the predriver's
 1150 extracted capacitors. The `codes` deck sets the run's length, so the next saving is to split
 it or shorten its bits. On a machine with two cores the same decks would take well over an hour.
+
+## Bond wires, pads and the supply decap
+
+Every whole-core bench now feeds the core through the fixture's bond wires. The supply source
+and its 0.5 ohm stay on the board, and a 1 nH bond wire with a 50 fF pad (to board ground, at the
+pad side) joins the board to each of the core's rails. The core's own vss is no longer the board
+ground, so the switch current returns through the vss bond wire. The sequencer's clock load sits
+on the core's rails. Sources, the off-core network and the antenna stay on node 0. Power is still
+taken at the sources.
+
+| Node | Meaning |
+|---|---|
+| `vdd_source` | supply source, as before |
+| `vdd` | board end of the vdd bond wire, after the 0.5 ohm |
+| `vdd_core`, `vss_core` | the core's rails at their pads |
+
+Without decoupling, a scratch copy of the `pa` deck at tt (420 MHz, code 15) moved the core
+supply (`vdd_core` less `vss_core`) by +101 and -69 mV about its mean. The predriver draws about
+0.6 pC a carrier cycle in 0.2 ns edges, and `vss_core` alone bounced by -58 to +37 mV.
+
+The decap is placed across the core's rails, so with the two bond wires it forms a loop of
+2 nH. The impedance that the core sees, from (2 nH + 0.5 ohm) in parallel with the decap and its
+series resistance, sets the choice:
+
+| Decap | Resonance | At 420 / 440 MHz | At 840 / 880 MHz | Highest, 0.1 to 2 GHz | Gate area |
+|---|---|---|---|---|---|
+| 15 pF, undamped | 919 MHz | 6.7 / 7.2 ohm | 60 / 104 ohm | 167 ohm | 1900 um2 |
+| 31.2 pF, undamped | 637 MHz | 9.3 / 10.5 ohm | 14 / 12 ohm | 80 ohm | 3900 um2 |
+| 150 pF, undamped | 291 MHz | 4.7 / 4.2 ohm | 1.5 / 1.4 ohm | 17 ohm | 19000 um2 |
+| 31.2 pF with 8.9 ohm (drawn) | 637 MHz | 6.9 / 7.3 ohm | 10.9 / 10.9 ohm | 10.9 ohm | 3900 um2 |
+
+"Undamped" is 0.3 ohm in series, about the kit's source and drain resistance of the device.
+A decap small enough to be cheap rings on the second harmonics, and one large enough to put the
+resonance below the carriers costs about five times the area. We therefore put the resonance
+near the geometric middle of 440 and 840 MHz and damp it to a Q near 1 with a series resistance
+of sqrt(2 nH / C), which leaves the impedance nearly flat at 7 to 11 ohm from the carriers up.
+
+The damping is not taken from the channel. The kit's nfet_01v8 model is quasi-static, so its AC
+series resistance comes from the source and drain resistance alone and does not change with the
+gate length (3.2 ohm for W = 10 um from L = 0.5 to 16 um at 430 MHz, a scratch AC deck). Twelve
+res_high_po_5p73 (L = 0.6 um, about 107 ohm each, mostly the heads) in parallel feed the gates
+from vdd. The gate length of 2 um keeps the real channel resistance, which the model leaves out,
+to a few percent of that.
+
+| Figure at 430 MHz, extracted | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Capacitance | 31.2 pF | 30.9 pF | 31.5 pF |
+| Series resistance | 8.9 ohm | 10.2 ohm | 7.6 ohm |
+| Resonance with 2 nH | 637 MHz | 640 MHz | 634 MHz |
+| Q with 2 nH | 0.90 | 0.79 | 1.04 |
+
+These come from `signoff run signoff/decap.toml -j 2` on commit 4f39642 (SIGNOFF PASS, DRC and
+LVS clean). The cell is 6262 um2, three rows of 32 fingers of 20 x 2 um under a row of the twelve
+resistors, with a tap strip above every row. Its row holds the capacitance at 25 to 40 pF, which
+keeps the resonance at 560 to 710 MHz and catches a lost row of fingers.
+
+## Supply ripple and efficiency on the new fixture
+
+The `fsk` bench prints the ripple of `vdd_core` less `vss_core` about its mean over the bits,
+for the reference periods of each tone, and the global efficiency, antenna power over the power
+of both supply sources, for each tone and as the mean of the two. At tt, with the drawn decap
+extracted (`signoff sim signoff/reeftx.toml fsk --corner tt`, commit 4f39642):
+
+| Figure | 420 MHz | 440 MHz | Worst or mean |
+|---|---|---|---|
+| Supply ripple at the core | 21.1 mV | 19.9 mV | 21.1 mV (limit 50 mV) |
+| Global efficiency | 16.7 % | 14.3 % | 15.5 % |
+
+The total power is 0.832 mW (41.6 pJ/bit) with no bit errors. The `pa` bench prints the same
+ripple over its steady cycles: 21.4 and 19.8 mV at tt, 14.6 and 13.3 mV at ss_hot, 28.0 and
+26.1 mV at ff_cold.
+
+The `pa` rows at code 15 before the fixture (commit bb01943) and after it, with the drawn decap
+extracted (commit 4f39642), each from `signoff sim signoff/reeftx.toml pa --corner CORNER --at
+tone=0,1`:
+
+| Corner, tone | Output power, before / after | Drain efficiency, before / after | Drain peak, before / after |
+|---|---|---|---|
+| tt, 420 MHz | -8.39 / -8.41 dBm | 73.25 / 73.25 % | 1.287 / 1.285 V |
+| tt, 440 MHz | -9.39 / -9.42 dBm | 75.00 / 74.99 % | 1.244 / 1.241 V |
+| ss_hot, 420 MHz | -9.28 / -9.30 dBm | 70.42 / 70.42 % | 1.151 / 1.151 V |
+| ss_hot, 440 MHz | -10.22 / -10.24 dBm | 72.56 / 72.53 % | 1.118 / 1.117 V |
+| ff_cold, 420 MHz | -7.64 / -7.66 dBm | 75.00 / 75.00 % | 1.424 / 1.420 V |
+| ff_cold, 440 MHz | -8.67 / -8.70 dBm | 76.40 / 76.39 % | 1.374 / 1.372 V |
+
+The fixture costs about 0.02 dB of output power and no efficiency, and the second harmonic moves
+by under 0.06 dB. The stretch efficiency keeps its 0.4 point at ss_hot. The drain voltage at gate
+turn-on rises by about 0.01 V (0.110 and 0.071 V at tt).
+
+At tt the `edge` rows (with the 440 MHz carrier 150 ps early and late as well) and the `startup`
+rows pass on the new fixture: shortest gate pulse 45.6 %, third-cycle period error 1.02 %, select
+margin 0.93 ns (0.77 ns at 150 ps early), start-up 403 ns and 3.0 mV on the gates with the
+carriers absent. The period error with the carrier 150 ps late is 2.28 %, as before the fixture
+(see tone settling with carrier skew), and no row holds it. The `clear`, `codes`, `codestep` and
+`enable` decks were only checked to read and start (a 3 ns transient each), and the rows at the
+other corners were not rerun here. Gate and drain voltages are still measured against the board
+ground, so they include the `vss_core` bounce, -13 to +25 mV in the scratch `pa` copy at tt with
+an ideal 30 pF and 8 ohm in place of the decap.
+
+### Deck timings on the new fixture
+
+The machine was shared with other work, so only runs made side by side compare. Two copies of
+the `pa` deck at tt (420 MHz) run at once with ngspice directly took 84 s with the decap extracted
+and 64 s with its schematic, so the 96 extracted fingers and 12 resistors add about 30 %.
+Through `signoff sim` (`python3 tools/deck_times.py` on the run folders) `pa` at tt ran at
+0.42 s per simulated ns before the fixture (commit bb01943), 0.49 after it with the decap's
+schematic and 0.89 with the decap extracted, the last with more load on the machine. `fsk` ran at
+0.26 s per ns before the fixture and 0.47 after it (decap extracted), `edge` at 0.62 and `startup`
+at 0.27 after it.
+
+### Failures met
+
+- Without decoupling the core supply moved by 101 mV at tt (the scratch `pa` copy above), twice
+  the 50 mV target. The damped decap brings it to 21 mV.
+- The first drawing of the decap failed DRC on three counts. The 20 um rows were tapped only by
+  the ring, so their middles lay over 15 um from a tap (LU.2); a tap strip now runs above every
+  row. The gate bar above the top row ran straight into the resistors' lower contacts and made
+  metal 1 over 3 um wide 0.16 um from the source and drain stripes (m1.3ab, met1.3a, met1.3b); the
+  bars are now kept under 3 um, and 1 um straps join the top bar to each resistor. The resistors
+  at L = 0.5 um, the generator's shortest, leave a sliver that Magic reads as a resistor narrower
+  than 0.35 um (P+ poly.1a); they are 0.6 um long, which raises the series resistance from 8.4 to
+  8.9 ohm and the Q from about 0.96 to 0.90.
+- Damping by the decap's own channel resistance, a long gate, would not show in simulation, since
+  the kit's model has none at AC. The damping is a resistor, and the gate is kept short.
+- The model bench's steady deck calls the `pa` figures, which now read the core supply, so it
+  would have failed without that column. It writes the column too.
