@@ -52,15 +52,15 @@ def tone_figures(time, wave, periods):
     supply sits off that mean reads higher.
     """
     supply = wave["supply"]
-    start, stop = min(a for windows in periods.values() for a, _ in windows), max(b for windows in periods.values() for _, b in windows)
-    mean = average(time, supply, start, stop)
+    every = [window for windows in periods.values() for window in windows]
+    mean = average(time, supply, min(start for start, _ in every), max(stop for _, stop in every))
     antenna_power = [value * value / ANTENNA_OHMS for value in wave["v(ant)"]]
     supply_power = [-(vdd * idd + vpa * ipa) for vdd, idd, vpa, ipa in
                     zip(wave["v(vdd_source)"], wave["i(vvdd)"], wave["v(vpa_source)"], wave["i(vvpa)"])]
     values = {}
     for tone, windows in periods.items():
-        delivered = sum(integral(time, antenna_power, a, b) for a, b in windows)
-        drawn = sum(integral(time, supply_power, a, b) for a, b in windows)
+        delivered = sum(integral(time, antenna_power, start, stop) for start, stop in windows)
+        drawn = sum(integral(time, supply_power, start, stop) for start, stop in windows)
         if drawn <= 0:
             raise MeasureError(f"the supplies deliver no power on tone {tone}")
         values[f"supply_ripple_tone{tone}_mv"] = 1e3 * peak_deviation(time, supply, windows, mean)
