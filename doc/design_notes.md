@@ -543,14 +543,20 @@ an ideal 30 pF and 8 ohm in place of the decap.
 
 ### Deck timings on the new fixture
 
-The machine was shared with other work, so only runs made side by side compare. Two copies of
-the `pa` deck at tt (420 MHz) run at once with ngspice directly took 84 s with the decap extracted
-and 64 s with its schematic, so the 96 extracted fingers and 12 resistors add about 30 %.
-Through `signoff sim` (`python3 tools/deck_times.py` on the run folders) `pa` at tt ran at
-0.42 s per simulated ns before the fixture (commit bb01943), 0.49 after it with the decap's
-schematic and 0.89 with the decap extracted, the last with more load on the machine. `fsk` ran at
-0.26 s per ns before the fixture and 0.47 after it (decap extracted), `edge` at 0.62 and `startup`
-at 0.27 after it.
+The machine was shared with other work, so only runs made at the same time compare. Copies of
+the decks at tt run with ngspice directly (420 MHz for `pa`) took these wall times:
+
+| Deck | Before the fixture | Fixture, decap schematic | Fixture, decap extracted |
+|---|---|---|---|
+| `pa`, 150 ns | 69 s (0.46 s/ns) | 81 s, and 64 s beside the extracted run | 84 s (0.56 s/ns) |
+| `fsk`, 1050 ns | 297 s (0.28 s/ns) | 431 s (0.41 s/ns) | 539 s (0.51 s/ns) |
+
+The `fsk` runs before the fixture and with the decap extracted ran side by side, as did the two
+`pa` runs at 64 and 84 s. The fixture with the decap's schematic costs about 1.2 times on `pa`
+and 1.45 times on `fsk`, and extracting the decap (96 fingers and 12 resistors) about 1.3 times
+more, so `fsk` takes 1.8 times as long as before. Through `signoff sim`
+(`python3 tools/deck_times.py` on its run folders) `edge` ran at 0.62 and `startup` at 0.27 s per
+ns on the new fixture, each with other work on the machine.
 
 ### Failures met
 
