@@ -7,8 +7,8 @@ ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
 $(error no SKY130 kit under PDK_ROOT=$(PDK_ROOT): set PDK_ROOT to the folder that holds sky130A)
 endif
 
-CELLS := carrier_buffer tone_select predriver switch_array soft_cap
-DRAWN := switch_array predriver soft_cap
+CELLS := carrier_buffer tone_select predriver switch_array soft_cap decap
+DRAWN := switch_array predriver soft_cap decap
 LAYOUT_DIR := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST_DIR := build/netlist
