@@ -48,7 +48,7 @@ Xload3_7 vpa g3_7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={wswitch} nf=1 ad={wswitc
 .control
 set num_threads=1
 save v(supply) v(car) v(en) i(vsupply) v(g0_0) v(g1_0) v(g1_1) v(g2_0) v(g2_1) v(g2_2) v(g2_3) v(g3_0) v(g3_1) v(g3_2) v(g3_3) v(g3_4) v(g3_5) v(g3_6) v(g3_7)
-tran 5p 30n 0 5p
+tran 10p 30n 0 10p
 
 * Every measured value starts at a sentinel, because a failed meas keeps its old value.
 * Any sentinel left at the end stops the deck with a non-zero exit.

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) v(vdd_core) v(vss_core)
-tran 20p 1050n 40n 20p
+tran 50p 1050n 40n 50p
 let supply = v(vdd_core) - v(vss_core)
 wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) supply
 .endc
