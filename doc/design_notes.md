@@ -775,3 +775,154 @@ ns on the new fixture, each with other work on the machine.
   the kit's model has none at AC. The damping is a resistor, and the gate is kept short.
 - The model bench's steady deck calls the `pa` figures, which now read the core supply, so it
   would have failed without that column. It writes the column too.
+
+## Lean predriver, on its schematic
+
+The lean predriver retimes the code once per bit in a head at the row's centre, and each of the
+15 units is a NAND of the carrier trunk and its bit followed by an output inverter. It carries the
+pulse bound of the stop guard. It is not in the core yet: the core keeps the drawn predriver of
+commit bb01943 until the lean one is drawn, because every row is signed off with the predriver
+extracted. The lean design is kept in the history (commit 5fe936c, with its notes up to commit
+d1e42f1, merged without its changes). Every figure below is from its schematic with the estimated
+wire loads of a 17-slice row at a 3 um pitch (trunk 25 fF, code wires 4 to 25 fF, 1 fF a gate),
+run with `signoff sim signoff/reeftx.toml BENCH --corner C --schematic` at commit 5fe936c unless
+said otherwise.
+
+### Head
+
+- `car_b` is NAND(car, en), the carrier that the bound times. It is gated by `en` only, so a
+  bound that fires cannot restart its own timer while the carrier is stopped high, and nothing in
+  the predriver toggles while `en` is low.
+- The trunk `car_buf` is NOR(car_b, fired), which is the carrier AND NOT damp. The NOR's series
+  pfets are 8.4 um and its carrier nfet 3.0 um, for a sharp trunk edge into 25 fF of wire and 15
+  unit inputs.
+- Four masters (open while the trunk is high) and four slaves (open while it is low) are written by
+  nfet pull-downs into cross-coupled keepers, as the old masters were. Their clocks `clk_m` and
+  `clk_s` come from the trunk through cross-coupled NOR2 gates, so neither opens before the other
+  has closed, and they stop while `en` is low. `en_b` clears all eight latches at once.
+- Each slave drives its bit wire through a buffer sized for its 1, 2, 4 or 8 unit inputs.
+
+### Pulse bound
+
+A pfet switched by `car_b` charges node `tn` through `Rt` (res_high_po, 0.35 x 108 um, about
+108 kohm) while the carrier is high, and an nfet resets it while the carrier is low. An inverter
+with a low threshold (`bound_b`) and a second inverter (`fired`) end the trunk's pulse, and
+damp = NAND(en, bound_b) turns on the soft cap's damping switch.
+
+| Corner | Bound (ns) | Gate high at 57 % duty, 420 MHz (ns) | damp at 57 % duty (V) |
+|---|---|---|---|
+| ff_cold | 1.83 | 1.37 | 0.006 |
+| tt | 2.28 | 1.37 | 0.000 |
+| ss_cold | 2.53 | 1.33 | 0.000 |
+| ss_hot | 2.81 | 1.36 | 0.000 |
+
+The bound is the gate's high time when the carrier stays high (`driver_block`, `bound_ns`). The
+carrier of the 57 % case is 1.33 ns high at the `car` pin, 20 ps short of the nominal 1.357 ns,
+because of the bench's input inverter.
+
+Failures met on the way:
+
+- A MIM timer (3.2 um square, 100 kohm) gave a bound of 1.58 ns at ff_cold and 3.62 ns at
+  ss_hot, and at ff_cold `damp` rose to 0.86 V at 57 % duty, half-way to firing. The MIM moves by
+  18 % with its corner (18.9, 22.4 and 26.5 fF at ff_cold, tt and ss_hot, against 87, 100 and
+  114 kohm for the resistor), so RC spread by 1.85 times. A pfet's gate capacitance (3 x 1 um,
+  gate on `tn`, inverted over `tn`'s swing) spreads far less, and a scratch deck of the timer alone
+  put the time to half supply at 1.62 to 2.08 ns from ff_cold to ss_hot against 1.51 to 2.78 ns
+  with the MIM.
+- With `damp` driving the trunk's NOR, the bound stretched by 0.3 ns at ff_cold and 0.7 ns at
+  ss_hot beyond the timer, because a 0.84 um NAND had to charge the NOR's 4.2 um header. The
+  NOR now takes `fired` from its own inverter, and `damp` serves only the soft cap.
+
+### Units and skew
+
+| Device | W (um) | Why |
+|---|---|---|
+| Mpa, carrier pfet | 0.64 | spread of the gate fall |
+| Mna, carrier nfet | 1.26 | spread of the gate rise, the largest term |
+| Mpb, Mnb, bit | 0.42, 0.64 | static |
+| Mop, output pfet | 0.84 | gate rise at slow cold corners |
+| Mon, output nfet | 0.64 | spread of the gate fall |
+
+The skew rows set these sizes. With minimum NAND devices and a 0.42 um output nfet the gate falls
+spread by up to 27.5 ps over 30 mismatch samples (`driver_block --samples 30`, tt). A 0.84 um
+carrier pfet and a 0.64 um output nfet brought the falls to 11 ps, and the rises then set the
+figure at 28.5 ps. A wider carrier nfet and trunk driver gave 17.3 ps without the wire loads, and
+23.8 ps once the 25 fF trunk was added, 2 of 30 samples over 20 ps. The drawn sizes (trunk NOR
+8.4 um series pfets, carrier nfet 1.26 um, carrier pfet 0.64 um) gave 15.9 ps on the same samples.
+Scratch runs of single samples must load signoff's start-up file (`set ngbehavior=hsa`): without
+it the same sample gave 12.9 ps instead of 27.5 ps.
+
+The gate duty came out at 51.9 % at tt, and the `pa` run at tt lost 0.11 point of efficiency at
+440 MHz against the design of commit bb01943 (72.42 against 72.54 %, both schematics). The
+trunk's nfet went from 2.1 to 3.0 um, which brings the duty to 50.4 % for 9 fJ a cycle, and
+the `pa` run at tt then gives 71.04 % (420 MHz) and 72.45 % (440 MHz) against 71.08 and 72.54 %
+for commit bb01943. A 1.0 um output pfet with a 0.74 um output nfet (scratch netlist copy, same
+bench) recovered only 0.02 point, so the 0.04 and 0.09 point that remain are not the output
+stage's edges, and they are left open.
+
+The `edge` rows at ss_cold, where the gate rise is slowest, hold a 46.5 % gate pulse (44.9 % with
+the 440 MHz carrier 150 ps early).
+
+### Energy
+
+| Case, tt | Energy a cycle (fJ) |
+|---|---|
+| code 15 | 851 |
+| code 1 | 401 |
+| en low | 0.3 |
+
+At 430 MHz code 15 is about 366 uW, over the 300 uW budget (about 700 fJ). With the wire loads
+set to zero (scratch netlist copy) the same bench gives 719 fJ, against 661 fJ for the schematic of
+commit bb01943 in its own `driver_block`, which extracted at 1104 fJ. On schematics alone the lean
+predriver therefore saves nothing. Its saving can only come from the drawn row, which loses the
+clock trunk, the 15 unit latches and their wiring and a third of its length, and extraction will
+tell how much. The whole core on schematics (`fsk` at tt) takes 0.724 mW with the new predriver
+and its wire estimates, against 0.639 mW for commit bb01943 with none. The
+code-15 increment, about 32 fJ a unit, is the switch gate and the unit's own NAND and inverter.
+The fixed part, about 370 fJ at code 0, is mostly the trunk (about 80 fF with its 15 inputs and
+driver), the NOR's input `car_b`, the latch clocks (about 60 fJ) and the timer (about 25 fJ).
+The skew rows hold the unit and trunk sizes, so the remaining options are structural: gating
+`car` itself by the bound in a NAND3 so that the trunk driver is a plain inverter (about 45 fJ by
+estimate), or latch clocks that switch only when the code changes.
+
+### Deck timing
+
+The new `driver_block` simulates 35.5 ns and then 16 ns for the bound, 51.5 ns in all, in 13.8 s
+at tt on the schematic (0.27 s per simulated ns, ngspice alone with signoff's start-up file).
+
+### Layout
+
+The switch array was redrawn at 3.0 um, the pitch planned for the lean predriver row (commit
+f1a8437, not in the core either). At that pitch the switch array passes its own sign-off (`signoff run signoff/switch_array.toml -j 2`,
+SIGNOFF PASS, 464.6 um2 against about 692 um2 at 4.6 um). Its extracted drain capacitance falls
+to 52.7 fF at tt from the 58.6 fF of the 4.6 um row, so C1 must be checked again with
+`drain_turn_on_v` once the predriver row is drawn at the same pitch.
+
+## Longer time steps
+
+CI must fit 120 CPU-minutes, so the decks' maximum time step was lengthened where a comparison
+showed the figures unchanged within a stated tolerance, and the `edge` deck's data edges moved
+50 ns earlier (sampled at 50 and 100 ns, 125 ns in all). Each pair below is the same bench at tt
+on commit bb01943 (before the bond wires), one run on its own core, `signoff sim
+signoff/reeftx.toml BENCH --corner tt --samples 0 -j 1`, the old deck against the new one, run side
+by side. The `model` bench's steady deck takes the `pa` step, since it is the same circuit.
+
+| Bench (tt unless named) | Deck change | Seconds a run, before / after | Largest change of a figure |
+|---|---|---|---|
+| pa, 420 MHz | max step 10 to 25 ps | 71 / 43 | output power 0.008 dB, efficiency 0.005 point, HD2 0.016 dB, drain peak and drain at turn-on 11 mV |
+| edge | max step 10 to 25 ps, edges 50 ns earlier, 175 to 125 ns | 77 / about 30 | gate pulse 0.01 point (0.09 at ss_hot), period error 0.03 point (0.03 at ss_hot), select margin 1 ps (11 ps at ss_hot) |
+| codestep, 0.6 ns | max step 10 to 25 ps | 99 / 62 | gate pulse 0.06 point, no stray cycle in either |
+| clear, 420 MHz | max step 10 to 25 ps | 59 / 37 | drain peak at the clear 1 mV, clear pulse 0.04 point |
+| enable | max step 20 to 50 ps | | gate levels within 0.05 mV |
+| driver_block | max step 5 to 10 ps | 17.6 / 10.5 | gate skew 0 ps, energy under 0.1 fJ, duty 0.01 point |
+| fsk | max step 20 to 50 ps | 285 / 177 | total power 0.3 % (0.834 to 0.837 mW), no bit error in either |
+| codes | max step 20 to 50 ps | 448 / 271 | span 0.023 dB, smallest step 0.0005 dB, code-15 power 0.035 dB, code-step pulse 0.08 point |
+
+We take these as the tolerance of the faster decks: 0.04 dB on output power and span, 0.02 point
+on efficiency, 0.1 point on gate pulses and period error, 15 mV on drain levels, 15 ps on the
+select margin and 0.5 % on total power. The new `standby` and `stop` decks were written with 50
+and 25 ps steps, and the `startup` deck's enable case holds `en` low for 60 ns rather than 200 ns.
+
+The edge and codestep measurements print how many edges and steps they found. The edge
+measurement now also fails unless the record holds a data edge to each tone, since a deck that
+lost one edge would otherwise pass on the other alone.
