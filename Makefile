@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SIGNOFF_CONFIG := signoff/reeftx.toml
 PYTHON ?= python3
 
-.PHONY: all build netlists layout plots sim check test signoff crossings stopped_carrier skew_sweep model-params rtl-test flow clean
+.PHONY: all build netlists layout plots sim check test signoff crossings stopped_carrier skew_sweep carrier_slide model-params rtl-test flow clean
 
 all: build
 
@@ -81,6 +81,9 @@ stopped_carrier: build
 
 skew_sweep: build
 	$(PYTHON) tools/sweeps.py skew_sweep --jobs $(SWEEP_JOBS)
+
+carrier_slide: build
+	$(PYTHON) tools/sweeps.py carrier_slide --jobs $(SWEEP_JOBS)
 
 # the model's typical parameters, for the sequencer's bench, from the model bench at tt
 model-params: build

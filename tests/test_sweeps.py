@@ -84,3 +84,28 @@ def test_limit_met_at_zero_skew():
 def test_sweep_without_zero_fails():
     with pytest.raises(sweeps.SweepError, match="zero skew"):
         sweeps.skew_limit({-50: 1.0, 50: 1.0}, 2.0, "above")
+
+
+# CARRIER SLIDE
+
+def slide_figures(peak):
+    figures = {f"drain_peak_{band}mhz_v": 1.2 for band in sweeps.SLIDE_BANDS_MHZ}
+    figures["drain_peak_steady_v"] = 1.25
+    figures["drain_peak_325mhz_v"] = peak
+    return {"figures": figures, "failure": None, "seconds": 60.0}
+
+
+def test_slide_marks_a_band_over_the_rating():
+    results = {("tt",): slide_figures(2.08), ("ss_hot",): slide_figures(1.79),
+               ("ff_cold",): {"figures": None, "failure": "ngspice stopped", "seconds": 1.0}}
+    text = sweeps.carrier_slide_doc(results, "commit x", 60.0, 2)
+    row = next(line for line in text.splitlines() if line.startswith("| 320 to 330 |"))
+    assert row == "| 320 to 330 | 2.080 (over) | 1.790 | failed |"
+    assert "1 of 3 runs failed" in text
+
+
+def test_slide_without_a_band_fails():
+    broken = slide_figures(1.5)
+    del broken["figures"]["drain_peak_255mhz_v"]
+    with pytest.raises(sweeps.SweepError, match="drain_peak_255mhz_v"):
+        sweeps.carrier_slide_doc({("tt",): broken}, "commit x", 60.0, 1)
