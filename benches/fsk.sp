@@ -18,8 +18,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) v(vdd_core) v(vss_core)
++ v(car_lo_source) v(car_hi_source) i(vcar_lo) i(vcar_hi) i(vclock_supply)
 tran 50p 1050n 40n 50p
 let supply = v(vdd_core) - v(vss_core)
 wrdata fsk.dat v(ant) v(ref_source) v(data_source) i(vvdd) i(vvpa) v(vdd_source) v(vpa_source) supply
+
+* CARRIER SOURCES AND CLOCK LOAD
+* The carrier sources feed the buffers' coupling capacitors and bias, which the supply figures
+* leave out. The sequencer's clock buffer is inside the core supply figure but is not the core's.
+let carrier_power = -(v(car_lo_source)*i(vcar_lo) + v(car_hi_source)*i(vcar_hi))
+let clock_power = v(vdd_core)*i(vclock_supply)
+meas tran carrier_source_mean avg carrier_power from=50.15n to=1000.15n
+meas tran clock_load_mean avg clock_power from=50.15n to=1000.15n
+let carrier_source_uw = carrier_source_mean*1e6
+let clock_load_uw = clock_load_mean*1e6
+print carrier_source_uw clock_load_uw
 .endc
 .end

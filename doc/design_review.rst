@@ -235,3 +235,81 @@ and ss_cold, while the same case on the schematics passed. The units' clock rose
 written 1 reached the latch too slowly; the design notes record the waveform, the attempt that did
 not work and the repair (a stronger clock inverter and a shorter keeper pfet), after which the row
 is met at every corner.
+
+Third review
+------------
+
+The drawn design (commit bb01943 and its clean-clone CI run) was read again together with the
+plan for the next stage. Each finding below has its test or run. The fixes of E1, E2 and T3 are
+only partly in the core: the lean predriver that carries the pulse bound works on its schematic
+(commit 5fe936c, design notes under Lean predriver, on its schematic) but is not drawn, so the core
+keeps the drawn predriver and the rows that need the lean one stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - A carrier that stops while ``en`` is high drives the drain to 5.0 to 6.2 V (stopped high)
+       or about 2.2 V (stopped low).
+     - serious
+     - Open. A pulse bound in the lean predriver's head (a res_high_po and pfet-gate timer on the
+       ungated carrier, 1.83 ns at ff_cold to 2.81 ns at ss_hot on its schematic) ends a long gate
+       pulse and turns on the drain damping; it is not in the core yet. For a stop in the low half,
+       three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
+       a clamp); the best, the detector, reached 1.77 V at tt and 1.81 V at ff_cold on the
+       schematic soft cap and was not drawn. The clear on loss of lock comes with the
+       synthesizers.
+     - ``stop`` bench, rows ``stop_high_drain_peak`` and ``stop_low_drain_peak`` at every corner
+       (both pending), ``pulse_after_restart``; ``make carrier_slide``; design notes under
+       Stopped carrier and Damping a stop in the low half
+   * - E2
+     - The predriver takes 475 uW of 834 uW, 221 uW of it with every unit cleared.
+     - serious
+     - Partly. The carrier buffers' bias is off while ``en`` is low, so a disabled core draws
+       about 2 uW. The lean predriver (code retimed once per bit in the head, NAND and inverter
+       units, trunk gated by ``en``) takes 851 fJ a cycle on its schematic with wire estimates
+       against a 700 fJ budget and is not drawn.
+     - row ``standby_power``; row ``total_power_lean`` (pending); the lean predriver's
+       ``driver_block`` energies in the design notes
+   * - E5
+     - The benches feed the core from an ideal ground and a stiff supply, and the core has no
+       decoupling.
+     - serious
+     - The fixture feeds ``vdd`` and ``vss`` through 1 nH bond wires and 50 fF pads, and a drawn
+       31 pF decap damped to a Q near 1 by res_high_po puts the supply resonance at about 640 MHz,
+       between the tones and their second harmonics. Without it the core supply moved by 101 mV.
+     - every row of ``signoff/reeftx.toml`` on the new fixture; row ``supply_ripple`` (``fsk``);
+       ``signoff/decap.toml`` with its own row
+   * - T1
+     - A missing-edge detector cannot damp a stop in the low half in time.
+     - serious
+     - Three attempts recorded (above, E1); the row stays pending with its best figure.
+     - ``stop`` bench, row ``stop_low_drain_peak``
+   * - T3
+     - The lean predriver's budget did not add up.
+     - serious
+     - Budget 300 uW for the predriver and 650 uW for the core. The lean schematic misses it
+       (851 fJ, about 366 uW), and on schematics with no wire loads it saves nothing against the
+       old one (719 against 661 fJ), so its saving must come from the drawn row.
+     - row ``total_power_lean`` (pending); ``driver_block`` energy at code 15, code 1 and ``en``
+       low on the lean predriver
+   * - L1
+     - The code window was tested with the carriers 50 ps after the reference only, while the
+       datasheet allowed 1 ns either way.
+     - minor
+     - The datasheet now allows 0 to 0.2 ns, the synthesizers' target, and two code-step rows
+       each run the latest carriers against the earliest code and the earliest carriers against
+       the latest code.
+     - rows ``code_step_arrival_late_carriers``, ``code_step_stray_late_carriers``,
+       ``code_step_arrival_early_carriers`` and ``code_step_stray_early_carriers``
+   * - L2
+     - The coupling capacitors take power from the carrier sources that no figure states.
+     - minor
+     - ``fsk`` prints the carrier sources' power, and the datasheet states it.
+     - ``fsk`` figure ``carrier_source_uw``
