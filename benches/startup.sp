@@ -1,4 +1,4 @@
-reeftx start-up: core supply ramp with carriers running, then carriers 500 ns late, then en rising with the supply up, code 15
+reeftx start-up: core supply ramp with carriers running, then carriers 250 ns late, then en rising with the supply up, code 15
 .param vdd=1.8 vpa=0.35
 .include fixture.inc
 .param supply_start=0 ramp=100n
@@ -28,10 +28,10 @@ let g2 = v(xdut.g2_0)
 let g3 = v(xdut.g3_0)
 wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
 
-* carriers 500 ns late
-alterparam late=500n
+* carriers 250 ns late
+alterparam late=250n
 reset
-tran 20p 900n 0 50p
+tran 20p 600n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
