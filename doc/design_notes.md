@@ -447,7 +447,7 @@ it or shorten its bits. On a machine with two cores the same decks would take we
 
 The predriver now retimes the code once per bit in a head at the row's centre, and each of the
 15 units is a NAND of the carrier trunk and its bit followed by an output inverter. The schematic
-is written by `tools/predriver_sch.py`. Every figure below is from the schematic with the estimated
+is drawn in xschem. Every figure below is from the schematic with the estimated
 wire loads of a 17-slice row at a 3 um pitch (trunk 25 fF, code wires 4 to 25 fF, 1 fF a gate),
 run with `signoff sim signoff/reeftx.toml BENCH --corner C --schematic` at commit 5fe936c unless
 said otherwise. The layout is not redrawn yet (see the end of this section).
