@@ -731,32 +731,3 @@ C {lab_pin.sym} 3200 590 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 3130 460 0 0 {name=l520 lab=car_buf}
 C {lab_pin.sym} 3130 540 0 0 {name=l521 lab=code3_buf}
 C {lab_pin.sym} 3270 500 0 0 {name=l522 lab=g3_7}
-T {WIRE LOADS, ESTIMATED UNTIL DRAWN: 17 slices at a 3 um pitch, metal 2 trunks at about 0.5 fF/um with their taps} -300 700 0 0 0.2 0.2 {}
-C {capa.sym} -300 800 0 0 {name=Cw_car_buf m=1 value=25f}
-C {lab_pin.sym} -300 770 0 0 {name=l523 lab=car_buf}
-C {lab_pin.sym} -300 830 0 0 {name=l524 lab=vss}
-T {carrier trunk, whole row and its feed} -280 790 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=Cw_code3 m=1 value=25f}
-C {lab_pin.sym} 0 770 0 0 {name=l525 lab=code3_buf}
-C {lab_pin.sym} 0 830 0 0 {name=l526 lab=vss}
-T {bit 3, whole row} 20 790 0 0 0.2 0.2 {}
-C {capa.sym} 300 800 0 0 {name=Cw_code2 m=1 value=20f}
-C {lab_pin.sym} 300 770 0 0 {name=l527 lab=code2_buf}
-C {lab_pin.sym} 300 830 0 0 {name=l528 lab=vss}
-T {bit 2} 320 790 0 0 0.2 0.2 {}
-C {capa.sym} 600 800 0 0 {name=Cw_code1 m=1 value=13f}
-C {lab_pin.sym} 600 770 0 0 {name=l529 lab=code1_buf}
-C {lab_pin.sym} 600 830 0 0 {name=l530 lab=vss}
-T {bit 1} 620 790 0 0 0.2 0.2 {}
-C {capa.sym} 900 800 0 0 {name=Cw_code0 m=1 value=4f}
-C {lab_pin.sym} 900 770 0 0 {name=l531 lab=code0_buf}
-C {lab_pin.sym} 900 830 0 0 {name=l532 lab=vss}
-T {bit 0, centre} 920 790 0 0 0.2 0.2 {}
-C {capa.sym} 1200 800 0 0 {name=Cw_car m=1 value=2f}
-C {lab_pin.sym} 1200 770 0 0 {name=l533 lab=car}
-C {lab_pin.sym} 1200 830 0 0 {name=l534 lab=vss}
-T {carrier input} 1220 790 0 0 0.2 0.2 {}
-C {capa.sym} 1500 800 0 0 {name=Cw_damp m=1 value=5f}
-C {lab_pin.sym} 1500 770 0 0 {name=l535 lab=damp}
-C {lab_pin.sym} 1500 830 0 0 {name=l536 lab=vss}
-T {damp to the soft cap} 1520 790 0 0 0.2 0.2 {}

@@ -47,7 +47,3 @@ C {lab_pin.sym} 720 120 0 0 {name=l22 lab=gate}
 C {lab_pin.sym} 720 180 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 720 150 0 0 {name=l24 lab=vss}
 T {output nfet, above minimum for the spread of the gate fall} 740 140 0 0 0.2 0.2 {}
-C {capa.sym} 1000 150 0 0 {name=Cw_gate m=1 value=1f}
-C {lab_pin.sym} 1000 120 0 0 {name=l25 lab=gate}
-C {lab_pin.sym} 1000 180 0 0 {name=l26 lab=vss}
-T {gate wire to the switch below, estimated until drawn} 1020 140 0 0 0.2 0.2 {}
