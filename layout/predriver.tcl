@@ -193,7 +193,7 @@ foreach net {car_buf code3 code2 code1 code0} {
     dict set trunk_y $net $y
     set y [expr {$y + 0.56}]
 }
-set drop_y [expr {$y - 0.56 + 0.45}]
+set drop_y [expr {$y - 0.56 + 0.5}]
 set row_width [expr {$positions * $pitch}]
 set supply_x1 -1.9                  ;# rails reach the supply straps left of the row
 set vss_strap -1.4
@@ -527,15 +527,24 @@ foreach net [array names points] {
     }
     set y [track_y $net]
     set xs {}
-    foreach point $points($net) {
+    set last -1e9
+    foreach point [lsort -real -index 0 $points($net)] {
         lassign $point x from
         vwire metal2 $x $from $y 0.14
-        via2 $x $y
-        lappend xs $x
+        if {$x - $last < 0.01} {
+            continue
+        } elseif {$x - $last < 0.6} {
+            # too close for a second via2: bridge on metal2 to the last riser
+            rect metal2 [expr {$last - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
+        } else {
+            via2 $x $y
+            lappend xs $x
+        }
+        set last $x
     }
     set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.6)}]
     set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
-    hwire metal3 $x1 $x2 $y 0.3
+    hwire metal3 $x1 $x2 $y 0.36
     set span($net) [list $x1 $x2]
     foreach other [array names span] {
         if {$other ne $net && $track($other) == $track($net)} {
