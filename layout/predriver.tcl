@@ -11,9 +11,9 @@ set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3
 array set unit_size {Mpa 0.64 Mpb 0.42 Mna 1.26 Mnb 0.64 Mop 0.84 Mon 0.64}
 array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn
 
-# Rt is folded nine times. Magic extracts each bend about 0.39 um short.
-set timer_folds 9
-set timer_fold_length 12.345
+# Rt is folded seven times. Magic extracts each bend about 0.48 um short.
+set timer_folds 7
+set timer_fold_length 15.835
 
 # HELPERS
 
@@ -195,9 +195,9 @@ foreach net {car_buf code3 code2 code1 code0} {
 }
 set drop_y [expr {$y - 0.56 + 0.5}]
 set row_width [expr {$positions * $pitch}]
-set supply_x1 -1.9                  ;# rails reach the supply straps left of the row
-set vss_strap -1.4
-set vdd_strap -0.5
+set supply_x1 -2.7                  ;# rails reach the supply straps left of the row
+set vss_strap -2.2
+set vdd_strap -1.4
 
 # UNIT SLICE
 # O in the lower rows drives the gate pin at the slice centre. The NAND's B (code) and A (car)
@@ -318,25 +318,27 @@ set lower [strip_plan $lower 0]
 set channel_y [expr {[dict get $lower rail_n] + 0.5}]
 
 # TRACKS
-# One metal3 track a net. Nets that never overlap along x share a track. The upper strip's
-# clocks and clear have tracks of their own, joined to the lower strip's by links in the gap
-# between the head's halves, so no riser from one strip crosses a riser from the other.
+# One metal3 track a net. Nets that never overlap along x share a track. The clocks and the
+# clear lie at the channel's edges, close to both strips, and links in the head's centre join
+# the lower strip's tracks to the upper strip's, so that no riser crosses the whole channel.
+# An empty track lies between clk_m and clk_s, which switch in opposite directions, and the
+# clear keeps away from both.
 array set track {
-    car_buf 0 code3 0
-    car_b 1 code3_b 1 cbn 1
-    tn 2 master3_write 2 n1 2
-    t_top 3 master3 3 p2 3
-    bound_b 4 master3_b 4
-    fired 5 slave3_write 5 nd 5
-    en 6 slave3 6 pm 6 car 6
-    damp 7 slave3_b 7 ps 7
-    code3_buf 8
-    en_b 9 clk_m 10 clk_s 11
-    en_b_upper 12 clk_m_upper 13 clk_s_upper 14
-    code2_buf 15 code1_buf 16 code0_buf 17
+    clk_s 0 clk_m 2
+    car_buf 3 code3 3
+    car_b 4 code3_b 4 cbn 4
+    tn 5 master3_write 5 n1 5
+    t_top 6 master3 6 p2 6
+    bound_b 7 master3_b 7
+    fired 8 slave3_write 8 nd 8
+    en 9 slave3 9 car 9
+    damp 10 slave3_b 10 ps 10 pm 10
+    code3_buf 11 en_b 12
+    code2_buf 13 code1_buf 14 code0_buf 15 en_b_upper 16
+    clk_m_upper 25 clk_s_upper 27
 }
 foreach bit {0 1 2} {
-    foreach {role index} {code 18 _b 19 _write 20 master 21 master_b 22 slave_write 23 slave 24 slave_b 25} {
+    foreach {role index} {code 17 _b 18 _write 19 master 20 master_b 21 slave_write 22 slave 23 slave_b 24} {
         switch -glob $role {
             code    {set net code$bit}
             _b      {set net code${bit}_b}
@@ -347,7 +349,7 @@ foreach bit {0 1 2} {
         set track($net) $index
     }
 }
-set tracks 26
+set tracks 28
 proc track_y {net} {
     global track channel_y track_pitch
     return [expr {$channel_y + $track($net) * $track_pitch}]
@@ -419,35 +421,39 @@ proc place {plan x0 columns} {
     return $x
 }
 
-proc bit_columns {bit} {
+# A bit's two clocked nfets go at the end nearer the head's centre (clock_side left or right),
+# which keeps the clock tracks short.
+proc bit_columns {bit clock_side} {
     global buffer_size
     lassign $buffer_size($bit) wp wn
     set m master$bit
     set s slave$bit
-    return [list \
+    set clocked [list \
+        [list clk_m [list Mclk$bit 0.84 ${m}_write vss] {}] \
+        [list clk_s [list Msclk$bit 0.84 ${s}_write vss] {}]]
+    set rest [list \
         [list code$bit [list Min$bit 0.42 vss code${bit}_b] [list Mip$bit 0.42 vdd code${bit}_b]] \
         [list code$bit [list Mset$bit 0.84 ${m}_b ${m}_write] {}] \
         [list code${bit}_b [list Mreset$bit 0.84 ${m}_write $m] {}] \
-        [list clk_m [list Mclk$bit 0.84 ${m}_write vss] {}] \
         [list en_b [list Mclr$bit 0.42 vss $m] {}] \
         [list $m [list Mkn$bit 0.42 vss ${m}_b] [list Mkp$bit 0.42 vdd ${m}_b]] \
         [list ${m}_b [list Mfn$bit 0.42 vss $m] [list Mfp$bit 0.42 vdd $m]] \
         [list $m [list Msset$bit 0.84 ${s}_b ${s}_write] {}] \
         [list ${m}_b [list Msreset$bit 0.84 ${s}_write $s] {}] \
-        [list clk_s [list Msclk$bit 0.84 ${s}_write vss] {}] \
         [list en_b [list Msclr$bit 0.42 vss $s] {}] \
         [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.42 vdd ${s}_b]] \
         [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.42 vdd $s]] \
         [list ${s}_b [list Mbn$bit $wn vss code${bit}_buf] [list Mbp$bit $wp vdd code${bit}_buf]]]
+    return [expr {$clock_side eq "left" ? [concat [lreverse $clocked] $rest] : [concat $rest $clocked]}]
 }
 
 # HEAD
-# Lower strip: bit 3 and the carrier gates left of the centre gap, the timer, damp, en and
-# clock gates right of it, then Rt. Upper strip: bits 2, 1 and 0.
+# Lower strip: bit 3 and the carrier gates left of the centre gap, the clock gates, timer,
+# damp and en gates right of it, then Rt. Upper strip: bits 2, 1 and 0.
 set gap_x0 23.4
 set gap_x1 27.6
 set head_left [expr {$gap_x0 - 18 * $column_pitch}]
-set left_columns [concat [bit_columns 3] {
+set left_columns [concat [bit_columns 3 right] {
     {car {Mn1 1.26 car_b n1} {Mp1 1.26 car_b vdd}}
     {en {Mn1e 1.26 n1 vss} {Mp1e 0.42 vdd car_b}}
     {fired {Mn2d 1.0 car_buf vss} {Mp2d 8.4 vdd p2}}
@@ -455,25 +461,29 @@ set left_columns [concat [bit_columns 3] {
 }]
 set right_columns {
     {car_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
+    {car_buf {Mncb 0.84 vss cbn} {Mpcb 1.68 vdd cbn}}
+    {clk_s {Mnm2 0.42 clk_m vss} {Mpm1 2.52 vdd pm}}
+    {cbn {Mnm1 1.26 vss clk_m} {Mpm2 2.52 pm clk_m}}
+    {clk_m {Mns2 0.42 clk_s vss} {Mps1 2.52 vdd ps}}
+    {car_buf {Mns1 1.26 vss clk_s} {Mps2 2.52 ps clk_s}}
     {tn {} {Ct 3 vdd vdd 1.0}}
     {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
     {bound_b {Mnfi 0.64 vss fired} {Mpfi 1.26 vdd fired}}
     {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
     {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
     {en {Mnen 0.42 vss en_b} {Mpen 0.42 vdd en_b}}
-    {car_buf {Mncb 0.42 vss cbn} {Mpcb 0.84 vdd cbn}}
-    {clk_s {Mnm2 0.42 clk_m vss} {Mpm1 1.26 vdd pm}}
-    {cbn {Mnm1 0.42 vss clk_m} {Mpm2 1.26 pm clk_m}}
-    {clk_m {Mns2 0.42 clk_s vss} {Mps1 1.26 vdd ps}}
-    {car_buf {Mns1 0.42 vss clk_s} {Mps2 1.26 ps clk_s}}
 }
 place $lower $head_left $left_columns
 set lower_right [place $lower $gap_x1 $right_columns]
 foreach net {en_b clk_m clk_s} {
     set lower_count($net) [llength $points($net)]
 }
-set upper_left [expr {$row_width / 2 - 21 * $column_pitch}]
-set upper_right [place $upper $upper_left [concat [bit_columns 2] [bit_columns 1] [bit_columns 0]]]
+set upper_columns [concat [bit_columns 2 right] [bit_columns 1 left] [bit_columns 0 left]]
+set link_x0 23.5
+set link_x1 25.1
+set upper_left [expr {$link_x0 - 20 * $column_pitch}]
+place $upper $upper_left [lrange $upper_columns 0 19]
+set upper_right [place $upper $link_x1 [lrange $upper_columns 20 end]]
 foreach net {en_b clk_m clk_s} {
     set points(${net}_upper) [lrange $points($net) $lower_count($net) end]
     set points($net) [lrange $points($net) 0 [expr {$lower_count($net) - 1}]]
@@ -515,7 +525,7 @@ dict for {net x} $feed_x {
     via1 $x [dict get $trunk_y $trunk]
     lappend tap_x($trunk) $x
 }
-foreach {net x} {en_b 23.9 clk_m 24.3 clk_s 24.7} {
+foreach {net x} {clk_m 23.9 en_b 24.3 clk_s 24.7} {
     lappend points($net) [list $x [track_y ${net}_upper]]
     lappend points(${net}_upper) [list $x [track_y ${net}_upper]]
 }

@@ -162,28 +162,28 @@ C {lab_pin.sym} 2980 -150 0 0 {name=l84 lab=en}
 C {lab_pin.sym} 3020 -180 0 0 {name=l85 lab=en_b}
 C {lab_pin.sym} 3020 -120 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 3020 -150 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mpcb L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mpcb L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 -300 0 0 {name=l88 lab=car_buf}
 C {lab_pin.sym} 3320 -330 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 3320 -270 0 0 {name=l90 lab=cbn}
 C {lab_pin.sym} 3320 -300 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -150 0 0 {name=Mncb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -150 0 0 {name=Mncb L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 -150 0 0 {name=l92 lab=car_buf}
 C {lab_pin.sym} 3320 -180 0 0 {name=l93 lab=cbn}
 C {lab_pin.sym} 3320 -120 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 3320 -150 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=Mpm1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -300 0 0 {name=Mpm1 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 -300 0 0 {name=l96 lab=clk_s}
 C {lab_pin.sym} 3620 -330 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 3620 -270 0 0 {name=l98 lab=pm}
 C {lab_pin.sym} 3620 -300 0 0 {name=l99 lab=vdd}
-T {clk_m = NOR(cbn, clk_s)} 3640 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=Mpm2 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {clk_m = NOR(cbn, clk_s); both NORs and the cbn inverter are sized for about 17 fF of drawn clock wire} 3640 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=Mpm2 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 -200 0 0 {name=l100 lab=cbn}
 C {lab_pin.sym} 3620 -230 0 0 {name=l101 lab=pm}
 C {lab_pin.sym} 3620 -170 0 0 {name=l102 lab=clk_m}
 C {lab_pin.sym} 3620 -200 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=Mnm1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=Mnm1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 -100 0 0 {name=l104 lab=cbn}
 C {lab_pin.sym} 3620 -130 0 0 {name=l105 lab=clk_m}
 C {lab_pin.sym} 3620 -70 0 0 {name=l106 lab=vss}
@@ -193,18 +193,18 @@ C {lab_pin.sym} 3580 0 0 0 {name=l108 lab=clk_s}
 C {lab_pin.sym} 3620 -30 0 0 {name=l109 lab=clk_m}
 C {lab_pin.sym} 3620 30 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 3620 0 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=Mps1 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -300 0 0 {name=Mps1 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 -300 0 0 {name=l112 lab=clk_m}
 C {lab_pin.sym} 3920 -330 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 3920 -270 0 0 {name=l114 lab=ps}
 C {lab_pin.sym} 3920 -300 0 0 {name=l115 lab=vdd}
 T {clk_s = NOR(car_buf, clk_m)} 3940 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 -200 0 0 {name=Mps2 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -200 0 0 {name=Mps2 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 -200 0 0 {name=l116 lab=car_buf}
 C {lab_pin.sym} 3920 -230 0 0 {name=l117 lab=ps}
 C {lab_pin.sym} 3920 -170 0 0 {name=l118 lab=clk_s}
 C {lab_pin.sym} 3920 -200 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -100 0 0 {name=Mns1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -100 0 0 {name=Mns1 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 -100 0 0 {name=l120 lab=car_buf}
 C {lab_pin.sym} 3920 -130 0 0 {name=l121 lab=clk_s}
 C {lab_pin.sym} 3920 -70 0 0 {name=l122 lab=vss}
