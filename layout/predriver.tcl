@@ -326,10 +326,10 @@ set channel_y [expr {[dict get $lower rail_n] + 0.5}]
 array set track {
     clk_s 0 clk_m 2
     car_buf 3 code3 3
-    car_b 4 code3_b 4 cbn 4
+    car_b 4 code3_b 4
     tn 5 master3_write 5 n1 5
     t_top 6 master3 6 p2 6
-    bound_b 7 master3_b 7
+    bound_b 7 master3_b 7 cbn 7
     fired 8 slave3_write 8 nd 8
     en 9 slave3 9 car 9
     damp 10 slave3_b 10 ps 10 pm 10
@@ -448,8 +448,8 @@ proc bit_columns {bit clock_side} {
 }
 
 # HEAD
-# Lower strip: bit 3 and the carrier gates left of the centre gap, the clock gates, timer,
-# damp and en gates right of it, then Rt. Upper strip: bits 2, 1 and 0.
+# Lower strip: bit 3 and the carrier gates left of the centre gap, the clock, damp and en
+# gates right of it, then the timer next to Rt. Upper strip: bits 2, 1 and 0.
 set gap_x0 23.4
 set gap_x1 27.6
 set head_left [expr {$gap_x0 - 18 * $column_pitch}]
@@ -460,18 +460,18 @@ set left_columns [concat [bit_columns 3 right] {
     {car_b {Mn2 3.0 vss car_buf} {Mp2 8.4 p2 car_buf}}
 }]
 set right_columns {
-    {car_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
     {car_buf {Mncb 0.84 vss cbn} {Mpcb 1.68 vdd cbn}}
     {clk_s {Mnm2 0.42 clk_m vss} {Mpm1 2.52 vdd pm}}
     {cbn {Mnm1 1.26 vss clk_m} {Mpm2 2.52 pm clk_m}}
     {clk_m {Mns2 0.42 clk_s vss} {Mps1 2.52 vdd ps}}
     {car_buf {Mns1 1.26 vss clk_s} {Mps2 2.52 ps clk_s}}
-    {tn {} {Ct 3 vdd vdd 1.0}}
-    {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
     {bound_b {Mnfi 0.64 vss fired} {Mpfi 1.26 vdd fired}}
     {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
     {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
     {en {Mnen 0.42 vss en_b} {Mpen 0.42 vdd en_b}}
+    {car_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
+    {tn {} {Ct 3 vdd vdd 1.0}}
+    {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
 }
 place $lower $head_left $left_columns
 set lower_right [place $lower $gap_x1 $right_columns]
@@ -500,14 +500,14 @@ foreach {plan x1} [list $lower [expr {$lower_right}] $upper [expr {max($upper_ri
 }
 
 # TIMER RESISTOR
-# Rt stands right of the lower strip, clear of its rails and well, with its lower left end to tn
-# and its upper right end to t_top.
+# Rt stands right of the lower strip, clear of its rails and well. Its upper right end takes
+# tn, which the timer's nodes keep short, and its lower left end t_top.
 set timer_y [expr {[dict get $lower rail_p] + 0.3}]
 box [on_grid $timer_x]um [on_grid $timer_y]um [on_grid $timer_x]um [on_grid $timer_y]um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rt l $timer_fold_length nx $timer_folds snake 1 guard 0
 set timer_width [expr {0.83 * ($timer_folds - 1) + 0.35}]
-set ends [list tn [expr {$timer_x + 0.175}] [expr {$timer_y + 1.1}] \
-    t_top [expr {$timer_x + $timer_width - 0.175}] [expr {$timer_y + $timer_fold_length - 0.43}]]
+set ends [list t_top [expr {$timer_x + 0.175}] [expr {$timer_y + 1.1}] \
+    tn [expr {$timer_x + $timer_width - 0.175}] [expr {$timer_y + $timer_fold_length - 0.43}]]
 foreach {net x y} $ends {
     stack $x $y
     lappend points($net) [list $x $y]
