@@ -318,11 +318,11 @@ set lower [strip_plan $lower 0]
 set channel_y [expr {[dict get $lower rail_n] + 0.5}]
 
 # TRACKS
-# One metal3 track a net. Nets that never overlap along x share a track. The clocks and the
-# clear lie at the channel's edges, close to both strips, and links in the head's centre join
-# the lower strip's tracks to the upper strip's, so that no riser crosses the whole channel.
-# An empty track lies between clk_m and clk_s, which switch in opposite directions, and the
-# clear keeps away from both.
+# One metal3 track a net. Nets that never overlap along x share a track. The clocks lie at the
+# channel's edges, close to both strips, and links in the head's centre join the lower strip's
+# clock and clear tracks to the upper strip's, so that no riser crosses the whole channel. An
+# empty track lies between clk_m and clk_s, which switch in opposite directions, and the clear
+# keeps away from both.
 array set track {
     clk_s 0 clk_m 2
     car_buf 3 code3 3
