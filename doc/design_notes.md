@@ -450,7 +450,8 @@ The predriver now retimes the code once per bit in a head at the row's centre, a
 is drawn in xschem. Every figure below is from the schematic with the estimated
 wire loads of a 17-slice row at a 3 um pitch (trunk 25 fF, code wires 4 to 25 fF, 1 fF a gate),
 run with `signoff sim signoff/reeftx.toml BENCH --corner C --schematic` at commit 5fe936c unless
-said otherwise. The layout is not redrawn yet (see the end of this section).
+said otherwise. Since the layout was drawn (see the end of this section) the schematic carries
+no wire loads, and the clock NORs and the `cbn` inverter are wider than in those runs.
 
 ### Head
 
@@ -554,12 +555,86 @@ estimate), or latch clocks that switch only when the code changes.
 The new `driver_block` simulates 35.5 ns and then 16 ns for the bound, 51.5 ns in all, in 13.8 s
 at tt on the schematic (0.27 s per simulated ns, ngspice alone with signoff's start-up file).
 
-### Layout not redrawn
+### Layout
 
-`layout/predriver.tcl` still draws the old predriver and cannot pass LVS against this schematic, so
-the predriver is simulated from its schematic until it is redrawn. The switch array's pitch is
-3.0 um in `layout/switch_array.tcl`, the pitch planned for the new predriver row.
-At that pitch the switch array passes its own sign-off (`signoff run signoff/switch_array.toml -j 2`,
-SIGNOFF PASS, 464.6 um2 against about 692 um2 at 4.6 um). Its extracted drain capacitance falls
-to 52.7 fF at tt from the 58.6 fF of the 4.6 um row, so C1 must be checked again with
-`drain_turn_on_v` once the predriver row is drawn at the same pitch.
+`layout/predriver.tcl` draws the cell in one Magic script, with every kit device from
+`magic::gencell` and every wire drawn by the script. The row holds 17 slices at the switch array's
+3.0 um pitch, an empty one at each end, and unit p sits in slice p + 1 directly above switch unit
+p. In each slice the output inverter sits in the lower rows and drives the gate pin at the slice
+centre of the lower edge on metal 2, and the NAND sits in the rows above it. The carrier trunk
+and the four bit wires run on metal 2 above the row. Each is fed at the row's centre, and the
+carrier's feed lands on the centre unit's own tap, so both halves of the trunk have the same
+length.
+
+The head above the row has two strips of columns facing a channel of 28 metal 3 tracks. The
+lower strip is mirrored, so both strips' n rows face the channel.
+- Lower strip: bit 3 and the carrier NAND and trunk NOR left of a 4.2 um gap at the centre, then
+  the clock NORs, the damp NAND, the `en` inverter and the timer, with Rt (res_high_po, seven folds
+  of 15.835 um, 107.995 um extracted) at the right end.
+- Upper strip: bits 2, 1 and 0, with a 1.6 um gap above the lower one.
+- The feeds to the row leave the channel through the lower gap. Three links through both gaps join
+  the lower strip's `clk_m`, `clk_s` and `en_b` tracks to the upper strip's.
+- Each bit's two clocked nfets sit at the end of the bit nearer the centre, and the clock tracks lie
+  at the channel's edges with an empty track between `clk_m` and `clk_s`.
+
+| Part | Size |
+|---|---|
+| unit row, 17 slices with the trunks | 51.0 x 11.8 um |
+| head | 54.2 x 39.5 um |
+| cell | 54.2 x 51.26 um, 2778.3 um2 (`predriver.area_um2`) |
+| extracted wiring | 411.7 fF (`predriver.wiring_fF`) |
+
+Signoff was run on commit 0caf53b. `signoff run signoff/predriver.toml -j 2` ends in SIGNOFF PASS
+(DRC by the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, `gate_skew` at
+tt, ss_hot and ff_cold, and the planted fault `neighbour_trunk`), and
+`signoff run signoff/switch_array.toml -j 2` still ends in SIGNOFF PASS. The fault patch makes the
+unit of `g2_0` take its code from the bit-3 wire. It applies with `patch -p1 --dry-run`, and on a
+patched copy `signoff extract signoff/predriver.toml` reports `code2_buf` and `code3_buf` unmatched.
+
+| Figure, `driver_block` | tt | ss_hot | ff_cold | tt, schematic with wire estimates |
+|---|---|---|---|---|
+| energy at code 15 (fJ) | 1198.2 | 967.8 | 1466.7 | 851 |
+| energy at code 1 (fJ) | 685.1 | 552.3 | 836.1 | 401 |
+| energy with `en` low (fJ) | 0.37 | 0.56 | 0.27 | 0.3 |
+| gate skew (ps) | 1.34 | 1.96 | 0.90 | |
+| gate duty (%) | 51.8 | 51.3 | 52.0 | 50.4 |
+| bound (ns) | 2.85 | 3.58 | 2.26 | 2.28 at tt, 2.81 at ss_hot, 1.83 at ff_cold |
+
+The three corners are from the sign-off run above. Through the models configuration, which takes
+the predriver's layout with capacitance (`signoff sim signoff/reeftx.toml driver_block --corner tt
+-j 2`, layout of commit df15c99, the same geometry as 0caf53b), the same bench gives 1198.2 fJ at
+code 15, 685.2 fJ at code 1, 0.369 fJ with `en` low, 1.29 ps of skew and a 2.85 ns bound, and over
+30 mismatch samples the gate skew runs from 8.39 to 17.02 ps (sample 13), within the 20 ps of
+`gate_skew_block`. The `pa`, `edge` and code-step benches were not run on the drawn cell.
+
+The drawn lean predriver therefore takes more than the old drawn one (1104 fJ at tt). The head's
+wires cost most of it: `car_buf` carries 34.8 fF, `clk_m` and `clk_s` 17.3 and 16.6 fF, and `car_b`
+11.6 fF, all switching every cycle, against the 25 fF trunk that the estimates assumed and no clock
+wire at all. A head whose latches sit in one compact block beside the clock NORs, or latch clocks
+that switch only at a code step, is what would recover the energy, and that is left open. The
+bound is about 25 % longer than on the schematic, since `tn` carries 5 fF of wire beside the
+timer's pfet capacitor. No locked row holds the bound yet.
+
+Failures met on the way:
+
+- LVS gave Rt 112.17 um against 108 um, with folds cut for the old delay resistor's bend allowance
+  (0.91 um a bend). Magic's bends here extract about 0.48 um short, and seven folds of 15.835 um
+  give 107.995 um.
+- DRC found via 2 cuts 0.18 um apart, metal 2 pads 0.09 um apart and metal 3 notches where two
+  risers of one net land on a track 0.38 um apart, and where a tied n and p terminal put two
+  risers at one x. A riser within 0.6 um of the last one on its track now joins it on metal 2
+  without a via, and the tracks are 0.36 um wide so that the via pads do not stick out.
+- DRC found a 0.13 um metal 1 notch between the two via pads of the shortest feed. The feeds now
+  drop from 0.5 um above the top bit wire.
+- `driver_block` failed at tt and ss_hot: bit 3's slave never latched in the 420 MHz pulse-bound
+  run, whose carrier is low for only 1.02 ns. The clock tracks ran the whole head, 28 fF each,
+  with 8 fF between `clk_m` and `clk_s` (which switch in opposite directions) and 8 fF to `en_b`.
+  Moving the clocked nfets towards the centre, the clock tracks to the channel's edges with links
+  between the strips, and an empty track between the clocks brought them to 17 fF, which passed
+  tt but not ss_hot, where `clk_m` still fell about 0.4 ns after the trunk and `clk_s` opened only
+  as the carrier rose again. The clock NORs' pfets went from 1.26 to 2.52 um, their trunk-side
+  nfets (Mnm1, Mns1) from 0.42 to 1.26 um, and the `cbn` inverter from 0.84/0.42 to 1.68/0.84 um
+  in the schematic, and every corner then passed.
+- The bound came out at 3.06 ns at tt with the timer columns next to the centre gap and about
+  9 fF on `tn`. With
+  the timer beside Rt and `tn` on Rt's near end, `tn` carries 5.0 fF and the bound is 2.85 ns.
