@@ -241,9 +241,11 @@ Third review
 
 The drawn design (commit bb01943 and its clean-clone CI run) was read again together with the
 plan for the next stage. Each finding below has its test or run. The fixes of E1, E2 and T3 are
-only partly in the core: the lean predriver that carries the pulse bound works on its schematic
-(commit 5fe936c, design notes under Lean predriver, on its schematic) but is not drawn, so the core
-keeps the drawn predriver and the rows that need the lean one stand in ``signoff/pending``.
+only partly in the core. The lean predriver that carries the pulse bound was designed and drawn
+(commits 5fe936c and 13760d6, kept in the history; design notes under Lean predriver, on its
+schematic), but drawn it takes 1198 fJ a cycle against the core predriver's 1104 fJ, and its code
+steps at ss_cold cut the gate pulse to 6.5 %. The core therefore keeps its drawn predriver, and the
+rows that need the lean one stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +261,9 @@ keeps the drawn predriver and the rows that need the lean one stand in ``signoff
        or about 2.2 V (stopped low).
      - serious
      - Open. A pulse bound in the lean predriver's head (a res_high_po and pfet-gate timer on the
-       ungated carrier, 1.83 ns at ff_cold to 2.81 ns at ss_hot on its schematic) ends a long gate
-       pulse and turns on the drain damping; it is not in the core yet. For a stop in the low half,
+       ungated carrier, 2.26 ns at ff_cold to 3.58 ns at ss_hot drawn) ends a long gate pulse and
+       turns on the drain damping. With the drawn lean predriver in a scratch core the stopped-high
+       drain peak is 1.30 to 1.51 V at the four corners, but that predriver is not in the core. For a stop in the low half,
        three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
        a clamp); the best, the detector, reached 1.77 V at tt and 1.81 V at ff_cold on the
        schematic soft cap and was not drawn. The clear on loss of lock comes with the
@@ -273,8 +276,8 @@ keeps the drawn predriver and the rows that need the lean one stand in ``signoff
      - serious
      - Partly. The carrier buffers' bias is off while ``en`` is low, so a disabled core draws
        about 2 uW. The lean predriver (code retimed once per bit in the head, NAND and inverter
-       units, trunk gated by ``en``) takes 851 fJ a cycle on its schematic with wire estimates
-       against a 700 fJ budget and is not drawn.
+       units, trunk gated by ``en``) takes 851 fJ a cycle on its schematic with wire estimates and
+       1198 fJ drawn, against a 700 fJ budget; its head's wires and latch clocks must shrink.
      - row ``standby_power``; row ``total_power_lean`` (pending); the lean predriver's
        ``driver_block`` energies in the design notes
    * - E5
@@ -295,8 +298,8 @@ keeps the drawn predriver and the rows that need the lean one stand in ``signoff
      - The lean predriver's budget did not add up.
      - serious
      - Budget 300 uW for the predriver and 650 uW for the core. The lean schematic misses it
-       (851 fJ, about 366 uW), and on schematics with no wire loads it saves nothing against the
-       old one (719 against 661 fJ), so its saving must come from the drawn row.
+       (851 fJ, about 366 uW), on schematics with no wire loads it saves nothing against the old
+       one (719 against 661 fJ), and drawn it takes 1198 fJ. The budget is not met.
      - row ``total_power_lean`` (pending); ``driver_block`` energy at code 15, code 1 and ``en``
        low on the lean predriver
    * - L1

@@ -890,7 +890,43 @@ estimate), or latch clocks that switch only when the code changes.
 The new `driver_block` simulates 35.5 ns and then 16 ns for the bound, 51.5 ns in all, in 13.8 s
 at tt on the schematic (0.27 s per simulated ns, ngspice alone with signoff's start-up file).
 
-### Layout
+### Drawn
+
+The lean predriver was then drawn at the switch array's 3.0 um pitch (commit 13760d6, kept in the
+history like the schematic, with its layout notes). Its own configuration ends in SIGNOFF PASS on
+that commit (`signoff run signoff/predriver.toml -j 2`: DRC, LVS, `gate_skew` at tt, ss_hot and
+ff_cold, the planted neighbour-trunk fault caught by LVS), in 2778 um2, with the clock NORs and
+the `cbn` inverter widened after the slave of bit 3 missed its write at ss_hot. Drawn, it takes
+more than the drawn predriver of the core:
+
+| Figure, `driver_block` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| energy at code 15 (fJ) | 1198.2 | 967.8 | 1466.7 |
+| energy at code 1 (fJ) | 685.1 | 552.3 | 836.1 |
+| energy with `en` low (fJ) | 0.37 | 0.56 | 0.27 |
+| bound (ns) | 2.85 | 3.58 | 2.26 |
+
+The core's drawn predriver takes 1104 fJ at code 15 and tt. The head's wires cost the difference:
+the trunk carries 34.8 fF, `clk_m` and `clk_s` about 17 fF each and `car_b` 11.6 fF, all switching
+every cycle. Over 30 mismatch samples at tt the gate skew is 8.39 to 17.02 ps.
+
+The whole core was run with the drawn lean predriver in place of the core's (a scratch tree, the
+present core with the predriver, switch array, benches and fault patch of commit 13760d6, on the
+bond-wire fixture), with `signoff sim signoff/reeftx.toml BENCH --corner C --samples 0 --at ...`:
+
+| Run | Figure |
+|---|---|
+| `stop`, stopped high, tt / ss_hot / ss_cold / ff_cold | drain peak 1.300 / 1.426 / 1.371 / 1.505 V (limit 1.8 V), against 5.19 to 5.88 V on the core's predriver |
+| `codestep` at ss_cold, code 0.3 ns after the reference edge, carriers 0.2 ns after it | shortest gate pulse 6.5 %, 4 stray cycles |
+| `codestep` at ss_cold, code at 1.5 ns, carriers on the edge | 13.0 %, 4 stray cycles |
+| `codestep` at ff_cold, both cases | 44.1 and 44.1 %, no stray cycle |
+
+The pulse bound does its job, but the head's latch clocks still take the code too late at
+ss_cold, and the drawn cell costs more energy than the one it would replace. The core therefore
+keeps its drawn predriver. The next version needs the head's latch timing at ss_cold (the code
+window of the code-step rows) and a compact head whose clocks switch only at a code step.
+
+### Switch array at 3.0 um
 
 The switch array was redrawn at 3.0 um, the pitch planned for the lean predriver row (commit
 f1a8437, not in the core either). At that pitch the switch array passes its own sign-off (`signoff run signoff/switch_array.toml -j 2`,
