@@ -26,8 +26,19 @@ Cpad_vss vss_core 0 50f
 * REFERENCE AND CARRIERS
 Vref ref_source 0 pulse(0 {vdd} 0 300p 300p {25n-300p} 50n)
 Rref ref_source ref 200
-Vcar_lo car_lo_source 0 pulse(0 0.8 {tref+late} 100p 100p {plo/2-100p} {plo})
+Vcar_lo car_lo_source car_lo_chirp pulse(0 {0.8*(1-slide)} {tref+late} 100p 100p {plo/2-100p} {plo})
 Rcar_lo car_lo_source car_lo 1k
+
+* CARRIER SLIDE
+* With slide = 1 the 420 MHz pulse is off and this source, in series with it, takes over: the
+* same carrier until slide_start, then a linear fall to slide_to over slide_time. tanh of a sine
+* gives edges of about 100 ps at 420 MHz. With slide = 0 it is a short.
+.param slide=0 slide_start=100n slide_time=2u slide_to=250e6
+.param slide_phase_start={tref + late + 50p}
+Bcar_lo_slide car_lo_chirp 0 v={slide*(0.4 + 0.4*tanh(8.3*sin(2*pi*(
++ (time - slide_phase_start)/plo
++ - (1/plo - slide_to)/(2*slide_time)*pow(max(0, min(time - slide_start, slide_time)), 2)
++ - (1/plo - slide_to)*max(0, time - slide_start - slide_time)))))}
 Vcar_hi car_hi_source 0 pulse(0 0.8 {tref+late+skew} 100p 100p {phi/2-100p} {phi})
 Rcar_hi car_hi_source car_hi 1k
 

@@ -3,7 +3,7 @@ reeftx selected carrier sliding from 420 to 250 MHz at code 15, en high: drain p
 .include ../benches/fixture.inc
 
 * The 420 MHz carrier runs steady for 100 ns, then slides linearly to 250 MHz over 2 us
-.param slide=1 slide_start=100n slide_time=2u slide_to=250e6
+.param slide=1
 
 Vdata data_source 0 0
 Vcode0 code0_source 0 {vdd}
