@@ -320,8 +320,8 @@ def skew_sweep_points():
             for corner, offset in SKEW_GRID for skew in SKEWS_PS]
 
 
-def carrier_slide_points():
-    return [((corner,), "carrier_slide", corner, {}, corner) for corner in SLIDE_CORNERS]
+def carrier_slide_points(corners=None):
+    return [((corner,), "carrier_slide", corner, {}, corner) for corner in corners or SLIDE_CORNERS]
 
 
 SWEEPS = {
@@ -336,6 +336,7 @@ def main(argv):
     parser.add_argument("sweep", choices=sorted(SWEEPS))
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--table-only", action="store_true", help="rewrite the document from the last run's results")
+    parser.add_argument("--corners", help="carrier_slide only: a comma-separated subset of its corners")
     args = parser.parse_args(argv)
     points, document, target = SWEEPS[args.sweep]
     saved = ROOT / OUT / f"{args.sweep}.json"
@@ -351,7 +352,14 @@ def main(argv):
     else:
         stamp, jobs = run_stamp(), args.jobs
         start = time.monotonic()
-        results = run_all(points(), jobs)
+        if args.corners:
+            chosen = args.corners.split(",")
+            if args.sweep != "carrier_slide" or not set(chosen) <= set(SLIDE_CORNERS):
+                print(f"error: --corners takes a subset of {SLIDE_CORNERS}, for carrier_slide only", file=sys.stderr)
+                return 1
+            results = run_all(points(chosen), jobs)
+        else:
+            results = run_all(points(), jobs)
         wall_seconds = time.monotonic() - start
         saved.parent.mkdir(parents=True, exist_ok=True)
         saved.write_text(json.dumps({"stamp": stamp, "wall_seconds": wall_seconds, "jobs": jobs,

@@ -962,3 +962,50 @@ and 25 ps steps, and the `startup` deck's enable case holds `en` low for 60 ns r
 The edge and codestep measurements print how many edges and steps they found. The edge
 measurement now also fails unless the record holds a data edge to each tone, since a deck that
 lost one edge would otherwise pass on the other alone.
+
+## CI time on the bond-wire fixture
+
+`.ci/run` now prints its own CPU time, the user and system time of every process that it waited
+for. A run of it in the working tree at commit e88b10f (every configuration, before the model
+bench took the decap) took 2840 s and 257.5 CPU-minutes on this 8-core machine, against about 172
+CPU-minutes for the CI runs before the bond wires. Each deck's wall time a run, eight runs at once
+(`python3 tools/deck_times.py build/signoff/reeftx/spec`):
+
+| Bench | Runs | Simulated ns a run | Seconds a run | Seconds per ns |
+|---|---|---|---|---|
+| clear | 8 | 114 | 84 | 0.74 |
+| codes | 1 | 1553 | 991 | 0.64 |
+| codestep | 20 | 215 | 143 | 0.66 |
+| driver_block | 30 | 30 | 13 | 0.42 |
+| edge | 22 | 125 | 89 | 0.71 |
+| enable | 4 | 120 | 74 | 0.62 |
+| fsk | 4 | 1050 | 669 | 0.64 |
+| pa | 8 | 150 | 80 | 0.54 |
+| select_block | 30 | 108 | 15 | 0.14 |
+| standby | 1 | 200 | 140 | 0.70 |
+| startup | 4 | 1760 | 720 | 0.41 |
+| stop | 8 | 150 | 97 | 0.65 |
+
+The faults took 889 s more. Three things set the total. The bond-wire fixture with the extracted
+decap (96 fingers and 12 resistors) costs about 1.8 times on the whole-core decks (Bond wires,
+pads and the supply decap). The new rows add the `stop` and `standby` runs, eight code-step runs
+at the carrier offsets and a third `startup` case. And eight runs at once take about twice the
+CPU time a simulated ns of a run alone on this machine: `pa` ran at 0.29 s per ns beside one
+other run and at 0.54 s per ns in CI. The longer time steps (Longer time steps) and the shorter
+`startup` case (carriers 250 ns late rather than 500 ns) win back about a third of the deck time,
+but not the 120 CPU-minutes that CI must stay under. Longer steps for `fsk` (100 ps), `codestep`
+and `edge` (50 ps) were tried at tt or the worst corner: `fsk` ran no faster (551 against 558 s),
+and `codestep` and `edge` moved their figures by 0.14 and 0.18 point, over the tolerance, so they
+keep 50 and 25 ps. The next savings are a decap drawn with fewer, larger devices, whose extracted
+netlist is what the whole-core decks pay for, and fewer whole-core runs for the code-step rows.
+
+## Carrier sliding down
+
+`make carrier_slide` runs `sweeps/carrier_slide.sp`: the fixture's chirp source (a tanh of a sine
+in series with the 420 MHz pulse source, which it replaces when `slide` = 1) holds 420 MHz for
+100 ns and then falls linearly to 250 MHz over 2 us at code 15 with `en` high. Its table is in the
+carrier slide notes. At tt the drain stays at 1.23 to 1.34 V down to 370 MHz, passes 1.8 V near
+355 MHz, peaks at 2.21 V between 310 and 320 MHz and falls back under 1.8 V near 255 MHz, close to
+the 265 to 355 MHz band that an ideal switch gives. The run took 23 minutes of one core, so
+ss_hot and ff_cold (`--corners`) were not run in this session. A pulse bound does not help here,
+since every half period stays under 2 ns; the clear on loss of lock must disable the core first.
