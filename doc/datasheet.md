@@ -6,44 +6,49 @@ reference. The data selects one of them through a transmission-gate select that 
 while both buffered carriers are high, so the tone changes with continuous phase at 20 Mb/s. A
 code-gated predriver drives a 4-bit binary-weighted class-E switch array, which with a MIM shunt
 capacitor and an off-chip choke, series tank and L-match delivers the tone into a 50 ohm antenna.
-A power-ramp sequencer steps the 4-bit code up on enable and down on disable.
+A power-ramp sequencer steps the 4-bit code up on enable and down on disable. The core is fed
+through bond wires and carries its own damped decap, and while `en` is low the carrier buffers'
+bias is off, so a disabled core with the carriers and the reference running draws about 2 uW.
 
 ## Results
 
 Worst corner of each row, on transistors. The extracted column is the clean-clone `.ci/run` of
-commit 53fc0eb (every configuration SIGNOFF PASS), with the switch array, predriver and soft cap drawn and extracted with capacitance
-and the carrier buffers and tone select as schematics. The schematic column is the CI run of
-commit fd9879a, the first cut with wire estimates and a 1.3 um unit switch. The schematic was not
-rerun with the present sizes.
+commit 90fb4ac, on the bench fixture with 1 nH bond wires and 50 fF pads on both core supplies,
+with the switch array, predriver, soft cap and decap drawn and extracted with capacitance and the
+carrier buffers and tone select as schematics. The column before it is the clean-clone CI run of
+commit 53fc0eb, with an ideal ground, a 0.5 ohm supply and no decap.
 
-| Figure | Limit | Schematic, first cut | Extracted | Where, extracted |
+| Figure | Limit | Before the bond wires | Extracted | Where, extracted |
 |---|---|---|---|---|
-| Output power at code 15 | at least -16 dBm | -11.07 dBm | -10.22 dBm | ss_hot, 440 MHz |
-| Drain efficiency at code 15 | at least 50 % | 62.9 % | 70.4 % | ss_hot, 420 MHz |
-| Second harmonic | at most -30 dBc | -36.6 dBc | -36.6 dBc | ff_cold, 420 MHz |
-| Shortest gate pulse at a data edge | at least 40 % | 46.0 % | 45.1 % | ss_hot |
-| Third-cycle period error after a data edge | at most 2 % | 0.99 % | 1.03 % | ss_hot |
+| Output power at code 15 | at least -16 dBm | -10.22 dBm | -10.26 dBm | ss_hot, 440 MHz |
+| Drain efficiency at code 15 | at least 50 % | 70.4 % | 70.4 % | ss_hot, 420 MHz |
+| Second harmonic | at most -30 dBc | -36.6 dBc | -36.7 dBc | ff_cold, 420 MHz |
+| Shortest gate pulse at a data edge | at least 40 % | 45.1 % | 45.6 % | ss_hot |
+| Third-cycle period error after a data edge | at most 2 % | 1.03 % | 1.01 % | ss_hot |
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
-| Code span, code 1 to 15 | at least 6 dB | 11.1 dB | 6.35 dB | tt |
-| Smallest power step, codes 1 to 15 | at least 0 dB | 0.004 dB | 0.038 dB | tt |
-| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.489 mW | 0.834 mW (41.7 pJ/bit) | tt |
-| Buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 419 ns | ss_hot |
-| Bias loop phase margin | at least 45 deg | 87.4 deg | 87.4 deg | ss_hot |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.36 V | 1.42 V | ff_cold, 420 MHz |
+| Code span, code 1 to 15 | at least 6 dB | 6.35 dB | 6.35 dB | tt |
+| Smallest power step, codes 1 to 15 | at least 0 dB | 0.038 dB | 0.044 dB | tt |
+| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.834 mW | 0.837 mW (41.9 pJ/bit) | tt |
+| Buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 166 ns | ss_hot |
+| Bias loop phase margin | at least 45 deg | 87.4 deg | 84.7 deg | ss_hot |
+| Peak drain voltage at code 15 | at most 1.8 V | 1.42 V | 1.43 V | ff_cold, 420 MHz |
+| Supply ripple at the core's pads | at most 50 mV | | 21.3 mV | tt |
+| Core power with `en` low | at most 40 uW | | 1.85 uW | tt |
+| Global efficiency, antenna over all supply power | 21 %, stretch | | 15.3 % | tt |
 
-The project's further rows (select margin, gate skew, clear and enable) are in the README's
-results table, from the same runs.
+The start-up figure is the `startup` deck's own late-carrier delay (now 250 ns) plus at most 16 ns
+of buffer settling. The project's further rows (select margin, gate skew, clear and enable,
+stopped carrier) are in the README's results table, from the same run.
 
 By corner at code 15, extracted transistors against the real-number model, from the `model` bench
-in the clean-clone `.ci/run` of commit 53fc0eb. The transistor figures come from the model bench's
-own short steady-tone deck.
+in the same run. The transistor figures come from the model bench's own short steady-tone deck.
 
 | Corner | Transistors, 420 / 440 MHz | Model, 420 / 440 MHz | Efficiency, transistors | Efficiency, model | Model error |
 |---|---|---|---|---|---|
-| tt | -8.39 / -9.40 dBm | -8.77 / -9.74 dBm | 73.5 / 75.3 % | 73.5 / 75.1 % | 0.37 dB |
-| ss_hot | -9.27 / -10.21 dBm | -9.62 / -10.53 dBm | 70.6 / 72.7 % | 70.7 / 72.6 % | 0.35 dB |
-| ss_cold | -9.09 / -10.04 dBm | -9.42 / -10.36 dBm | 72.9 / 74.8 % | 73.0 / 74.8 % | 0.33 dB |
-| ff_cold | -7.64 / -8.67 dBm | -8.05 / -9.04 dBm | 75.3 / 76.7 % | 75.2 / 76.6 % | 0.41 dB |
+| tt | -8.43 / -9.43 dBm | -8.77 / -9.74 dBm | 73.4 / 75.2 % | 73.5 / 75.1 % | 0.34 dB |
+| ss_hot | -9.31 / -10.25 dBm | -9.62 / -10.53 dBm | 70.5 / 72.6 % | 70.7 / 72.6 % | 0.30 dB |
+| ss_cold | -9.15 / -10.09 dBm | -9.42 / -10.36 dBm | 72.8 / 74.7 % | 73.0 / 74.8 % | 0.27 dB |
+| ff_cold | -7.67 / -8.70 dBm | -8.04 / -9.04 dBm | 75.3 / 76.6 % | 75.2 / 76.6 % | 0.38 dB |
 
 ## Plots
 
@@ -66,17 +71,32 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
 
 ## Operating rules
 
-- **Carrier skew.** The skew sweep (`make skew_sweep`, recorded in the carrier skew notes, tt and
-  ss_cold only) puts the third-cycle period error at 2 % with the 440 MHz carrier 124 ps late at
-  tt and 130 ps late at ss_cold, and the gate pulse at 40 % with it 139 ps early at ss_cold when
-  both carriers lead the reference by 1 ns. The synthesizers must therefore hold the 440 MHz
-  carrier between 130 ps early and 120 ps late of the 420 MHz one, and both within 1 ns of the
-  reference edge. ss_hot and ff_cold were not swept.
-- **Carrier stopped high.** With the selected carrier stopped in its high half at code 15
-  (`make stopped_carrier`, all four corners), the switch stays on for 9.5 to 17.4 ns and the
-  drain then peaks at 5.0 to 6.2 V, far above the 1.8 V rating of nfet_01v8. Dropping `en` one
-  reference period later changes nothing, since the switch has released by then. The carriers
-  must never stop while `active` is high.
+- **Carrier skew and offset.** The skew sweep (`make skew_sweep`, recorded in the carrier skew
+  notes, tt and ss_cold only) puts the third-cycle period error at 2 % with the 440 MHz carrier
+  124 ps late at tt and 130 ps late at ss_cold, and the gate pulse at 40 % with it 139 ps early at
+  ss_cold when both carriers lead the reference by 1 ns. The synthesizers must therefore hold the
+  440 MHz carrier between 130 ps early and 120 ps late of the 420 MHz one. Both carriers must rise
+  0 to 0.2 ns after the reference edge at the core's pins, which the code-step rows cover (the
+  sequencer's code then arrives 0.3 to 1.5 ns after the edge). ss_hot and ff_cold were not swept.
+- **Carrier stopped.** With the selected carrier stopped at code 15 and `en` high (`stop` bench,
+  every corner, same run), the drain peaks at 5.19 to 5.88 V when the carrier stops high, since the switch
+  stays on until the AC-coupled buffer decays (about 10 ns), and at 2.14 to 2.69 V when it stops
+  low. Both are above the 1.8 V rating of nfet_01v8 and stand open in the pending list. The
+  carriers must never stop while `active` is high, and `active` must fall as soon as either
+  synthesizer loses lock; the core's own clear on loss of lock comes with the synthesizers. After
+  a restart the gates run short pulses (down to 20 % at ss_cold) for about four cycles, while the
+  buffer's bias recovers.
+- **Carrier sliding down.** A carrier that slides from 420 to 250 MHz in 2 us at code 15 with
+  `en` high, as when a synthesizer loses lock (`make carrier_slide`, recorded in the carrier slide
+  notes, tt only so far), takes the drain over 1.8 V from about 355 down to 260 MHz, with a peak of
+  2.21 V near 315 MHz. The core must therefore be disabled before a carrier leaves its band.
+- **Standby.** While `en` is low the carrier buffers' bias is off and their outputs rest low, and
+  `ref_clk` keeps running. The core then draws 1.85 uW at tt with the carriers and the reference
+  running. The buffers settle within 45 ns of `en` rising (ss_cold), well inside the sequencer's
+  first 16 reference cycles.
+- **Supply.** The figures hold with 1 nH bond wires and 50 fF pads on `vdd` and `vss`. The core's
+  31 pF decap, damped by res_high_po to a Q near 1, puts the supply resonance at about 640 MHz and
+  holds the supply at the pads to 21.4 mV peak at code 15 and tt.
 - **Sequencer handover.** The SoC enables the sequencer only after both synthesizers lock, and
   keeps the reference and both carriers running until `active` falls. A ramp-down from code 15
   takes 15 x 16 x 50 ns = 12 us. A reset lowers `active` at once, and the `clear` bench holds the
@@ -87,9 +107,9 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
 At tt, code 15, 20 Mb/s with the data alternating between the tones. Each line names its source:
 the block benches with the drawn cells extracted, or the model's steady state with their
 parameters. `switch_block`, `select_block` and `driver_block` and the model are those that the
-model bench ran at tt in the clean-clone `.ci/run` of commit 53fc0eb. `buffer_block`, which no row
-uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt` on the working tree that
-became commit dfddf2f; its deck and the buffer have not changed since.
+model bench ran at tt in the clean-clone `.ci/run` of commit 90fb4ac. `buffer_block`, which no row
+uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt --samples 0` at commit
+6912ac7.
 
 | Step | 420 MHz | 440 MHz | Source |
 |---|---|---|---|
@@ -106,19 +126,22 @@ became commit dfddf2f; its deck and the buffer have not changed since.
 
 | Core power | Power | Source |
 |---|---|---|
-| Two carrier buffers, 32.4 uA each at 1.8 V | 116.6 uW | `buffer_block` |
-| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.4 uW | `select_block` |
+| Two carrier buffers, 33.7 uA each at 1.8 V | 121.5 uW | `buffer_block` |
+| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.1 uW | `select_block` |
 | Predriver and switch gates, 1104 fJ a cycle at 430 MHz on average | 474.7 uW | `driver_block` |
 | Drain rail, mean of the tones | 161.2 uW | model |
-| Sum | 782.9 uW, 39.1 pJ/bit | |
-| Model, alternating data | 784.0 uW, 39.2 pJ/bit | model bench's steady-tone testbench |
-| Whole core on transistors, 20 bits of PRBS7 (`fsk`) | 834 uW, 41.7 pJ/bit | CI run of commit 53fc0eb |
+| Sum | 787.5 uW, 39.4 pJ/bit | |
+| Model, alternating data | 788.7 uW, 39.4 pJ/bit | model bench's steady-tone testbench |
+| Whole core on transistors, 20 bits of PRBS7 (`fsk`), bond-wire fixture | 837.2 uW, 41.9 pJ/bit | same CI run |
+| Sequencer's clock buffer on `ref_clk`, inside the `fsk` figure | 1.3 uW | `fsk` |
+| Carrier sources, through the coupling capacitors, outside the supply figures | 5.4 uW | `fsk` |
 
-The sum of the block lines falls 51 uW (6 %) short of the whole-core run. The block benches leave
-out the select's output stage driving
-the predriver, and the supply's 0.5 ohm. These have not been measured apart. The predriver takes
-61 % of the core power, nearly three times the 170 uW of the original budget, because of its
-extracted wiring and the wider devices that keep its gate edges together under mismatch.
+The sum of the block lines falls 49.7 uW (6 %) short of the whole-core run, 48.4 uW once the
+clock buffer is counted, against the 30 uW that the error budget should leave untraced. The
+block benches leave out the select's output stage driving the predriver, the supply's 0.5 ohm and
+the bond wires, and the decap's leakage; these have not been measured apart, so the budget is not
+yet closed. The predriver takes 57 % of the core power. The carrier sources deliver only 5.4 uW
+because the coupling capacitor works into the buffer's small gate load, not into a ground.
 
 ## Power-ramp sequencer
 
@@ -149,5 +172,5 @@ Each is a patch applied to a copy of the project, and each is caught in the same
 |---|---|---|
 | Bit-2 switch units drawn and netlisted at half width | `bit_weights` | 51.0 to 53.5 % weight error, against 2 % |
 | Carrier buffer with an odd number of inversions | `buffer_rests_low` | output rests at 1.62 to 1.80 V, against 0.1 V |
-| A bit-2 predriver unit tapped from the bit-3 code trunk | `code_step_stray` (and LVS in the predriver's own configuration) | 31 to 33 stray cycles, against 0 |
+| A bit-2 predriver unit tapped from the bit-3 code trunk | `gate_map` (and LVS in the predriver's own configuration) | 16 settled spans, against 0 |
 | Sequencer stepping every 15 reference cycles | `logic_bench` | 173 failures, against 0 |

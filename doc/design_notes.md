@@ -986,7 +986,10 @@ CPU-minutes for the CI runs before the bond wires. Each deck's wall time a run, 
 | startup | 4 | 1760 | 720 | 0.41 |
 | stop | 8 | 150 | 97 | 0.65 |
 
-The faults took 889 s more. Three things set the total. The bond-wire fixture with the extracted
+The faults took 889 s more. The clean-clone `.ci/run` of commit 90fb4ac, with the model bench
+taking the decap and the shorter `startup` case, took 2737 s and 253.2 CPU-minutes, with the same
+figures as a working-tree run of commit 6912ac7 (2578 s, 223.1 CPU-minutes while one sweep run
+shared the machine). Three things set the total. The bond-wire fixture with the extracted
 decap (96 fingers and 12 resistors) costs about 1.8 times on the whole-core decks (Bond wires,
 pads and the supply decap). The new rows add the `stop` and `standby` runs, eight code-step runs
 at the carrier offsets and a third `startup` case. And eight runs at once take about twice the
