@@ -2,7 +2,8 @@
 
 # the kit's default place on this machine image, as in .ci/run
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK ?= sky130A
+export PDK_ROOT PDK
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
 $(error no SKY130 kit under PDK_ROOT=$(PDK_ROOT): set PDK_ROOT to the folder that holds sky130A)
 endif
