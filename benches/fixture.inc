@@ -7,6 +7,12 @@
 .param plo={1/420e6} phi={1/440e6}
 .param supply_start=1 ramp=1p
 
+* TRUNCATION ERROR
+* The bond-wire currents set most time steps. A tolerance of 20 rather than ngspice's 7 cuts a
+* run by about a quarter and keeps every figure within the decks' stated tolerance (design
+* notes, Truncation tolerance).
+.option trtol=20
+
 * SUPPLIES
 Vvdd vdd_source 0 pwl(0 {supply_start*vdd} {ramp} {vdd})
 Rvdd vdd_source vdd 0.5

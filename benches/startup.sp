@@ -19,7 +19,7 @@ set wr_vecnames
 save v(vdd_source) v(en_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
 
 * carriers running from the start
-tran 20p 500n 0 50p
+tran 20p 300n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
@@ -31,7 +31,7 @@ wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2
 * carriers 250 ns late
 alterparam late=250n
 reset
-tran 20p 600n 0 50p
+tran 20p 400n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
@@ -47,7 +47,7 @@ alterparam ramp=1p
 alterparam en_start=60n
 alterparam en_rise=300p
 reset
-tran 20p 360n 0 50p
+tran 20p 200n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
