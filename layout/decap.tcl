@@ -15,12 +15,19 @@ proc field {symbol name key} {
     return $value
 }
 
-set cap_length [field nfet_01v8 Mcap L]
-set cap_fingers [field nfet_01v8 Mcap nf]
-set cap_rows [field nfet_01v8 Mcap mult]
-set finger_width [expr {[field nfet_01v8 Mcap W] / $cap_fingers}]
-set res_length [field res_high_po_5p73 Rdamp L]
-set res_count [field res_high_po_5p73 Rdamp mult]
+set low_width [field cap_mim_m3_1 Clow W]
+set cap_length [field cap_mim_m3_1 Clow L]
+set cap_count [field cap_mim_m3_1 Clow MF]
+set high_width [field cap_mim_m3_2 Chigh W]
+set res_width [field res_generic_m1 Rdamp W]
+set res_length [field res_generic_m1 Rdamp L]
+
+# The stack below relies on these, so a schematic that breaks them stops the script.
+if {[field cap_mim_m3_2 Chigh L] != $cap_length || [field cap_mim_m3_2 Chigh MF] != $cap_count
+        || $cap_count % 2 != 0 || abs($high_width - ($low_width - 0.2)) > 0.001} {
+    puts stderr "error: Chigh must match Clow in L and MF (even), and be 0.2 um narrower, in $schematic"
+    exit 1
+}
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -46,131 +53,105 @@ proc check_placed {name x0 y0 x1 y1} {
     }
 }
 
-# A via1 with the metal 1 pad that it needs, centred on x y.
-proc via_pad {x y} {
-    draw metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc place {device name x y args} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::$device $name {*}$args
 }
 
 load decap
 
-# MOS CAPACITOR ROWS
-# Each row is one generated nfet, its source and drain stripes 0.29 um wide at a pitch of
-# the gate length plus 0.29 um, and its gate pads on metal 1 0.16 um beyond the diffusion at
-# both ends. A substrate tap strip runs above every row, since no diffusion may lie 15 um or
-# more from a tap (LU.2) and the rows are 20 um tall.
-set row_width [expr {$cap_fingers * ($cap_length + 0.29) + 0.29}]
-set row_height [expr {$finger_width + 0.88}]
-set row_pitch [expr {$row_height + 1.8}]
-set pitch [expr {$cap_length + 0.29}]
+# CAPACITOR STACKS
+# Two mirrored columns of Clow (metal 3 to metal 4) with Chigh (metal 4 to metal 5) on top.
+# The metal 4 over each Clow is also Chigh's bottom plate, and is the plate node. Clow's
+# own strip to its metal 3 plate faces the middle channel, and Chigh is turned so that its
+# strip to metal 4 faces the outer edge. Chigh ends 0.2 um inside Clow on the channel side,
+# which keeps it 1.36 um from the metal 4 strip (cap2m.11) and still over the whole contact
+# of Clow's top plate (cap2m.8). Rows are 2.1 um apart, so the bottom plates stay 1.3 um
+# apart (cap2m.2b) and each MIM 1.34 um from its neighbour's metal.
+set rows [expr {$cap_count / 2}]
+set pitch [expr {$cap_length + 2.1}]
+set array_top [expr {($rows - 1) * $pitch + $cap_length}]
+set centre [expr {$low_width + 1.96}]
+set right_edge [expr {2 * $centre}]
 
-for {set row 0} {$row < $cap_rows} {incr row} {
-    set bottom [expr {$row * $row_pitch}]
-    box 0um [on_grid $bottom]um 0um [on_grid $bottom]um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 Mcap$row w $finger_width l $cap_length nf $cap_fingers \
-        guard 0 topc 1 botc 1
-    check_placed Mcap$row 0 $bottom $row_width [expr {$bottom + $row_height}]
-}
-set rows_top [expr {($cap_rows - 1) * $row_pitch + $row_height}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch}]
+    set low_left [expr {$low_width + 2.26}]
+    set high_left [expr {$right_edge - $high_width - 0.4}]
 
-# DAMPING RESISTORS
-# One generated array of res_high_po above the top row's tap strip. Its lower contacts take
-# the gate, its upper ones vdd.
-set res_pitch 6.21
-set res_width [expr {($res_count - 1) * $res_pitch + 5.73}]
-set res_height [expr {$res_length + 4.16}]
-set res_left [expr {($row_width - $res_width) / 2}]
-set res_bottom [expr {$rows_top + 2.7}]
-box [on_grid $res_left]um [on_grid $res_bottom]um [on_grid $res_left]um [on_grid $res_bottom]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 Rdamp l $res_length nx $res_count guard 0
-check_placed Rdamp $res_left $res_bottom [expr {$res_left + $res_width}] [expr {$res_bottom + $res_height}]
-set res_top [expr {$res_bottom + $res_height}]
+    place sky130_fd_pr__cap_mim_m3_1 Clow_left$row -0.2 [expr {$y - 0.2}] w $low_width l $cap_length
+    check_placed Clow_left$row -0.2 [expr {$y - 0.2}] [expr {$low_width + 1.66}] [expr {$y + $cap_length + 0.2}]
 
-# GATE
-# Metal 1 bars join each row's gate pads at both ends and a spine on the left joins the bars.
-# The bars stay under 3 um wide, so the wide-metal spacing (m1.3ab) never applies next to the
-# stripes, and narrow straps take the top bar up to each resistor's lower contact.
-set spine_left -1.4
-set spine_right -0.6
-for {set row 0} {$row < $cap_rows} {incr row} {
-    set bottom [expr {$row * $row_pitch}]
-    set top [expr {$bottom + $row_height}]
-    draw metal1 $spine_left [expr {$bottom - 0.3}] [expr {$row_width - 0.2}] [expr {$bottom + 0.28}]
-    draw metal1 $spine_left [expr {$top - 0.28}] [expr {$row_width - 0.2}] [expr {$top + 0.3}]
-}
-draw metal1 $spine_left -0.3 $spine_right [expr {$rows_top + 0.3}]
-for {set index 0} {$index < $res_count} {incr index} {
-    set middle [expr {$res_left + $index * $res_pitch + 2.865}]
-    draw metal1 [expr {$middle - 0.5}] [expr {$rows_top - 0.28}] [expr {$middle + 0.5}] [expr {$res_bottom + 0.5}]
+    place sky130_fd_pr__cap_mim_m3_2 Chigh_left$row -3.2 [expr {$y - 0.4}] w $high_width l $cap_length
+    select cell Chigh_left$row
+    sideways
+    select clear
+    check_placed Chigh_left$row -3.2 [expr {$y - 0.405}] [expr {$high_width + 0.4}] [expr {$y + $cap_length + 0.405}]
+
+    place sky130_fd_pr__cap_mim_m3_1 Clow_right$row $low_left [expr {$y - 0.2}] w $low_width l $cap_length
+    select cell Clow_right$row
+    sideways
+    select clear
+    check_placed Clow_right$row $low_left [expr {$y - 0.2}] [expr {$low_left + $low_width + 1.86}] [expr {$y + $cap_length + 0.2}]
+
+    place sky130_fd_pr__cap_mim_m3_2 Chigh_right$row $high_left [expr {$y - 0.4}] w $high_width l $cap_length
+    check_placed Chigh_right$row $high_left [expr {$y - 0.405}] [expr {$right_edge + 3.2}] [expr {$y + $cap_length + 0.405}]
 }
 
-# SOURCE AND DRAIN
-# Every stripe takes a via at four heights of its row, and metal 2 straps carry them to the
-# right side of the substrate ring.
-set ring_left -3.4
-set ring_bottom -2.4
-set ring_right [expr {$row_width + 2.7}]
-set ring_top [expr {$res_top + 2.0}]
-
-# TAP STRIPS
-# Diffusion, local interconnect and contacts only, so the gate's metal 1 can cross them.
-for {set row 0} {$row < $cap_rows} {incr row} {
-    set strip [expr {$row * $row_pitch + $row_height + 0.6}]
-    draw psd $ring_left $strip $ring_right [expr {$strip + 0.6}]
-    draw locali [expr {$ring_left + 0.1}] [expr {$strip + 0.1}] [expr {$ring_right - 0.1}] [expr {$strip + 0.5}]
-    draw psc [expr {$ring_left + 0.215}] [expr {$strip + 0.215}] [expr {$ring_right - 0.215}] [expr {$strip + 0.385}]
-}
-for {set row 0} {$row < $cap_rows} {incr row} {
-    set diffusion [expr {$row * $row_pitch + 0.44}]
-    foreach share {0.15 0.38 0.62 0.85} {
-        set y [expr {$diffusion + $share * $finger_width}]
-        for {set stripe 0} {$stripe <= $cap_fingers} {incr stripe} {
-            via_pad [expr {0.145 + $stripe * $pitch}] $y
-        }
-        draw metal2 -0.2 [expr {$y - 0.3}] $ring_right [expr {$y + 0.3}]
-    }
+# VSS
+# A metal 4 bus down the middle channel joins the strips of both columns. Each row's Chigh
+# top plates are joined across the channel on metal 5 and tied to the bus by a via4 column.
+draw metal4 [expr {$centre - 0.8}] -3.5 [expr {$centre + 0.8}] [expr {$array_top + 0.14}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $pitch}]
+    draw metal5 0.08 [expr {$y + 0.08}] [expr {$right_edge - 0.08}] [expr {$y + $cap_length - 0.08}]
+    draw via4 [expr {$centre - 0.6}] [expr {$y + 1.0}] [expr {$centre + 0.6}] [expr {$y + $cap_length - 1.0}]
 }
 
-# VDD
-# A metal 2 bar over the resistors' upper contacts, with a row of vias on each contact.
-set vdd_y [expr {$res_bottom + $res_length / 2 + 3.33}]
-for {set index 0} {$index < $res_count} {incr index} {
-    set left [expr {$res_left + $index * $res_pitch}]
-    for {set x [expr {$left + 0.5}]} {$x < $left + 5.4} {set x [expr {$x + 0.7}]} {
-        draw via1 [expr {$x - 0.13}] [expr {$vdd_y - 0.13}] [expr {$x + 0.13}] [expr {$vdd_y + 0.13}]
-    }
+# PLATE
+# The Chigh strips on both outer edges run up on metal 5 into a bar over the array, which
+# drops through a via stack onto the top end of Rdamp.
+set bar_bottom [expr {$array_top + 1.6}]
+set bar_top [expr {$array_top + 3.6}]
+draw metal5 -3.2 -0.405 -1.6 $bar_top
+draw metal5 [expr {$right_edge + 1.6}] -0.405 [expr {$right_edge + 3.2}] $bar_top
+draw metal5 -3.2 $bar_bottom [expr {$right_edge + 3.2}] $bar_top
+foreach layer {metal2 metal3 metal4} {
+    draw $layer [expr {$centre - 0.8}] [expr {$array_top + 1.8}] [expr {$centre + 0.8}] [expr {$array_top + 3.4}]
 }
-draw metal2 $res_left [expr {$vdd_y - 0.4}] [expr {$res_left + $res_width}] [expr {$vdd_y + 0.4}]
+draw metal1 [expr {$centre - $res_width / 2}] [expr {$array_top + 1.915}] [expr {$centre + $res_width / 2}] [expr {$array_top + 3.4}]
+foreach layer {via1 via2 via3 via4} {
+    draw $layer [expr {$centre - 0.6}] [expr {$array_top + 2.0}] [expr {$centre + 0.6}] [expr {$array_top + 3.2}]
+}
 
-# SUBSTRATE RING
-# The ring is the body and vss. Its right side takes the source and drain straps through a
-# column of vias under a metal 2 spine.
-set sides [list \
-    $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.6}] \
-    $ring_left [expr {$ring_top - 0.6}] $ring_right $ring_top \
-    $ring_left $ring_bottom [expr {$ring_left + 0.6}] $ring_top \
-    [expr {$ring_right - 0.6}] $ring_bottom $ring_right $ring_top]
-foreach {x0 y0 x1 y1} $sides {
-    draw psd $x0 $y0 $x1 $y1
-    draw locali [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-    draw metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-}
-foreach {x0 y0 x1 y1} $sides {
-    draw psc [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
-    draw viali [expr {$x0 + 0.215}] [expr {$y0 + 0.215}] [expr {$x1 - 0.215}] [expr {$y1 - 0.215}]
-}
-set spine_x [expr {$ring_right - 0.3}]
-for {set y [expr {$ring_bottom + 0.6}]} {$y < $rows_top} {set y [expr {$y + 0.7}]} {
-    draw via1 [expr {$spine_x - 0.13}] [expr {$y - 0.13}] [expr {$spine_x + 0.13}] [expr {$y + 0.13}]
-}
-draw metal2 [expr {$ring_right - 0.6}] [expr {$ring_bottom + 0.3}] $ring_right $rows_top
+# DAMPING RESISTOR
+# One metal 1 strip under the middle channel, from the plate stack at the top to the vdd pad
+# below the array. The generator adds 0.285 um of plain metal 1 at each end.
+set res_top [expr {$array_top + 2.2}]
+set res_bottom [expr {$res_top - $res_length - 0.57}]
+place sky130_fd_pr__res_generic_m1 Rdamp [expr {$centre - $res_width / 2}] $res_bottom w $res_width l $res_length
+check_placed Rdamp [expr {$centre - $res_width / 2}] $res_bottom [expr {$centre + $res_width / 2}] $res_top
+
+# SUBSTRATE TAP
+# A tap strip under the left column makes the substrate vss. Metal 3 takes it to a via3 at
+# the foot of the bus, clear of the resistor's metal 1.
+draw psd 1.0 -3.6 27.0 -2.6
+draw locali 1.1 -3.5 26.9 -2.7
+draw metal1 1.1 -3.5 26.9 -2.7
+draw psc 1.215 -3.385 26.785 -2.815
+draw viali 1.215 -3.385 26.785 -2.815
+draw metal2 1.0 -3.5 27.0 -2.7
+draw via1 2.0 -3.3 26.0 -2.9
+draw metal3 1.0 -3.5 [expr {$centre + 0.8}] -2.7
+draw via2 2.0 -3.3 26.0 -2.9
+draw via3 [expr {$centre - 0.6}] -3.4 [expr {$centre + 0.6}] -2.8
 
 # PORTS
-draw metal2 $res_left [expr {$vdd_y - 0.4}] [expr {$res_left + 1.0}] [expr {$vdd_y + 0.4}]
-label vdd c metal2
+draw metal1 [expr {$centre - $res_width / 2}] [expr {$res_bottom - 1.0}] [expr {$centre + $res_width / 2}] [expr {$res_bottom + 0.285}]
+label vdd c metal1
 port make 1
-draw metal2 [expr {$ring_right - 0.6}] [expr {$rows_top - 1.0}] $ring_right $rows_top
-label vss c metal2
+draw metal3 1.0 -3.5 3.0 -2.7
+label vss c metal3
 port make 2
 
 gds write decap.gds
