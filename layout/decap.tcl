@@ -73,11 +73,11 @@ set pitch [expr {$cap_length + 2.1}]
 set array_top [expr {($rows - 1) * $pitch + $cap_length}]
 set centre [expr {$low_width + 1.96}]
 set right_edge [expr {2 * $centre}]
+set low_left [expr {$low_width + 2.26}]
+set high_left [expr {$right_edge - $high_width - 0.4}]
 
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch}]
-    set low_left [expr {$low_width + 2.26}]
-    set high_left [expr {$right_edge - $high_width - 0.4}]
 
     place sky130_fd_pr__cap_mim_m3_1 Clow_left$row -0.2 [expr {$y - 0.2}] w $low_width l $cap_length
     check_placed Clow_left$row -0.2 [expr {$y - 0.2}] [expr {$low_width + 1.66}] [expr {$y + $cap_length + 0.2}]
