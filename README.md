@@ -97,14 +97,16 @@ sequencer's clock buffer on `ref_clk`, inside the core supply figure, takes 1.3 
 
 Each drawn cell is signed off alone in its own configuration, DRC clean in the kit's KLayout deck
 and Magic's full rules, LVS matched, with one row from its block bench at tt, ss_hot and ff_cold.
-All four end in SIGNOFF PASS in the same CI run.
+All four end in SIGNOFF PASS in the same CI run. The decap's row is from `signoff run
+signoff/decap.toml -j 2` at commit 607979e, after the decap was redrawn with stacked MIM
+capacitors. The whole-core figures above still come from the CI run with the MOS decap.
 
 | Cell | Row | Limit | Worst | Area |
 |---|---|---|---|---|
 | `switch_array` | on-resistance at code 15 | at most 50 ohm | 36.0 ohm, ss_hot | 690.6 um2 |
 | `predriver` | gate skew at code 15 | at most 20 ps | 0.44 ps, ss_hot | 2766.3 um2 |
 | `soft_cap` | capacitance at 430 MHz with its wiring | 60 to 100 fF | 70.3 fF at ff_cold, 87.7 fF at ss_hot | 896.1 um2 |
-| `decap` | capacitance at 430 MHz | 25 to 40 pF | 30.9 pF at ss_hot, 31.5 pF at ff_cold | 6262 um2 |
+| `decap` | capacitance at 430 MHz | 25 to 40 pF | 27.7 pF at ff_cold, 34.8 pF at ss_hot | 10110 um2 |
 
 The four planted faults are caught by `signoff run signoff/reeftx.toml` in the same CI run: the
 bit-2 units of the switch array drawn and netlisted at half width by `bit_weights` (51.0 to 53.5 %
@@ -179,7 +181,7 @@ tt` runs one bench at one corner and prints its figures.
 | `predriver` | shared carrier buffer, a master latch per code bit open while the carrier is high, 15 identical unit chains (clock-gating latch open while the carrier is low, NAND2, output inverter) grouped 1, 2, 4 and 8 by code bit, one gate net per unit, and the `en` clear (masters at once, units through a 3 ns RC delay) | gate duty 49.6 %, skew 0.15 ps, 1104 fJ a 440 MHz cycle |
 | `switch_array` | 15 unit nfet_01v8 of W = 2.2 um, L = 0.15 um, each its own device, at a 4.6 um slice pitch | 24.4 ohm at code 15, 366 ohm a unit, 58.6 fF drain |
 | `soft_cap` | C1, cap_mim_m3_1 of 5.2 x 5.2 um, and a 22 x 22 um damping MIM switched onto the drain by a 2 um nfet while `en` is low | 78.6 fF, 537 fF with the damping MIM on |
-| `decap` | three rows of 32 nfet_01v8 fingers (20 x 2 um, gate on vdd) across the core's rails, fed through 12 res_high_po in parallel that damp its resonance with the bond wires to a Q near 1 | 31.2 pF and 8.9 ohm at 430 MHz, 637 MHz with 2 nH |
+| `decap` | ten stacks of a cap_mim_m3_1 (30 x 24.7 um) under a cap_mim_m3_2 (29.8 x 24.7 um) across the core's rails, fed through one res_generic_m1 (2 x 140.8 um) that damps its resonance with the bond wires to a Q near 1 | 31.2 pF and 8.9 ohm at 430 MHz, 637 MHz with 2 nH |
 
 The leaf cells are xschem schematics in `xschem/`, and the switch array, predriver, soft cap and
 decap are drawn by the scripts in `layout/`. The figures come from the block benches at tt,
@@ -187,7 +189,7 @@ extracted with capacitance for the drawn cells: `buffer_block`, `cap_block` and 
 `signoff sim signoff/reeftx.toml BENCH --corner tt --samples 0` at commit 6912ac7, `select_block`
 from the same command at commit 46f7f36 (the tone select has not changed since), `driver_block`
 from `signoff run signoff/predriver.toml` in the clean-clone `.ci/run` of commit 2ea8335, and
-`decap_block` from `signoff run signoff/decap.toml -j 2` at commit 4f39642. The top level
+`decap_block` from `signoff run signoff/decap.toml -j 2` at commit 607979e. The top level
 `reeftx_core` and the off-core network (drain pad and bond wire, RF choke, series tank and L-match,
 inductor Q of 40) are SPICE in `spice/`, and the bench fixture adds the bond wires and pads of the
 core's supplies.
@@ -197,7 +199,7 @@ core's supplies.
 | `switch_array` | 15 units and two dummies at 4.6 um | 690.6 um2 |
 | `predriver` | 17 slice positions at 4.6 um, head above the centre | 2766.3 um2 |
 | `soft_cap` | C1 and the damping MIM with its switch | 896.1 um2 |
-| `decap` | three rows of MOS capacitance with tap strips and the damping resistors | 6262 um2 |
+| `decap` | two columns of five stacked MIMs, the damping resistor under the middle channel | 10110 um2 |
 
 ## Ports of reeftx_core
 

@@ -674,30 +674,85 @@ series resistance, sets the choice:
 | 150 pF, undamped | 291 MHz | 4.7 / 4.2 ohm | 1.5 / 1.4 ohm | 17 ohm | 19000 um2 |
 | 31.2 pF with 8.9 ohm (drawn) | 637 MHz | 6.9 / 7.3 ohm | 10.9 / 10.9 ohm | 10.9 ohm | 3900 um2 |
 
-"Undamped" is 0.3 ohm in series, about the kit's source and drain resistance of the device.
+"Undamped" is 0.3 ohm in series, about the source and drain resistance of an nfet_01v8 decap.
 A decap small enough to be cheap rings on the second harmonics, and one large enough to put the
 resonance below the carriers costs about five times the area. We therefore put the resonance
 near the geometric middle of 440 and 840 MHz and damp it to a Q near 1 with a series resistance
 of sqrt(2 nH / C), which leaves the impedance nearly flat at 7 to 11 ohm from the carriers up.
 
-The damping is not taken from the channel. The kit's nfet_01v8 model is quasi-static, so its AC
-series resistance comes from the source and drain resistance alone and does not change with the
-gate length (3.2 ohm for W = 10 um from L = 0.5 to 16 um at 430 MHz, a scratch AC deck). Twelve
-res_high_po_5p73 (L = 0.6 um, about 107 ohm each, mostly the heads) in parallel feed the gates
-from vdd. The gate length of 2 um keeps the real channel resistance, which the model leaves out,
-to a few percent of that.
+The decap is drawn as ten stacks of two MIM capacitors, in two mirrored columns of five. In each
+stack a cap_mim_m3_1 (`Clow`, 30 x 24.7 um, metal 3 to metal 4) carries a cap_mim_m3_2 (`Chigh`,
+29.8 x 24.7 um, metal 4 to metal 5). The metal 4 between them is the top plate of `Clow` and the
+bottom plate of `Chigh`, and is the plate node, while metal 3 and metal 5 are vss. Magic's rules
+and the kit's KLayout deck accept the stack once `Chigh` is 0.2 um narrower than `Clow` on the
+side of `Clow`'s metal 4 strip. That keeps it 1.36 um from the strip (cap2m.11 asks for 1.34 um)
+and still over the whole of `Clow`'s top-plate contact (cap2m.8). A metal 4 bus in the middle
+channel joins the `Clow` strips, and via4s tie each row's metal 5 to it. The `Chigh` strips on
+the outer edges rise on metal 5 into a bar over the array, which drops through a via stack onto
+the damping resistor. A tap strip under the left column makes the substrate vss.
+
+The damping resistor `Rdamp` is one res_generic_m1 (2 x 140.8 um) under the middle channel,
+from the plate stack down to the vdd pad below the array. A poly resistor would not make one
+device. A res_high_po_5p73 at its shortest clean length (0.6 um) is about 107 ohm, mostly its
+heads, so 8.9 ohm takes twelve of them. The res_generic_po generator puts the contacts about
+2 um beyond the resistor body, and at 48 ohm per square that adds about 10 ohm at each end of a
+9 um wide resistor, which the model does not see. The metal resistor is linear and has no heads,
+but its temperature coefficient (3.2e-3 per K) and its corner widen the spread of the damping.
 
 | Figure at 430 MHz, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Capacitance | 31.2 pF | 30.9 pF | 31.5 pF |
-| Series resistance | 8.9 ohm | 10.2 ohm | 7.6 ohm |
-| Resonance with 2 nH | 637 MHz | 640 MHz | 634 MHz |
-| Q with 2 nH | 0.90 | 0.79 | 1.04 |
+| Capacitance | 31.2 pF | 34.8 pF | 27.7 pF |
+| Series resistance | 8.9 ohm | 12.3 ohm | 6.3 ohm |
+| Resonance with 2 nH | 637 MHz | 603 MHz | 676 MHz |
+| Q with 2 nH | 0.90 | 0.61 | 1.34 |
 
-These come from `signoff run signoff/decap.toml -j 2` on commit 4f39642 (SIGNOFF PASS, DRC and
-LVS clean). The cell is 6262 um2, three rows of 32 fingers of 20 x 2 um under a row of the twelve
-resistors, with a tap strip above every row. Its row holds the capacitance at 25 to 40 pF, which
-keeps the resonance at 560 to 710 MHz and catches a lost row of fingers.
+These come from `signoff run signoff/decap.toml -j 2` on commit 607979e (SIGNOFF PASS, DRC and
+LVS clean). The extracted netlist holds 21 devices (20 MIMs and the resistor) and 1.33 pF of
+wiring capacitance, against 96 nfet fingers and 12 resistors in the MOS decap drawn before. The
+cell is 70.3 x 143.8 um, 10110 um2 against 6262 um2, since the stacked MIM holds about 4 fF/um2
+and the nfet gate about 8 fF/um2.
+
+At tt the figures are those of the MOS decap (31.2 pF, 8.9 ohm, 637 MHz, Q 0.90), so the
+impedance table above holds. Over the corners the capacitance now follows the kit's MIM corner
+(cap high at ss_hot, cap low at ff_cold) and the resistance follows the metal corner and the
+temperature, where the MOS decap held 30.9 to 31.5 pF and a Q of 0.79 to 1.04. The resonance
+stays between the tones and their second harmonics. A scratch calculation of the impedance
+table's circuit with the extracted figures puts the highest impedance from 0.1 to 2 GHz at
+12.0 ohm at ss_hot and 13.3 ohm at ff_cold (at 721 MHz, 12.7 / 12.3 ohm at 840 / 880 MHz),
+against 11.0 and 11.2 ohm for the MOS decap. Twelve res_high_po in place of the metal resistor would hold the Q
+at about 0.74 to 1.12 (their extracted 10.2 and 7.6 ohm with these capacitances) at 32 devices.
+
+The `decap` row holds the capacitance at 25 to 40 pF, which keeps the resonance at 560 to
+710 MHz. A missing column or layer of capacitors (half) falls out of it.
+
+The whole-core figures at tt hardly move. The `pa` columns are from `signoff sim
+signoff/reeftx.toml pa --corner tt` on commit 9076bf8 (MOS decap) and on commit 607979e (MIM
+decap). The `fsk` column of the MOS decap is the clean-clone CI run of commit 90fb4ac, and that of
+the MIM decap is `signoff sim signoff/reeftx.toml fsk --corner tt` on commit 607979e.
+
+| Figure at tt | MOS decap | MIM decap |
+|---|---|---|
+| `pa` output power, 420 / 440 MHz | -8.43 / -9.43 dBm | -8.43 / -9.43 dBm |
+| `pa` drain efficiency, 420 / 440 MHz | 73.20 / 74.92 % | 73.20 / 74.93 % |
+| `pa` drain peak, 420 / 440 MHz | 1.291 / 1.243 V | 1.286 / 1.247 V |
+| `pa` supply ripple, 420 / 440 MHz | 20.7 / 19.6 mV | 20.9 / 19.5 mV |
+| `fsk` supply ripple, worse tone | 21.3 mV | 21.3 mV |
+| `fsk` total power | 0.837 mW | 0.837 mW |
+| `fsk` global efficiency, mean of the tones | 15.3 % | 15.3 % |
+
+The `fsk` run with the MIM decap had no bit errors, 41.9 pJ/bit and 21.3 and 20.0 mV of ripple
+on the two tones. To time the decks we ran copies of the `pa` deck (420 MHz) and of the `fsk`
+deck from those run folders with ngspice directly, the MOS and the MIM decap side by side, since
+the machine was shared with other work. They differ only in the decap's extracted subcircuit.
+
+| Deck | MOS decap | MIM decap |
+|---|---|---|
+| `pa`, 150 ns | 61.6 s (0.41 s/ns) | 48.6 s (0.32 s/ns) |
+| `fsk`, 1050 ns | 466.8 s (0.44 s/ns) | 365.1 s (0.35 s/ns) |
+
+The MIM decap saves about a fifth of each whole-core deck. Through `signoff sim`, at other times
+and under other load, `pa` took 344.5 s of CPU for its two tones with the MOS decap and 227.5 s
+with the MIM decap, and `fsk` 766.0 s with the MIM decap.
 
 ## Supply ripple and efficiency on the new fixture
 
@@ -1001,6 +1056,8 @@ and `edge` (50 ps) were tried at tt or the worst corner: `fsk` ran no faster (55
 and `codestep` and `edge` moved their figures by 0.14 and 0.18 point, over the tolerance, so they
 keep 50 and 25 ps. The next savings are a decap drawn with fewer, larger devices, whose extracted
 netlist is what the whole-core decks pay for, and fewer whole-core runs for the code-step rows.
+The decap has since been drawn with 21 devices, which saves about a fifth of each whole-core deck
+(Bond wires, pads and the supply decap).
 
 ## Carrier sliding down
 
