@@ -719,8 +719,9 @@ temperature, where the MOS decap held 30.9 to 31.5 pF and a Q of 0.79 to 1.04. T
 stays between the tones and their second harmonics. A scratch calculation of the impedance
 table's circuit with the extracted figures puts the highest impedance from 0.1 to 2 GHz at
 12.0 ohm at ss_hot and 13.3 ohm at ff_cold (at 721 MHz, 12.7 / 12.3 ohm at 840 / 880 MHz),
-against 11.0 and 11.2 ohm for the MOS decap. Twelve res_high_po in place of the metal resistor would hold the Q
-at about 0.74 to 1.12 (their extracted 10.2 and 7.6 ohm with these capacitances) at 32 devices.
+against 11.0 and 11.2 ohm for the MOS decap. Twelve res_high_po in place of the metal resistor
+would hold the Q at about 0.74 to 1.12 (their extracted 10.2 and 7.6 ohm with these
+capacitances), at 32 devices.
 
 The `decap` row holds the capacitance at 25 to 40 pF, which keeps the resonance at 560 to
 710 MHz. A missing column or layer of capacitors (half) falls out of it.
@@ -753,6 +754,13 @@ the machine was shared with other work. They differ only in the decap's extracte
 The MIM decap saves about a fifth of each whole-core deck. Through `signoff sim`, at other times
 and under other load, `pa` took 344.5 s of CPU for its two tones with the MOS decap and 227.5 s
 with the MIM decap, and `fsk` 766.0 s with the MIM decap.
+
+At the other corners (`signoff sim signoff/reeftx.toml pa --corner CORNER` on commit d1a310c,
+whose decap is that of 607979e) the `pa` ripple is 15.3 and 14.3 mV at ss_hot and 26.3 and
+24.7 mV at ff_cold, against 14.6 and 13.3 mV and 28.0 and 26.1 mV with the MOS decap (commit
+4f39642, below). The lower capacitance and higher Q at ff_cold do not raise the ripple there.
+The drain efficiency at ss_hot and 420 MHz is 70.36 %, 0.36 point over the stretch limit, where
+the MOS decap gave 70.42 %. Output power and drain peak move by at most 0.03 dB and 0.010 V.
 
 ## Supply ripple and efficiency on the new fixture
 
