@@ -760,7 +760,7 @@ whose decap is that of 607979e) the `pa` ripple is 15.3 and 14.3 mV at ss_hot an
 24.7 mV at ff_cold, against 14.6 and 13.3 mV and 28.0 and 26.1 mV with the MOS decap (commit
 4f39642, below). The lower capacitance and higher Q at ff_cold do not raise the ripple there.
 The drain efficiency at ss_hot and 420 MHz is 70.36 %, 0.36 point over the stretch limit, where
-the MOS decap gave 70.42 %. Output power and drain peak move by at most 0.03 dB and 0.010 V.
+the MOS decap gave 70.42 %. Output power and drain peak move by at most 0.03 dB and 0.011 V.
 
 ## Supply ripple and efficiency on the new fixture
 
