@@ -1074,6 +1074,9 @@ in series with the 420 MHz pulse source, which it replaces when `slide` = 1) hol
 100 ns and then falls linearly to 250 MHz over 2 us at code 15 with `en` high. Its table is in the
 carrier slide notes. At tt the drain stays at 1.23 to 1.34 V down to 370 MHz, passes 1.8 V near
 355 MHz, peaks at 2.21 V between 310 and 320 MHz and falls back under 1.8 V near 255 MHz, close to
-the 265 to 355 MHz band that an ideal switch gives. The run took 23 minutes of one core, so
-ss_hot and ff_cold (`--corners`) were not run in this session. A pulse bound does not help here,
-since every half period stays under 2 ns; the clear on loss of lock must disable the core first.
+the 265 to 355 MHz band that an ideal switch gives. The run of commit 26dca46 (the MIM decap, a
+truncation tolerance of 20) has all three corners. The drain passes 1.8 V from about 365 to
+255 MHz at ff_cold, peaking at 2.45 V near 315 MHz, and from about 335 to 265 MHz at ss_hot,
+peaking at 1.95 V. The three runs took 16 minutes on three cores. A pulse bound does not help
+here, since every half period stays under 2 ns, so the clear on loss of lock must disable the
+core first.
