@@ -1072,10 +1072,10 @@ The decap has since been drawn with 21 devices, which saves about a fifth of eac
 `make carrier_slide` runs `sweeps/carrier_slide.sp`: the fixture's chirp source (a tanh of a sine
 in series with the 420 MHz pulse source, which it replaces when `slide` = 1) holds 420 MHz for
 100 ns and then falls linearly to 250 MHz over 2 us at code 15 with `en` high. Its table is in the
-carrier slide notes. At tt the drain stays at 1.23 to 1.34 V down to 370 MHz, passes 1.8 V near
-355 MHz, peaks at 2.21 V between 310 and 320 MHz and falls back under 1.8 V near 255 MHz, close to
-the 265 to 355 MHz band that an ideal switch gives. The run of commit 26dca46 (the MIM decap, a
-truncation tolerance of 20) has all three corners. The drain passes 1.8 V from about 365 to
+carrier slide notes, from a run of commit 26dca46 (the MIM decap, a truncation tolerance of 20).
+At tt the drain stays at 1.22 to 1.34 V down to 370 MHz, passes 1.8 V near 355 MHz, peaks at
+2.20 V between 310 and 320 MHz and falls back under 1.8 V near 255 MHz, close to the 265 to
+355 MHz band that an ideal switch gives. The drain passes 1.8 V from about 365 to
 255 MHz at ff_cold, peaking at 2.45 V near 315 MHz, and from about 335 to 265 MHz at ss_hot,
 peaking at 1.95 V. The three runs took 16 minutes on three cores. A pulse bound does not help
 here, since every half period stays under 2 ns, so the clear on loss of lock must disable the
