@@ -1026,6 +1026,54 @@ The edge and codestep measurements print how many edges and steps they found. Th
 measurement now also fails unless the record holds a data edge to each tone, since a deck that
 lost one edge would otherwise pass on the other alone.
 
+## Truncation tolerance
+
+On the bond-wire fixture most of a whole-core run's time steps are set by the local truncation
+error, not by the maximum step. A scratch copy of the `pa` run at tt took 54 s with the decap
+merged into one device and 35 s with the bond wires shorted as well, so the wires' currents cost
+about half again. The fixture therefore sets `.option trtol=20` (ngspice's default is 7), which
+every whole-core deck and sweep takes. The block decks keep the default.
+
+Each pair below is a copy of signoff's run folder (its deck, cells and start-up file) at commit
+26dca46 less the decap merge, run with ngspice alone at the default and at a larger tolerance.
+Where the seconds of both are given, the two ran side by side; the machine was shared with other
+work, so only the ratio counts. `edge`, `startup`, `stop` and `clear` were compared at 30 only,
+a larger tolerance than the decks use.
+
+| Bench, run | trtol | Seconds, 7 / other | Largest change of a figure |
+|---|---|---|---|
+| pa, tt, 420 MHz | 20 | 144 / 109 | output power 0.004 dB, efficiency 0.017 point, HD2 0.040 dB, drain peak 2.3 mV, supply ripple 0.4 mV |
+| pa, tt, 420 MHz | 30 | 121 / 75 | efficiency 0.025 point, HD2 0.06 dB, drain peak 6.4 mV |
+| codestep, ss_cold, code at 0.3 ns, carriers 0.2 ns late | 20 | 208 / 154 | gate pulse 0.056 point, no stray cycle |
+| codestep, same run | 30 | 208 / 128 | gate pulse 0.046 point, no stray cycle |
+| edge, ss_hot, 440 MHz carrier 150 ps late | 30 | 122 / 73 | gate pulse 0.013 point, period error 0.010 point, select margin 5.6 ps |
+| startup, ss_hot | 30 | 759 / 482 | settling 0.003 ns, gate levels 0.5 mV |
+| stop, ss_cold, stopped low | 30 | 122 / 75 | drain peak 3.3 mV, restart pulse 0.01 point |
+| clear, ff_cold, 420 MHz | 30 | 87 / 62 | drain peak at the clear 0.2 mV, before it 5.5 mV, clear pulse 0.017 point |
+| fsk, tt | 20 | 842 / 520 | total power 0.11 %, supply ripple 0.28 mV, global efficiency 0.04 point, no bit error |
+| codes, tt | 20 | 1464 / 936 | span 0.010 dB, smallest step 0.003 dB, code-15 power 0.008 dB, code-step pulse 0.11 point |
+
+Every change is inside the tolerance of Longer time steps except the code sweep's code-step
+pulse, which moved 0.11 point against 0.1. The same figure moved 0.27 point at a tolerance of 15
+(and 0.08 point when the deck's maximum step went from 20 to 50 ps), so it moves by a few tenths
+of a point with any change of the time grid, against a margin of 5.6 points. We keep 20 for every
+whole-core deck, since 30 took `pa`'s efficiency past its 0.02 point. The new figures of the
+fixture have no tolerance of their own yet, and moved by 0.28 mV (ripple, limit 50 mV) and
+0.04 point (global efficiency, a stretch row).
+
+The `startup` deck's records were cut to what settling needs. At ss_hot and ss_cold the buffers
+settled 3.0 and 10.2 ns after the ramp with the carriers running, 16.2 and 16.9 ns after late
+carriers, and 40.5 and 45.0 ns after `en` rose, and each record must end with 20 good periods.
+The three cases now run 300, 400 and 200 ns rather than 500, 600 and 360 ns. With the tolerance
+of 20 as well, `signoff sim signoff/reeftx.toml startup --corner ss_hot,ss_cold -j 2` gave
+164.8 and 167.2 ns of start-up (166.5 ns before at ss_hot, a one-period shift of the boundary),
+the same settling after `en` (40.5 and 45.0 ns), and took 262 and 274 s a run against 759 s.
+
+The layout fault (a predriver unit tapped from its neighbour's code wire) is now planted only in
+the predriver's configuration, where LVS catches it. In the core's configuration it reran the
+whole code sweep for `gate_map`, about 16 CPU-minutes of the CI run of 90fb4ac, where it failed
+16 settled spans.
+
 ## CI time on the bond-wire fixture
 
 `.ci/run` now prints its own CPU time, the user and system time of every process that it waited
