@@ -1035,7 +1035,7 @@ about half again. The fixture therefore sets `.option trtol=20` (ngspice's defau
 every whole-core deck and sweep takes. The block decks keep the default.
 
 Each pair below is a copy of signoff's run folder (its deck, cells and start-up file) at commit
-26dca46 less the decap merge, run with ngspice alone at the default and at a larger tolerance.
+da2f679 (the MOS decap), run with ngspice alone at the default and at a larger tolerance.
 Where the seconds of both are given, the two ran side by side; the machine was shared with other
 work, so only the ratio counts. `edge`, `startup`, `stop` and `clear` were compared at 30 only,
 a larger tolerance than the decks use.
