@@ -95,8 +95,9 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
   running. The buffers settle within 45 ns of `en` rising (ss_cold), well inside the sequencer's
   first 16 reference cycles.
 - **Supply.** The figures hold with 1 nH bond wires and 50 fF pads on `vdd` and `vss`. The core's
-  31 pF decap, damped by res_high_po to a Q near 1, puts the supply resonance at about 640 MHz and
-  holds the supply at the pads to 21.4 mV peak at code 15 and tt.
+  31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over the
+  corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 21.4 mV
+  peak at code 15 and tt.
 - **Sequencer handover.** The SoC enables the sequencer only after both synthesizers lock, and
   keeps the reference and both carriers running until `active` falls. A ramp-down from code 15
   takes 15 x 16 x 50 ns = 12 us. A reset lowers `active` at once, and the `clear` bench holds the
