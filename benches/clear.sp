@@ -3,9 +3,9 @@ reeftx enable dropped in the middle of a gate pulse at code 15: drain peak at re
 .include fixture.inc
 
 * The gates of the first carrier cycle after 100 ns are high from about 100.8 to 102.0 ns at tt, and
-* en falls through half supply at 101.1 ns, near the middle of that pulse. The masters clear at
-* once and the units take code 0 at the next low half of the carrier, so the running pulse ends
-* normally and, at slow corners, one more full pulse can follow.
+* en falls through half supply at 101.1 ns, near the middle of that pulse. en low gates the carrier
+* trunk and raises damp at once, so the running pulse ends there with the soft cap's damping switch
+* turning on, and the head's latches clear.
 Vdata data_source 0 {tone*vdd}
 Vcode0 code0_source 0 {vdd}
 Vcode1 code1_source 0 {vdd}

@@ -3,9 +3,11 @@ reeftx enable after power-up at code 0: masters come up set, carriers start late
 .include fixture.inc
 .param late=50n
 
-* The master latches are never written while the carrier is absent, and silicon resolves their
-* power-up state by mismatch. Each is forced to 1, the worst state, for the operating point.
+* The head's master and slave latches are never written while the carrier is absent, and silicon
+* resolves their power-up state by mismatch. Each is forced to 1, the worst state, for the
+* operating point.
 .ic v(xdut.xdrv.master0)={vdd} v(xdut.xdrv.master1)={vdd} v(xdut.xdrv.master2)={vdd} v(xdut.xdrv.master3)={vdd}
+.ic v(xdut.xdrv.slave0)={vdd} v(xdut.xdrv.slave1)={vdd} v(xdut.xdrv.slave2)={vdd} v(xdut.xdrv.slave3)={vdd}
 
 Vdata data_source 0 pulse(0 {vdd} 5n 300p 300p {50n-300p} 100n)
 Vcode0 code0_source 0 0

@@ -1,48 +1,19 @@
 # SIZES
 # W and L in um, as in the schematic
 
-set pitch 4.6
+set pitch 3.0                       ;# slice pitch, the same as the switch array's
 set positions 17                    ;# 15 units and an empty end position on each side
+set column_pitch 1.2
+set track_pitch 0.7
 set trunk_width 0.3
+set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3 g3_7}
 
-array set unit_size {
-    Mcp {0.42 0.15}  Mcn {0.42 0.15}
-    Mset {0.64 0.15} Mreset {0.64 0.15} Mclk {0.42 0.15} Mclr {0.42 0.15}
-    Mkp {0.42 0.5}   Mkn {0.42 0.15}   Mfp {0.42 0.3}   Mfn {0.42 0.15}
-    Mpa {0.84 0.15}  Mpb {0.42 0.15}   Mna {1.26 0.15}  Mnb {0.84 0.15}
-    Mop {1.0 0.15}   Mon {0.64 0.15}
-}
+array set unit_size {Mpa 0.64 Mpb 0.42 Mna 1.26 Mnb 0.64 Mop 0.84 Mon 0.64}
+array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn
 
-# unit instance driving each position, left to right
-set slice_order {x7 x3 x8 x1 x9 x4 x10 x0 x11 x5 x12 x2 x13 x6 x14}
-array set unit_gate {
-    x0 g0_0 x1 g1_0 x2 g1_1 x3 g2_0 x4 g2_1 x5 g2_2 x6 g2_3
-    x7 g3_0 x8 g3_1 x9 g3_2 x10 g3_3 x11 g3_4 x12 g3_5 x13 g3_6 x14 g3_7
-}
-array set unit_bit {
-    x0 0 x1 1 x2 1 x3 2 x4 2 x5 2 x6 2
-    x7 3 x8 3 x9 3 x10 3 x11 3 x12 3 x13 3 x14 3
-}
-
-array set master_size {
-    Mcp {0.42 0.15}  Mcn {0.42 0.15}
-    Mset {0.84 0.15} Mreset {0.84 0.15} Mclk {0.84 0.15} Mclr {0.42 0.15}
-    Mkp {0.42 0.15}  Mkn {0.42 0.15}   Mfp {0.42 0.15}  Mfn {0.42 0.15}
-}
-array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn by bit
-array set control_size {
-    Mp1 {1.26 0.15}  Mn1 {0.64 0.15}  Mp2 {4.2 0.15}   Mn2 {2.1 0.15}
-    Mp3 {1.65 0.15}  Mn3 {0.84 0.15}  Mp4 {0.84 0.15}  Mn4 {0.42 0.15}
-    Mp4e {0.84 0.15} Mn4e {0.42 0.15} Mpen {0.84 0.15} Mnen {0.42 0.15}
-    Mpd1 {0.42 0.15} Mnd1 {0.42 0.15} Mpd2 {0.84 0.15} Mnd2 {0.42 0.15}
-}
-
-# Rd is folded five times. Magic extracts the bends short, so folds of 10.73 um give the
-# schematic's 50 um (50.01 um extracted).
-set delay_folds 5
-set delay_fold_length 10.73
-set delay_cap {7 7}                 ;# Cd W L
-set delay_width 5.4                 ;# keeps the resistor's implant clear of the taps and n diffusion
+# Rt is folded seven times. Magic extracts each bend about 0.48 um short.
+set timer_folds 7
+set timer_fold_length 15.835
 
 # HELPERS
 
@@ -57,7 +28,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# wire of a given width between two points on one axis
 proc hwire {layer x1 x2 y width} {
     set y [on_grid $y]
     set half [expr {$width / 2.0}]
@@ -73,8 +43,7 @@ proc vwire {layer x y1 y2 width} {
 }
 
 # On a device's own li1 the patch must meet the li1 minimum area by itself, because Magic
-# checks it apart from the subcell underneath: along x on a gate contact, along y on a
-# terminal. On li1 drawn here a plain square is enough.
+# checks it apart from the subcell underneath.
 proc mcon {x y {along y}} {
     set x [on_grid $x]
     set y [on_grid $y]
@@ -95,14 +64,30 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Contact areas of via2 and via3 are 0.01 um over the minimum, so that Magic's cut grid always
+# finds room for the cut.
+proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.175}] [expr {$y - 0.175}] [expr {$x + 0.175}] [expr {$y + 0.175}]
+    rect via2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+proc via3 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 proc stack {x y {along y}} {
     mcon $x $y $along
     via1 $x $y
 }
 
 # A kit device with its diffusion centred on (cx, cy) and its gate contact on one side.
-# Returns the x of its left and right terminals, the y of its gate contact and its
-# diffusion's bottom and top.
 proc fet {name type w l cx cy gate} {
     if {$type eq "nfet"} {
         set half_x [expr {($l + 0.58) / 2.0}]
@@ -136,29 +121,30 @@ proc fet {name type w l cx cy gate} {
         pad [expr {max(0.165, $l / 2.0)}]]
 }
 
-# li1 strap along a terminal from its diffusion edge to y
 proc extend {x from_y to_y} {
     rect locali [expr {$x - 0.085}] [expr {min($from_y, $to_y)}] \
         [expr {$x + 0.085}] [expr {max($from_y, $to_y)}]
 }
 
-# li1 bar joining two neighbouring terminals across the diffusion gap
 proc bar {x1 x2 y1 y2} {
     rect locali [expr {$x1 - 0.085}] $y1 [expr {$x2 + 0.085}] $y2
 }
 
-# Solid li1 block over the gate contacts of a p and an n device in one column, so that a
-# contact or a side branch at mid-gap leaves no notch. Returns the y of mid-gap.
-proc joint {n p} {
-    set half [expr {max([dict get $n pad], [dict get $p pad])}]
-    set x [dict get $n x]
-    set low [expr {min([dict get $n gate_y], [dict get $p gate_y]) - 0.085}]
-    set high [expr {max([dict get $n gate_y], [dict get $p gate_y]) + 0.085}]
+# Solid li1 block over the gate contacts of one column. Returns the y of its middle.
+proc joint {devices} {
+    set half 0
+    set low 1e9
+    set high -1e9
+    foreach device $devices {
+        set half [expr {max($half, [dict get $device pad])}]
+        set low [expr {min($low, [dict get $device gate_y] - 0.085)}]
+        set high [expr {max($high, [dict get $device gate_y] + 0.085)}]
+        set x [dict get $device x]
+    }
     rect locali [expr {$x - $half}] $low [expr {$x + $half}] $high
     return [on_grid [expr {($low + $high) / 2}]]
 }
 
-# li1 branch at y from a column's gate block to a contact at x
 proc branch {from_x to_x y} {
     rect locali [expr {min($from_x, $to_x) - 0.085}] [expr {$y - 0.085}] \
         [expr {max($from_x, $to_x) + 0.085}] [expr {$y + 0.085}]
@@ -184,558 +170,434 @@ proc rail {kind y x1 x2} {
     rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
 
+proc supply_stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
 # ROW PLAN
-# Rows from the bottom: n and p of the output stage, vdd rail, p and n of the latch inverters,
-# vss rail, the n write row, then the gate contacts that the trunks above drop to. Vertical
-# wires are metal2, hops along a row metal1, and bars and gate joints li1.
-proc row_plan {r5_width r4_width r1_width} {
-    set plan [dict create rail_bottom 0.45]
-    dict set plan r5_top [expr {0.95 + $r5_width}]
-    dict set plan r4_bottom [expr {[dict get $plan r5_top] + 1.18}]
-    dict set plan r4_hop [expr {[dict get $plan r4_bottom] + 0.7}]
-    dict set plan rail_vdd [expr {max([dict get $plan r4_hop] + 0.54, [dict get $plan r4_bottom] + $r4_width + 0.6)}]
-    dict set plan r3_hop [expr {[dict get $plan rail_vdd] + 0.56}]
-    dict set plan r3_top [expr {[dict get $plan r3_hop] + 0.67}]
-    dict set plan r2_bottom [expr {[dict get $plan r3_top] + 1.18}]
-    dict set plan r2_hop [expr {[dict get $plan r2_bottom] + 0.7}]
-    dict set plan rail_vss [expr {[dict get $plan r2_hop] + 0.54}]
-    dict set plan write [expr {[dict get $plan rail_vss] + 0.42}]
-    dict set plan r1_top [expr {[dict get $plan write] + 0.29 + $r1_width}]
-    dict set plan top_gap [expr {[dict get $plan r1_top] + 0.275}]
-    dict set plan first_trunk [expr {[dict get $plan top_gap] + 0.45}]
-    return $plan
+# From the lower edge: vss rail, output inverter O (n, then p), vdd rail, NAND (p, then n), vss
+# rail, then the carrier trunk and the four bit wires.
+set row [dict create rail_bottom 0.45]
+dict set row r5_top [expr {0.95 + $unit_size(Mon)}]
+dict set row r4_bottom [expr {[dict get $row r5_top] + 1.18}]
+dict set row rail_vdd [expr {[dict get $row r4_bottom] + $unit_size(Mop) + 0.6}]
+dict set row r3_top [expr {[dict get $row rail_vdd] + 0.6 + $unit_size(Mpa)}]
+dict set row r2_bottom [expr {[dict get $row r3_top] + 1.18}]
+dict set row rail_vss [expr {[dict get $row r2_bottom] + $unit_size(Mna) + 0.5}]
+dict set row hop [expr {[dict get $row rail_vss] + 0.56}]
+set trunk_y [dict create]
+set y [expr {[dict get $row hop] + 0.47}]
+foreach net {car_buf code3 code2 code1 code0} {
+    dict set trunk_y $net $y
+    set y [expr {$y + 0.56}]
 }
-
-proc shift {plan dy} {
-    dict for {key value} $plan {
-        dict set plan $key [expr {$value + $dy}]
-    }
-    return $plan
-}
-
-proc widest {sizes_name devices} {
-    upvar $sizes_name sizes
-    set widest 0
-    foreach device $devices {
-        set widest [expr {max($widest, [lindex $sizes($device) 0])}]
-    }
-    return $widest
-}
-
-# LATCH ROWS
-# The write and clear row, and the keepers K and F with the code inverter C, shared by the
-# units and the master latches. sources gives the y where the clear, code and clock inputs
-# are picked up on metal2 above the row. Returns the y of the gap between the inverter rows.
-proc latch_rows {name x0 plan sizes_name sources} {
-    upvar $sizes_name sizes
-    dict for {key value} $plan {
-        set $key $value
-    }
-    foreach device [array names sizes] {
-        lassign $sizes($device) w($device) l($device)
-    }
-
-    # WRITE AND CLEAR
-    foreach {device x} {Mclr 0.575 Mreset 1.725 Mset 2.875 Mclk 4.025} {
-        set $device [fet ${name}_$device nfet $w($device) $l($device) \
-            [expr {$x0 + $x}] [expr {$r1_top - $w($device) / 2}] top]
-    }
-    extend [dict get $Mclr left] [dict get $Mclr bottom] $rail_vss
-    extend [dict get $Mclk right] [dict get $Mclk bottom] $rail_vss
-
-    set bar_low [expr {max([dict get $Mclr bottom], [dict get $Mreset bottom]) - 0.02}]
-    bar [dict get $Mclr right] [dict get $Mreset left] $bar_low [expr {$r1_top + 0.02}]
-    set hold_y [expr {($bar_low + $r1_top) / 2}]
-    stack [expr {$x0 + 1.15}] $hold_y
-
-    # The write node runs under Mset on li1, clear of its hold_b terminal above.
-    bar [dict get $Mreset right] [dict get $Mset left] [expr {$write - 0.085}] [expr {[dict get $Mset bottom] + 0.3}]
-    bar [dict get $Mreset right] [dict get $Mclk left] [expr {$write - 0.085}] [expr {$write + 0.085}]
-    extend [dict get $Mclk left] [expr {$write - 0.085}] [dict get $Mclk bottom]
-    set hold_b_y [expr {[dict get $Mset bottom] + 0.32}]
-    stack [dict get $Mset right] $hold_b_y
-
-    # clear, code and clock drop from above, code_b rises from below
-    mcon [expr {$x0 + 0.575}] $top_gap x
-    stack [expr {$x0 + 1.725}] $top_gap x
-    mcon [expr {$x0 + 2.875}] $top_gap x
-    hwire metal1 [expr {$x0 + 2.3}] [expr {$x0 + 2.875}] $top_gap 0.26
-    via1 [expr {$x0 + 2.3}] $top_gap
-    mcon [expr {$x0 + 4.025}] $top_gap x
-    foreach {x input} {0.575 clear 2.875 code 4.025 clock} {
-        set y [dict get $sources $input]
-        vwire metal1 [expr {$x0 + $x}] $top_gap $y 0.14
-        via1 [expr {$x0 + $x}] $y
-    }
-
-    # LATCH INVERTERS
-    # keeper K (hold in), code inverter C, keeper F (hold_b in)
-    foreach {column x} {k 0.75 c 1.95 f 3.25} {
-        set n M${column}n
-        set p M${column}p
-        set $n [fet ${name}_$n nfet $w($n) $l($n) [expr {$x0 + $x}] [expr {$r2_bottom + $w($n) / 2}] bottom]
-        set $p [fet ${name}_$p pfet $w($p) $l($p) [expr {$x0 + $x}] [expr {$r3_top - $w($p) / 2}] top]
-        set gap [joint [set $n] [set $p]]
-    }
-    set r2_mid [expr {$r2_bottom + 0.21}]
-    set r3_mid [expr {$r3_top - 0.21}]
-
-    foreach {device side} {Mkn right Mcn right Mfn left} {
-        extend [dict get [set $device] $side] [dict get [set $device] top] $rail_vss
-    }
-    foreach {device side} {Mkp right Mcp right Mfp left} {
-        extend [dict get [set $device] $side] [dict get [set $device] bottom] $rail_vdd
-    }
-
-    branch [dict get $Mkn x] [expr {$x0 + 1.15}] $gap
-    stack [expr {$x0 + 1.15}] $gap square
-    branch [dict get $Mcn x] [expr {$x0 + 2.3}] $gap
-    stack [expr {$x0 + 2.3}] $gap square
-    stack [expr {$x0 + 3.095}] $gap square
-
-    # code_b up to Mreset's gate
-    stack [dict get $Mcn left] $r2_mid
-    stack [dict get $Mcp left] $r3_mid
-    vwire metal2 [dict get $Mcn left] $r3_mid $top_gap 0.14
-
-    # hold_b from Mset along the hop above the n row to K's drains, and down to F's gate
-    extend [dict get $Mkn left] [dict get $Mkn top] [expr {$r2_hop + 0.085}]
-    stack [dict get $Mkn left] $r2_hop
-    stack [dict get $Mkp left] $r3_mid
-    vwire metal2 [expr {([dict get $Mkn left] + [dict get $Mkp left]) / 2}] $r3_mid $r2_hop 0.14
-    hwire metal1 [dict get $Mkn left] [expr {$x0 + 3.095}] $r2_hop 0.14
-    via1 [expr {$x0 + 3.095}] $r2_hop
-    vwire metal2 [expr {$x0 + 3.095}] $gap $hold_b_y 0.14
-
-    # hold from the clear row to K's gate and along the hop below the p row to F's drains
-    stack [dict get $Mfn right] $r2_mid
-    extend [dict get $Mfp right] [dict get $Mfp bottom] [expr {$r3_hop - 0.085}]
-    stack [dict get $Mfp right] $r3_hop
-    vwire metal2 [expr {([dict get $Mfn right] + [dict get $Mfp right]) / 2}] $r3_hop $r2_mid 0.14
-    hwire metal1 [expr {$x0 + 1.05}] [dict get $Mfp right] $r3_hop 0.14
-    via1 [expr {$x0 + 1.05}] $r3_hop
-    vwire metal2 [expr {$x0 + 1.15}] $r3_hop $hold_y 0.14
-
-    # code down from Mset's gate to C's gate
-    vwire metal2 [expr {$x0 + 2.3}] $gap $top_gap 0.14
-    return $gap
-}
+set drop_y [expr {$y - 0.56 + 0.5}]
+set row_width [expr {$positions * $pitch}]
+set supply_x1 -2.7                  ;# rails reach the supply straps left of the row
+set vss_strap -2.2
+set vdd_strap -1.4
 
 # UNIT SLICE
+# O in the lower rows drives the gate pin at the slice centre. The NAND's B (code) and A (car)
+# columns sit in the upper rows and share li1 bars: vdd-nb-vdd on p, vss-mid-nb on n.
 proc unit_slice {name x0 bit} {
-    global unit_size unit_plan trunk_y
-    dict for {key value} $unit_plan {
+    global unit_size row trunk_y
+    dict for {key value} $row {
         set $key $value
     }
     foreach device [array names unit_size] {
-        lassign $unit_size($device) w($device) l($device)
-    }
-    set sources [dict create clear [dict get $trunk_y clear] code [dict get $trunk_y code$bit] \
-        clock [dict get $trunk_y clk_b]]
-    latch_rows $name $x0 $unit_plan unit_size $sources
-
-    # OUTPUT AND NAND
-    # B (hold), A (car) and the output inverter O, whose drains give the gate at x0 + 2.3
-    foreach {column x} {b 0.42 a 1.42 o 2.52} {
-        if {$column eq "o"} {
-            set n Mon
-            set p Mop
-        } else {
-            set n Mn$column
-            set p Mp$column
-        }
-        set $n [fet ${name}_$n nfet $w($n) $l($n) [expr {$x0 + $x}] [expr {$r5_top - $w($n) / 2}] top]
-        set $p [fet ${name}_$p pfet $w($p) $l($p) [expr {$x0 + $x}] [expr {$r4_bottom + $w($p) / 2}] bottom]
-        set gap [joint [set $n] [set $p]]
+        set w($device) $unit_size($device)
     }
     set r4_mid [expr {$r4_bottom + 0.21}]
     set r5_mid [expr {$r5_top - 0.21}]
+    set r3_mid [expr {$r3_top - 0.21}]
+    set r2_mid [expr {$r2_bottom + 0.21}]
 
-    foreach {device side} {Mpb left Mpa right Mop right} {
-        extend [dict get [set $device] $side] [dict get [set $device] top] $rail_vdd
-    }
-    foreach {device side} {Mnb left Mon right} {
-        extend [dict get [set $device] $side] [dict get [set $device] bottom] $rail_bottom
-    }
-    bar [dict get $Mpb right] [dict get $Mpa left] [expr {$r4_bottom - 0.02}] [expr {[dict get $Mpa top] + 0.02}]
-    bar [dict get $Mnb right] [dict get $Mna left] [expr {[dict get $Mna bottom] - 0.02}] [expr {$r5_top + 0.02}]
-
-    # nb from the p bar and Mna to O's gate
-    mcon [expr {$x0 + 0.92}] $r4_mid
-    hwire metal1 [expr {$x0 + 0.92}] [expr {$x0 + 1.85}] $r4_mid 0.14
-    via1 [expr {$x0 + 1.85}] $r4_mid
-    mcon [dict get $Mna right] $r5_mid
-    hwire metal1 [dict get $Mna right] [expr {$x0 + 1.85}] $r5_mid 0.14
-    via1 [expr {$x0 + 1.85}] $r5_mid
-    branch [dict get $Mon x] [expr {$x0 + 1.85}] $gap
-    stack [expr {$x0 + 1.85}] $gap square
-    vwire metal2 [expr {$x0 + 1.85}] $r5_mid $r4_mid 0.14
-
-    # hold to B's gate
-    branch [dict get $Mnb x] [expr {$x0 + 0.95}] $gap
-    stack [expr {$x0 + 0.95}] $gap square
-    vwire metal2 [expr {$x0 + 0.95}] $gap $r3_hop 0.14
-
-    # car from its trunk along the hop above the p row to A's gate
-    stack [expr {$x0 + 1.42}] $gap square
-    via1 [expr {$x0 + 1.42}] $r4_hop
-    vwire metal2 [expr {$x0 + 1.42}] $gap $r4_hop 0.14
-    hwire metal1 [expr {$x0 + 1.42}] [expr {$x0 + 4.45}] $r4_hop 0.14
-    via1 [expr {$x0 + 4.45}] $r4_hop
-    vwire metal2 [expr {$x0 + 4.45}] $r4_hop [dict get $trunk_y car_buf] 0.14
-
-    # gate out at the lower edge
+    # OUTPUT INVERTER
+    set xo [expr {$x0 + 1.72}]
+    set Mon [fet ${name}_Mon nfet $w(Mon) 0.15 $xo [expr {$r5_top - $w(Mon) / 2}] top]
+    set Mop [fet ${name}_Mop pfet $w(Mop) 0.15 $xo [expr {$r4_bottom + $w(Mop) / 2}] bottom]
+    set gap45 [joint [list $Mon $Mop]]
+    extend [dict get $Mon right] [dict get $Mon bottom] $rail_bottom
+    extend [dict get $Mop right] [dict get $Mop top] $rail_vdd
     stack [dict get $Mop left] $r4_mid
     stack [dict get $Mon left] $r5_mid
     vwire metal2 [dict get $Mop left] 0.07 $r4_mid 0.14
-}
 
-# MASTER SLICE
-# A master latch with the latch rows of a unit, and its code buffer in the output rows.
-# Returns the x of the buffer's output, which leaves at the lower edge.
-proc master_slice {name x0 bit plan sources} {
-    global master_size buffer_size
-    dict for {key value} $plan {
-        set $key $value
-    }
-    set gap [latch_rows $name $x0 $plan master_size $sources]
+    # NAND
+    set xb [expr {$x0 + 1.08}]
+    set xa [expr {$x0 + 2.08}]
+    set Mpb [fet ${name}_Mpb pfet $w(Mpb) 0.15 $xb [expr {$r3_top - $w(Mpb) / 2}] top]
+    set Mpa [fet ${name}_Mpa pfet $w(Mpa) 0.15 $xa [expr {$r3_top - $w(Mpa) / 2}] top]
+    set Mnb [fet ${name}_Mnb nfet $w(Mnb) 0.15 $xb [expr {$r2_bottom + $w(Mnb) / 2}] bottom]
+    set Mna [fet ${name}_Mna nfet $w(Mna) 0.15 $xa [expr {$r2_bottom + $w(Mna) / 2}] bottom]
+    set gap23 [joint [list $Mnb $Mpb]]
+    joint [list $Mna $Mpa]
+    extend [dict get $Mpb left] [dict get $Mpb bottom] $rail_vdd
+    extend [dict get $Mpa right] [dict get $Mpa bottom] $rail_vdd
+    extend [dict get $Mnb left] [dict get $Mnb top] $rail_vss
+    bar [dict get $Mpb right] [dict get $Mpa left] [expr {[dict get $Mpa bottom] - 0.02}] [expr {$r3_top + 0.02}]
+    bar [dict get $Mnb right] [dict get $Mna left] [expr {$r2_bottom - 0.02}] [expr {[dict get $Mna top] + 0.02}]
 
-    lassign $buffer_size($bit) wp wn
-    set Mbn [fet ${name}_Mbn nfet $wn 0.15 [expr {$x0 + 3.5}] [expr {$r5_top - $wn / 2}] top]
-    set Mbp [fet ${name}_Mbp pfet $wp 0.15 [expr {$x0 + 3.5}] [expr {$r4_bottom + $wp / 2}] bottom]
-    set low_gap [joint $Mbn $Mbp]
-    extend [dict get $Mbn left] [dict get $Mbn bottom] $rail_bottom
-    extend [dict get $Mbp left] [dict get $Mbp top] $rail_vdd
+    # nb from the p bar and Mna up and down one track to O's gate
+    set nb_x [dict get $Mna right]
+    mcon [expr {($xa + $xb) / 2}] $r3_mid
+    hwire metal1 [expr {($xa + $xb) / 2}] $nb_x $r3_mid 0.14
+    via1 $nb_x $r3_mid
+    stack $nb_x $r2_mid
+    branch $xo $nb_x $gap45
+    stack $nb_x $gap45 square
+    vwire metal2 $nb_x $gap45 $r2_mid 0.14
 
-    # master_b down from F's gate to the buffer
-    branch [dict get $Mbn x] [expr {$x0 + 3.095}] $low_gap
-    stack [expr {$x0 + 3.095}] $low_gap square
-    vwire metal2 [expr {$x0 + 3.095}] $low_gap $gap 0.14
-
-    set out [dict get $Mbn right]
-    stack $out [expr {$r5_top - 0.21}]
-    stack $out [expr {$r4_bottom + 0.21}]
-    vwire metal2 $out [expr {$rail_bottom - 0.45}] [expr {$r4_bottom + 0.21}] 0.14
-    return $out
-}
-
-# Contact areas of via2 and via3 are 0.01 um over the minimum, so that Magic's cut grid always
-# finds room for the cut.
-proc via2 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.175}] [expr {$y - 0.175}] [expr {$x + 0.175}] [expr {$y + 0.175}]
-    rect via2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-}
-
-proc via3 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-# metal2 up from y_from, then metal1 across the lower trunk to a via on the trunk at y_to
-proc riser {x y_from y_cross y_to} {
-    vwire metal2 $x $y_from [expr {$y_cross - 0.45}] 0.14
-    via1 $x [expr {$y_cross - 0.45}]
-    vwire metal1 $x [expr {$y_cross - 0.45}] $y_to 0.14
-    via1 $x $y_to
-}
-
-# CONTROL SLICES
-# Eight columns of inverter pairs in the output rows, left to right: the carrier inverters
-# A1, A2, A3, the clk NOR N1 and N2, the en inverter E, and the clear drivers D2 and D1.
-# Each column takes its gate from the track on one side. Returns the x of car_buf, clk_b and
-# clear leaving at the lower edge, and of car, clk, en_b, en and clear_rc.
-proc control_slices {x0 plan} {
-    global control_size
-    dict for {key value} $plan {
-        set $key $value
-    }
-    set r4_mid [expr {$r4_bottom + 0.21}]
-    set r5_mid [expr {$r5_top - 0.21}]
-    set base [expr {$rail_bottom - 0.45}]
-    set columns {A1 Mp1 Mn1 A2 Mp2 Mn2 A3 Mp3 Mn3 N1 Mp4 Mn4 N2 Mp4e Mn4e E Mpen Mnen D2 Mpd2 Mnd2 D1 Mpd1 Mnd1}
-    set j 0
-    foreach {column p n} $columns {
-        set c($column) [expr {$x0 + 0.575 + 1.15 * $j}]
-        set track($j) [expr {$x0 + 1.15 * $j}]
-        set pw [lindex $control_size($p) 0]
-        set nw [lindex $control_size($n) 0]
-        set P($column) [fet ctrl_$p pfet $pw 0.15 $c($column) [expr {$r4_bottom + $pw / 2}] bottom]
-        set N($column) [fet ctrl_$n nfet $nw 0.15 $c($column) [expr {$r5_top - $nw / 2}] top]
-        set gap [joint $N($column) $P($column)]
-        incr j
-    }
-    set track(8) [expr {$x0 + 9.2}]
-
-    # sources to the rails
-    foreach {column side} {A1 left A2 left A3 left N2 right E right D2 right D1 right} {
-        extend [dict get $P($column) $side] [dict get $P($column) top] $rail_vdd
-    }
-    foreach {column side} {A1 left A2 left A3 left N1 right N2 left E right D2 right D1 right} {
-        extend [dict get $N($column) $side] [dict get $N($column) bottom] $rail_bottom
-    }
-
-    # inverter outputs to the next gate, through the track between them
-    foreach {column side to_track next} {A1 right 1 A2 A2 right 2 A3 A3 right 3 N1 E left 5 N2 D1 left 7 D2} {
-        set x [dict get $P($column) $side]
-        set t $track($to_track)
-        stack $x $r4_mid
-        stack $x $r5_mid
-        hwire metal2 $x $t $r4_mid 0.14
-        hwire metal2 $x $t $r5_mid 0.14
-        vwire metal2 $t $r5_mid $r4_mid 0.14
-        branch $c($next) $t $gap
-        stack $t $gap square
-    }
-
-    # car_buf and clk_b leave downwards on their tracks
-    vwire metal2 $track(2) $base $r5_mid 0.14
-    vwire metal2 $track(3) $base $r5_mid 0.14
-
-    # NOR: p in series through clk_en, n in parallel
-    bar [dict get $P(N1) right] [dict get $P(N2) left] [expr {$r4_bottom - 0.02}] [expr {[dict get $P(N1) top] + 0.02}]
-    set clk_x [dict get $P(N1) left]
-    stack $clk_x $r4_mid
-    stack $clk_x $r5_mid
-    vwire metal2 $clk_x $r5_mid $r4_mid 0.14
-    mcon [dict get $N(N2) right] $r5_mid
-    hwire metal1 $clk_x [dict get $N(N2) right] $r5_mid 0.14
-
-    # clear from D2 leaves downwards over its drains
-    set clear_x [dict get $P(D2) left]
-    stack $clear_x $r4_mid
-    stack $clear_x $r5_mid
-    vwire metal2 $clear_x $base $r4_mid 0.14
-
-    # gates fed from outside: car, en and clear_rc
-    foreach {column t} {A1 0 E 6 D1 8} {
-        branch $c($column) $track($t) $gap
-        stack $track($t) $gap square
-    }
-    return [dict create car_buf $track(2) clk_b $track(3) clear $clear_x \
-        car $track(0) clk $clk_x en_b $track(5) en $track(6) clear_rc $track(8) gap $gap]
-}
-
-# via stack from metal2 to metal4, with metal3 to its minimum area
-proc upper_stack {x y} {
-    via2 $x $y
-    via3 $x $y
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc supply_stack {x y} {
-    via1 $x $y
-    upper_stack $x $y
+    # car straight up into the lowest trunk, code over it on metal1
+    set car_x [expr {$x0 + 1.58}]
+    branch $xa $car_x $gap23
+    stack $car_x $gap23 square
+    vwire metal2 $car_x $gap23 [dict get $trunk_y car_buf] 0.14
+    set code_x [expr {$x0 + 0.5}]
+    branch $xb $code_x $gap23
+    stack $code_x $gap23 square
+    vwire metal2 $code_x $gap23 $hop 0.14
+    via1 $code_x $hop
+    vwire metal1 $code_x $hop [dict get $trunk_y code$bit] 0.14
+    via1 $code_x [dict get $trunk_y code$bit]
+    return [dict create car_buf $car_x code$bit $code_x gate [dict get $Mop left]]
 }
 
 # ROW
 load predriver
 box 0um 0um 0um 0um
 
-set unit_plan [row_plan [widest unit_size {Mna Mnb Mon}] [widest unit_size {Mpa Mpb Mop}] \
-    [widest unit_size {Mclr Mreset Mset Mclk}]]
-set trunk_y [dict create]
-set y [dict get $unit_plan first_trunk]
-foreach net {car_buf clear clk_b code0 code1 code2 code3} {
-    dict set trunk_y $net $y
-    set y [expr {$y + 0.56}]
+foreach key {rail_bottom rail_vss} {
+    rail p [dict get $row $key] $supply_x1 $row_width
 }
-set row_top [expr {$y - 0.56 + $trunk_width / 2}]
-set row_width [expr {$positions * $pitch}]
-set centre [expr {$row_width / 2}]
-
-rail p [dict get $unit_plan rail_bottom] 0 $row_width
-rail n [dict get $unit_plan rail_vdd] 0 $row_width
-rect nwell 0 [expr {[dict get $unit_plan r4_bottom] - 0.5}] $row_width [expr {[dict get $unit_plan r3_top] + 0.5}]
-rail p [dict get $unit_plan rail_vss] 0 $row_width
-
-# the two vss rails meet in the end positions
-foreach x [list [expr {$pitch / 2}] [expr {$row_width - $pitch / 2}]] {
-    vwire metal2 $x [dict get $unit_plan rail_bottom] [dict get $unit_plan rail_vss] 0.3
-    via1 $x [dict get $unit_plan rail_bottom]
-    via1 $x [dict get $unit_plan rail_vss]
-}
+rail n [dict get $row rail_vdd] $supply_x1 $row_width
+rect nwell $supply_x1 [expr {[dict get $row r4_bottom] - 0.5}] $row_width [expr {[dict get $row r3_top] + 0.5}]
 
 set position 1
-foreach unit $slice_order {
-    set x0 [expr {$position * $pitch}]
-    unit_slice $unit $x0 $unit_bit($unit)
-    set gate_x($unit_gate($unit)) [expr {$x0 + 2.3}]
-    foreach {net x} [list clear 0.575 code$unit_bit($unit) 2.875 clk_b 4.025 car_buf 4.45] {
-        lappend taps($net) [expr {$x0 + $x}]
-    }
+foreach gate $order {
+    set bit [string index $gate 1]
+    set taps [unit_slice unit_$gate [expr {$position * $pitch}] $bit]
+    set gate_x($gate) [dict get $taps gate]
+    lappend tap_x(car_buf) [dict get $taps car_buf]
+    lappend tap_x(code$bit) [dict get $taps code$bit]
     incr position
 }
 
-# TRUNKS
-# Each trunk is fed at the centroid of its taps, which is where the centre unit taps it. The
-# code trunks share that point, so three of them are fed up to 0.8 um to one side.
-set middle [expr {($positions - 1) / 2 * $pitch}]
-set feed_x [dict create clear [expr {$middle + 0.575}] code3 [expr {$middle + 2.075}] \
-    code1 [expr {$middle + 2.475}] code0 [expr {$middle + 2.875}] code2 [expr {$middle + 3.275}] \
-    clk_b [expr {$middle + 4.025}] car_buf [expr {$middle + 4.45}]]
-dict for {net y} $trunk_y {
-    set xs [concat $taps($net) [dict get $feed_x $net]]
-    hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y $trunk_width
+# HEAD PLAN
+# Two strips of columns face a channel of metal3 tracks between them. The lower strip is
+# mirrored (vdd rail at its foot, p row, n row, vss rail) so that both strips' n rows face the
+# channel. A p terminal reaches the channel past its own column's n device, so that side of the
+# n device must be vss or the same net.
+set lower [dict create dir 1 rail_p [expr {$drop_y + 0.54}] wn 3.0 wp 8.4]
+set upper [dict create dir -1 wn 0.84 wp 1.26]
+proc strip_plan {plan base} {
+    set dir [dict get $plan dir]
+    if {$dir > 0} {
+        set rail_p [dict get $plan rail_p]
+        set p_edge [expr {$rail_p + 0.6 + [dict get $plan wp]}]
+        set n_edge [expr {$p_edge + 1.18}]
+        set rail_n [expr {$n_edge + [dict get $plan wn] + 0.5}]
+    } else {
+        set rail_n $base
+        set n_edge [expr {$rail_n + 0.5 + [dict get $plan wn]}]
+        set p_edge [expr {$n_edge + 1.18}]
+        set rail_p [expr {$p_edge + [dict get $plan wp] + 0.6}]
+    }
+    dict set plan rail_p $rail_p
+    dict set plan rail_n $rail_n
+    dict set plan p_edge $p_edge
+    dict set plan n_edge $n_edge
+    dict set plan n_mid [expr {$n_edge + 0.21 * $dir}]
+    dict set plan p_mid [expr {$p_edge - 0.21 * $dir}]
+    return $plan
+}
+set lower [strip_plan $lower 0]
+set channel_y [expr {[dict get $lower rail_n] + 0.5}]
+
+# TRACKS
+# One metal3 track a net. Nets that never overlap along x share a track. The clocks lie at the
+# channel's edges, close to both strips, and links in the head's centre join the lower strip's
+# clock and clear tracks to the upper strip's, so that no riser crosses the whole channel. An
+# empty track lies between clk_m and clk_s, which switch in opposite directions, and the clear
+# keeps away from both.
+array set track {
+    clk_s 0 clk_m 2
+    car_buf 3 code3 3
+    car_b 4 code3_b 4
+    tn 5 master3_write 5 n1 5
+    t_top 6 master3 6 p2 6
+    bound_b 7 master3_b 7 cbn 7
+    fired 8 slave3_write 8 nd 8
+    en 9 slave3 9 car 9
+    damp 10 slave3_b 10 ps 10 pm 10
+    code3_buf 11 en_b 12
+    code2_buf 13 code1_buf 14 code0_buf 15 en_b_upper 16
+    clk_m_upper 25 clk_s_upper 27
+}
+foreach bit {0 1 2} {
+    foreach {role index} {code 17 _b 18 _write 19 master 20 master_b 21 slave_write 22 slave 23 slave_b 24} {
+        switch -glob $role {
+            code    {set net code$bit}
+            _b      {set net code${bit}_b}
+            _write  {set net master${bit}_write}
+            master* {set net [string map [list master master$bit] $role]}
+            slave*  {set net [string map [list slave slave$bit] $role]}
+        }
+        set track($net) $index
+    }
+}
+set tracks 28
+proc track_y {net} {
+    global track channel_y track_pitch
+    return [expr {$channel_y + $track($net) * $track_pitch}]
+}
+set upper [strip_plan $upper [expr {$channel_y + ($tracks - 1) * $track_pitch + 0.5}]]
+
+# COLUMNS
+# A column is {gate n p}, each device {name W left right ?L?}. A gate leaves by a li1 branch
+# to the column's left edge and a metal2 riser there. Risers are collected by net in points.
+proc column {plan x half spec} {
+    global points
+    dict for {key value} $plan {
+        set $key $value
+    }
+    lassign $spec gate n p
+    set devices {}
+    foreach kind {n p} {
+        set device [set $kind]
+        if {$device eq ""} {
+            continue
+        }
+        lassign $device name w left right l
+        if {$l eq ""} {
+            set l 0.15
+        }
+        set edge [set ${kind}_edge]
+        set centre [expr {$edge + $w / 2.0 * ($kind eq "n" ? $dir : -$dir)}]
+        set side [expr {($kind eq "n") == ($dir > 0) ? "bottom" : "top"}]
+        set d [fet $name ${kind}fet $w $l $x $centre $side]
+        lappend devices $d
+        set rail [expr {$kind eq "n" ? $rail_n : $rail_p}]
+        set supply [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set far [expr {$side eq "bottom" ? [dict get $d top] : [dict get $d bottom]}]
+        foreach terminal {left right} {
+            set net [set $terminal]
+            set tx [dict get $d $terminal]
+            if {$net eq $supply} {
+                extend $tx $far $rail
+                continue
+            }
+            set mid [set ${kind}_mid]
+            stack $tx $mid
+            lappend points($net) [list $tx $mid]
+            if {$kind eq "p"} {
+                set below [lindex $n [expr {$terminal eq "left" ? 2 : 3}]]
+                if {$n ne "" && $below ne "vss" && $below ne $net} {
+                    error "$name: $net has no way past the n device"
+                }
+            }
+        }
+    }
+    set y [joint $devices]
+    set gx [expr {$x - $half}]
+    branch $x $gx $y
+    stack $gx $y square
+    lappend points($gate) [list $gx $y]
+}
+
+# Columns left to right from x0. Returns the x after the last.
+proc place {plan x0 columns} {
+    global column_pitch
+    set x $x0
+    foreach spec $columns {
+        set l [lindex $spec 2 4]
+        set width [expr {$l eq "" ? $column_pitch : $l + 1.0}]
+        column $plan [expr {$x + $width / 2}] [expr {$width / 2}] $spec
+        set x [expr {$x + $width}]
+    }
+    return $x
+}
+
+# A bit's two clocked nfets go at the end nearer the head's centre (clock_side left or right),
+# which keeps the clock tracks short.
+proc bit_columns {bit clock_side} {
+    global buffer_size
+    lassign $buffer_size($bit) wp wn
+    set m master$bit
+    set s slave$bit
+    set clocked [list \
+        [list clk_m [list Mclk$bit 0.84 ${m}_write vss] {}] \
+        [list clk_s [list Msclk$bit 0.84 ${s}_write vss] {}]]
+    set rest [list \
+        [list code$bit [list Min$bit 0.42 vss code${bit}_b] [list Mip$bit 0.42 vdd code${bit}_b]] \
+        [list code$bit [list Mset$bit 0.84 ${m}_b ${m}_write] {}] \
+        [list code${bit}_b [list Mreset$bit 0.84 ${m}_write $m] {}] \
+        [list en_b [list Mclr$bit 0.42 vss $m] {}] \
+        [list $m [list Mkn$bit 0.42 vss ${m}_b] [list Mkp$bit 0.42 vdd ${m}_b]] \
+        [list ${m}_b [list Mfn$bit 0.42 vss $m] [list Mfp$bit 0.42 vdd $m]] \
+        [list $m [list Msset$bit 0.84 ${s}_b ${s}_write] {}] \
+        [list ${m}_b [list Msreset$bit 0.84 ${s}_write $s] {}] \
+        [list en_b [list Msclr$bit 0.42 vss $s] {}] \
+        [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.42 vdd ${s}_b]] \
+        [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.42 vdd $s]] \
+        [list ${s}_b [list Mbn$bit $wn vss code${bit}_buf] [list Mbp$bit $wp vdd code${bit}_buf]]]
+    return [expr {$clock_side eq "left" ? [concat [lreverse $clocked] $rest] : [concat $rest $clocked]}]
 }
 
 # HEAD
-# Above the row's centre: master latches for bits 3 and 1, the control slices, the delay
-# resistor Rd, and master latches for bits 0 and 2, with Cd over the last two. Its outputs
-# reach their feed points on metal3 tracks in a band between head and row.
-set tracks {code2 code0 clk_b car_buf code1 code3 clear}
-set track_y [dict create]
-set y [expr {$row_top + 0.375}]
-foreach net $tracks {
-    dict set track_y $net $y
-    set y [expr {$y + 0.65}]
+# Lower strip: bit 3 and the carrier gates left of the centre gap, the clock, damp and en
+# gates right of it, then the timer next to Rt. Upper strip: bits 2, 1 and 0.
+set gap_x0 23.4
+set gap_x1 27.6
+set head_left [expr {$gap_x0 - 18 * $column_pitch}]
+set left_columns [concat [bit_columns 3 right] {
+    {car {Mn1 1.26 car_b n1} {Mp1 1.26 car_b vdd}}
+    {en {Mn1e 1.26 n1 vss} {Mp1e 0.42 vdd car_b}}
+    {fired {Mn2d 1.0 car_buf vss} {Mp2d 8.4 vdd p2}}
+    {car_b {Mn2 3.0 vss car_buf} {Mp2 8.4 p2 car_buf}}
+}]
+set right_columns {
+    {car_buf {Mncb 0.84 vss cbn} {Mpcb 1.68 vdd cbn}}
+    {clk_s {Mnm2 0.42 clk_m vss} {Mpm1 2.52 vdd pm}}
+    {cbn {Mnm1 1.26 vss clk_m} {Mpm2 2.52 pm clk_m}}
+    {clk_m {Mns2 0.42 clk_s vss} {Mps1 2.52 vdd ps}}
+    {car_buf {Mns1 1.26 vss clk_s} {Mps2 2.52 ps clk_s}}
+    {bound_b {Mnfi 0.64 vss fired} {Mpfi 1.26 vdd fired}}
+    {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
+    {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
+    {en {Mnen 0.42 vss en_b} {Mpen 0.42 vdd en_b}}
+    {car_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
+    {tn {} {Ct 3 vdd vdd 1.0}}
+    {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
 }
-set head_base [expr {$y - 0.65 + 0.4}]
-set buffer_n 0
-set buffer_p 0
-foreach bit {0 1 2 3} {
-    lassign $buffer_size($bit) wp wn
-    set buffer_p [expr {max($buffer_p, $wp)}]
-    set buffer_n [expr {max($buffer_n, $wn)}]
+place $lower $head_left $left_columns
+set lower_right [place $lower $gap_x1 $right_columns]
+foreach net {en_b clk_m clk_s} {
+    set lower_count($net) [llength $points($net)]
 }
-set head_plan [shift [row_plan \
-    [expr {max([widest control_size {Mn1 Mn2 Mn3 Mn4 Mn4e Mnen Mnd1 Mnd2}], $buffer_n)}] \
-    [expr {max([widest control_size {Mp1 Mp2 Mp3 Mp4 Mp4e Mpen Mpd1 Mpd2}], $buffer_p)}] \
-    [widest master_size {Mclr Mreset Mset Mclk}]] $head_base]
-set clk_y [expr {[dict get $head_plan first_trunk] + 0.1}]     ;# room for the clk drop between its contacts
-set en_b_y [expr {$clk_y + 0.56}]
-set pin_y [expr {$en_b_y + 0.56}]
-set head_top [expr {$pin_y + 0.3}]
-set head_width [expr {6 * $pitch + $delay_width}]
-set head_x0 [expr {$centre - $head_width / 2}]
-set head_x1 [expr {$head_x0 + $head_width}]
-set delay_x0 [expr {$head_x0 + 4 * $pitch}]
-set delay_x1 [expr {$delay_x0 + $delay_width}]
-set resistor_width [expr {0.83 * ($delay_folds - 1) + 0.35}]
-set resistor_x [expr {$delay_x0 + ($delay_width - $resistor_width) / 2}]
-
-foreach {bit x0} [list 3 $head_x0 1 [expr {$head_x0 + $pitch}] 0 $delay_x1 2 [expr {$delay_x1 + $pitch}]] {
-    set sources [dict create clear $en_b_y code $pin_y clock $clk_y]
-    set out_x(code$bit) [master_slice master$bit $x0 $bit $head_plan $sources]
-    set pin_x(code$bit) [expr {$x0 + 2.875}]
-}
-set control [control_slices [expr {$head_x0 + 2 * $pitch}] $head_plan]
-foreach net {car_buf clk_b clear} {
-    set out_x($net) [dict get $control $net]
-}
-set pin_x(car) [dict get $control car]
-set pin_x(en) [dict get $control en]
-set low_gap [dict get $control gap]
-
-# head trunks and inputs
-foreach {net y} [list clk $clk_y en_b $en_b_y] {
-    hwire metal2 [expr {$head_x0 + 0.3}] [expr {$head_x1 - 0.3}] $y $trunk_width
-}
-vwire metal2 [dict get $control clk] [expr {[dict get $head_plan r4_bottom] + 0.21}] $clk_y 0.14
-riser [dict get $control en_b] [expr {[dict get $head_plan r4_bottom] + 0.21}] $clk_y $en_b_y
-foreach net {car en} {
-    riser $pin_x($net) $low_gap $clk_y $pin_y
-}
-set pin_x(en_b) [expr {($delay_x0 + $delay_x1) / 2}]
-foreach net {car en en_b code0 code1 code2 code3} {
-    vwire metal2 $pin_x($net) $pin_y [expr {$head_top - 0.15}] 0.3
-}
-vwire metal2 $pin_x(en_b) $en_b_y $pin_y 0.3
-
-# head rails, with no tap, li1 or well under Rd
-set rail_left [expr {3 * $pitch + 2.6}]
-set rail_right [expr {13 * $pitch + 4}]
-foreach {kind key} {p rail_bottom n rail_vdd p rail_vss} {
-    set y [dict get $head_plan $key]
-    rail $kind $y $head_x0 $delay_x0
-    rail $kind $y $delay_x1 $head_x1
-    hwire metal1 $rail_left $rail_right $y 0.48
-}
-foreach {x1 x2} [list $head_x0 $delay_x0 $delay_x1 $head_x1] {
-    rect nwell $x1 [expr {[dict get $head_plan r4_bottom] - 0.5}] $x2 [expr {[dict get $head_plan r3_top] + 0.5}]
+set upper_columns [concat [bit_columns 2 right] [bit_columns 1 left] [bit_columns 0 left]]
+set link_x0 23.5
+set link_x1 25.1
+set upper_left [expr {$link_x0 - 20 * $column_pitch}]
+place $upper $upper_left [lrange $upper_columns 0 19]
+set upper_right [place $upper $link_x1 [lrange $upper_columns 20 end]]
+foreach net {en_b clk_m clk_s} {
+    set points(${net}_upper) [lrange $points($net) $lower_count($net) end]
+    set points($net) [lrange $points($net) 0 [expr {$lower_count($net) - 1}]]
 }
 
-# DELAY
-# Rd from en_b at its upper right end to clear_rc at its lower left end (an odd number of
-# folds), Cd from clear_rc to vss
-box [on_grid $resistor_x]um [on_grid [expr {$head_base + 0.9}]]um \
-    [on_grid $resistor_x]um [on_grid [expr {$head_base + 0.9}]]um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rd l $delay_fold_length nx $delay_folds snake 1 guard 0
-set rc_y [expr {$head_base + 2.0}]
-stack [expr {$resistor_x + 0.175}] $rc_y
-set rc_x [expr {$resistor_x + 0.7}]
-hwire metal2 [dict get $control clear_rc] $rc_x $rc_y 0.14
-vwire metal2 [dict get $control clear_rc] $low_gap $rc_y 0.14
-set top_end_y [expr {$head_base + 0.9 + $delay_fold_length - 0.43}]
-set top_end_x [expr {$resistor_x + $resistor_width - 0.175}]
-stack $top_end_x $top_end_y
-riser $top_end_x $top_end_y $clk_y $en_b_y
+# STRIP RAILS AND WELLS
+set timer_x [expr {$lower_right + 1.0}]
+foreach {plan x1} [list $lower [expr {$lower_right}] $upper [expr {max($upper_right, $row_width)}]] {
+    rail p [dict get $plan rail_n] $supply_x1 $x1
+    rail n [dict get $plan rail_p] $supply_x1 $x1
+    set y1 [expr {[dict get $plan rail_p] - 0.6 * [dict get $plan dir]}]
+    set y2 [expr {[dict get $plan p_edge] + 0.5 * [dict get $plan dir]}]
+    rect nwell $supply_x1 [expr {min($y1, $y2)}] $x1 [expr {max($y1, $y2)}]
+}
 
-lassign $delay_cap cap_w cap_l
-set cap_x [expr {$delay_x1 + 0.1}]
-# placed so that the head's vss rail runs under the bottom plate's bare strip, where the via2 lands
-set cap_y [expr {[dict get $head_plan rail_vss] - 5.66}]
-box [on_grid $cap_x]um [on_grid $cap_y]um [on_grid $cap_x]um [on_grid $cap_y]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cd w $cap_w l $cap_l
-# The generator's top plate reaches to 0.4 um from the cell's left side. The bottom plate is
-# bare metal3 between the capm and its own via3 strip, where its via2 goes down to vss.
-set cap_cy [expr {$cap_y + ($cap_l + 0.4) / 2}]
-hwire metal4 $rc_x [expr {$cap_x + 0.63}] $cap_cy 0.4
-vwire metal4 $rc_x $rc_y $cap_cy 0.4
-upper_stack $rc_x $rc_y
-set cap_vss_x [expr {$cap_x + $cap_w + 1.13}]
-via2 $cap_vss_x [dict get $head_plan rail_vss]
-via1 $cap_vss_x [dict get $head_plan rail_vss]
+# TIMER RESISTOR
+# Rt stands right of the lower strip, clear of its rails and well. Its upper right end takes
+# tn, which the timer's nodes keep short, and its lower left end t_top.
+set timer_y [expr {[dict get $lower rail_p] + 0.3}]
+box [on_grid $timer_x]um [on_grid $timer_y]um [on_grid $timer_x]um [on_grid $timer_y]um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rt l $timer_fold_length nx $timer_folds snake 1 guard 0
+set timer_width [expr {0.83 * ($timer_folds - 1) + 0.35}]
+set ends [list t_top [expr {$timer_x + 0.175}] [expr {$timer_y + 1.1}] \
+    tn [expr {$timer_x + $timer_width - 0.175}] [expr {$timer_y + $timer_fold_length - 0.43}]]
+foreach {net x y} $ends {
+    stack $x $y
+    lappend points($net) [list $x $y]
+}
 
-# COLLECTION
-foreach net $tracks {
-    set y [dict get $track_y $net]
-    set feed [dict get $feed_x $net]
-    vwire metal2 $out_x($net) $y $head_base 0.14
-    via2 $out_x($net) $y
-    hwire metal3 $out_x($net) $feed $y 0.3
-    via2 $feed $y
-    via1 $feed $y
-    vwire metal1 $feed [dict get $trunk_y $net] $y 0.14
-    via1 $feed [dict get $trunk_y $net]
+# FEEDS AND LINKS
+# Every feed leaves the channel in the centre gap and drops to its trunk on metal1 across the
+# others. car_buf lands on the centre unit's own tap, so both halves of its trunk are equal.
+set feed_x [dict create code3_buf 25.08 car_buf 25.58 code2_buf 26.08 code1_buf 26.58 code0_buf 27.08]
+dict for {net x} $feed_x {
+    set trunk [expr {$net eq "car_buf" ? "car_buf" : [string range $net 0 4]}]
+    lappend points($net) [list $x $drop_y]
+    via1 $x $drop_y
+    vwire metal1 $x $drop_y [dict get $trunk_y $trunk] 0.14
+    via1 $x [dict get $trunk_y $trunk]
+    lappend tap_x($trunk) $x
+}
+foreach {net x} {clk_m 23.9 en_b 24.3 clk_s 24.7} {
+    lappend points($net) [list $x [track_y ${net}_upper]]
+    lappend points(${net}_upper) [list $x [track_y ${net}_upper]]
+}
+
+# RISERS AND TRACKS
+foreach net [array names points] {
+    if {![info exists track($net)]} {
+        error "net $net has no track"
+    }
+    set y [track_y $net]
+    set xs {}
+    set last -1e9
+    foreach point [lsort -real -index 0 $points($net)] {
+        lassign $point x from
+        vwire metal2 $x $from $y 0.14
+        if {$x - $last < 0.01} {
+            continue
+        } elseif {$x - $last < 0.6} {
+            # too close for a second via2: bridge on metal2 to the last riser
+            rect metal2 [expr {$last - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
+        } else {
+            via2 $x $y
+            lappend xs $x
+        }
+        set last $x
+    }
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.6)}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
+    hwire metal3 $x1 $x2 $y 0.36
+    set span($net) [list $x1 $x2]
+    foreach other [array names span] {
+        if {$other ne $net && $track($other) == $track($net)} {
+            lassign $span($other) o1 o2
+            if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} {
+                error "$net and $other overlap on track $track($net)"
+            }
+        }
+    }
+}
+
+# TRUNKS
+dict for {net y} $trunk_y {
+    hwire metal2 [tcl::mathfunc::min {*}$tap_x($net)] [tcl::mathfunc::max {*}$tap_x($net)] $y $trunk_width
 }
 
 # SUPPLY STRAPS
-# metal4 from the head's rails down to the row's, beside the head, at x where no metal2 of
-# the units crosses the row's rails
-foreach position {3 11} {
-    set x0 [expr {($position + 1) * $pitch}]
-    set x_vdd [expr {$x0 + 2.8}]
-    set x_vss [expr {$x0 + 3.6}]
-    vwire metal4 $x_vdd [dict get $unit_plan rail_vdd] [dict get $head_plan rail_vdd] 0.4
-    supply_stack $x_vdd [dict get $unit_plan rail_vdd]
-    supply_stack $x_vdd [dict get $head_plan rail_vdd]
-    vwire metal4 $x_vss [dict get $unit_plan rail_vss] [dict get $head_plan rail_vss] 0.4
-    foreach key {rail_bottom rail_vss} {
-        supply_stack $x_vss [dict get $head_plan $key]
+# metal4 left of the row joins every rail of its kind
+set vss_rails [list [dict get $row rail_bottom] [dict get $row rail_vss] [dict get $lower rail_n] [dict get $upper rail_n]]
+set vdd_rails [list [dict get $row rail_vdd] [dict get $lower rail_p] [dict get $upper rail_p]]
+foreach {x rails} [list $vss_strap $vss_rails $vdd_strap $vdd_rails] {
+    vwire metal4 $x [tcl::mathfunc::min {*}$rails] [tcl::mathfunc::max {*}$rails] 0.4
+    foreach y $rails {
+        supply_stack $x $y
     }
-    supply_stack $x_vss [dict get $unit_plan rail_vss]
 }
 
 # PORTS
 set index 1
 foreach {net key} {vdd rail_vdd vss rail_bottom} {
-    set y [dict get $unit_plan $key]
-    label_port $net metal1 0.5 [expr {$y - 0.2}] 1.5 [expr {$y + 0.2}] $index
+    set y [dict get $row $key]
+    label_port $net metal1 0.2 [expr {$y - 0.2}] 1.2 [expr {$y + 0.2}] $index
     incr index
 }
-foreach net {car code0 code1 code2 code3 en en_b} {
-    label_port $net metal2 [expr {$pin_x($net) - 0.1}] [expr {$head_top - 0.25}] \
-        [expr {$pin_x($net) + 0.1}] [expr {$head_top - 0.05}] $index
+foreach net {car code0 code1 code2 code3 en damp} {
+    lassign [lindex $points($net) 0] x
+    set y [track_y $net]
+    label_port $net metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $index
     incr index
 }
-foreach net {g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7} {
-    label_port $net metal2 [expr {$gate_x($net) - 0.07}] 0 [expr {$gate_x($net) + 0.07}] 0.14 $index
+foreach gate [lsort $order] {
+    set x $gate_x($gate)
+    label_port $gate metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.14 $index
     incr index
 }
 

@@ -1,7 +1,7 @@
 # SLICES
 # Slice p spans x = p * pitch to (p + 1) * pitch with its gate pin at the centre of the top
 # edge, under predriver unit p. The dummies take the slices at -1 and 15.
-set pitch 4.6                    ;# slice pitch, the same in the predriver row
+set pitch 3.0                    ;# slice pitch, the same in the predriver row
 set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3 g3_7}
 set ports {drain vss g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7}
 

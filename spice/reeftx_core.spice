@@ -11,14 +11,14 @@ Xsel vdd vss ref data clo chi ref_clk car_sel tone_select
 
 * PREDRIVER
 * one gate net per switch unit, named by code bit
-Xdrv vdd vss car_sel code0 code1 code2 code3 en en_b
+Xdrv vdd vss car_sel code0 code1 code2 code3 en damp
 + g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 predriver
 
 * OUTPUT STAGE
 Xsw drain vss
 + g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 switch_array
 * the soft cap's damping switch is on while en is low
-Xcap drain vss en_b soft_cap
+Xcap drain vss damp soft_cap
 
 * SUPPLY DECOUPLING
 Xdecap vdd vss decap

@@ -20,15 +20,9 @@ T {vss} 5 60 0 0 0.15 0.15 {}
 B 5 -72.5 -42.5 -67.5 -37.5 {name=car dir=in}
 L 4 -70 -40 -50 -40 {}
 T {car} -45 -45 0 0 0.15 0.15 {}
-B 5 -72.5 -2.5 -67.5 2.5 {name=clk_b dir=in}
-L 4 -70 0 -50 0 {}
-T {clk_b} -45 -5 0 0 0.15 0.15 {}
 B 5 -72.5 37.5 -67.5 42.5 {name=code dir=in}
 L 4 -70 40 -50 40 {}
 T {code} -45 35 0 0 0.15 0.15 {}
-B 5 -72.5 57.5 -67.5 62.5 {name=clear dir=in}
-L 4 -70 60 -50 60 {}
-T {clear} -45 55 0 0 0.15 0.15 {}
 B 5 67.5 -2.5 72.5 2.5 {name=gate dir=out}
 L 4 50 0 70 0 {}
 T {gate} 45 -5 0 1 0.15 0.15 {}
