@@ -11,9 +11,9 @@ set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3
 array set unit_size {Mpa 0.64 Mpb 0.42 Mna 1.26 Mnb 0.64 Mop 0.84 Mon 0.64}
 array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn
 
-# Rt is folded seven times. Magic extracts each bend about 0.48 um short.
-set timer_folds 7
-set timer_fold_length 15.835
+# Rt is folded eleven times. Magic extracts it about 2 um short of the folds added up.
+set timer_folds 11
+set timer_fold_length 10.0
 
 # HELPERS
 
@@ -290,9 +290,10 @@ foreach gate $order {
 # Two strips of columns face a channel of metal3 tracks between them. The lower strip is
 # mirrored (vdd rail at its foot, p row, n row, vss rail) so that both strips' n rows face the
 # channel. A p terminal reaches the channel past its own column's n device, so that side of the
-# n device must be vss or the same net.
-set lower [dict create dir 1 rail_p [expr {$drop_y + 0.54}] wn 3.0 wp 8.4]
-set upper [dict create dir -1 wn 0.84 wp 1.26]
+# n device must be vss or the same net. The lower strip holds everything that switches each
+# carrier cycle, close to the trunk, and bit 3; the upper strip holds bits 2, 1 and 0.
+set lower [dict create dir 1 rail_p [expr {$drop_y + 0.54}] wn 1.5 wp 3.0]
+set upper [dict create dir -1 wn 1.26 wp 1.26]
 proc strip_plan {plan base} {
     set dir [dict get $plan dir]
     if {$dir > 0} {
@@ -316,49 +317,13 @@ proc strip_plan {plan base} {
 }
 set lower [strip_plan $lower 0]
 set channel_y [expr {[dict get $lower rail_n] + 0.5}]
-
-# TRACKS
-# One metal3 track a net. Nets that never overlap along x share a track. The clocks lie at the
-# channel's edges, close to both strips, and links in the head's centre join the lower strip's
-# clock and clear tracks to the upper strip's, so that no riser crosses the whole channel. An
-# empty track lies between clk_m and clk_s, which switch in opposite directions, and the clear
-# keeps away from both.
-array set track {
-    clk_s 0 clk_m 2
-    car_buf 3 code3 3
-    car_b 4 code3_b 4
-    tn 5 master3_write 5 n1 5
-    t_top 6 master3 6 p2 6
-    bound_b 7 master3_b 7 cbn 7
-    fired 8 slave3_write 8 nd 8
-    en 9 slave3 9 car 9
-    damp 10 slave3_b 10 ps 10 pm 10
-    code3_buf 11 en_b 12
-    code2_buf 13 code1_buf 14 code0_buf 15 en_b_upper 16
-    clk_m_upper 25 clk_s_upper 27
-}
-foreach bit {0 1 2} {
-    foreach {role index} {code 17 _b 18 _write 19 master 20 master_b 21 slave_write 22 slave 23 slave_b 24} {
-        switch -glob $role {
-            code    {set net code$bit}
-            _b      {set net code${bit}_b}
-            _write  {set net master${bit}_write}
-            master* {set net [string map [list master master$bit] $role]}
-            slave*  {set net [string map [list slave slave$bit] $role]}
-        }
-        set track($net) $index
-    }
-}
-set tracks 28
-proc track_y {net} {
-    global track channel_y track_pitch
-    return [expr {$channel_y + $track($net) * $track_pitch}]
-}
+set tracks 26
 set upper [strip_plan $upper [expr {$channel_y + ($tracks - 1) * $track_pitch + 0.5}]]
 
 # COLUMNS
 # A column is {gate n p}, each device {name W left right ?L?}. A gate leaves by a li1 branch
-# to the column's left edge and a metal2 riser there. Risers are collected by net in points.
+# to the column's left edge and a metal2 riser there. Risers are collected by net in points,
+# and a net reached from both strips takes the name NET_upper in the upper one.
 proc column {plan x half spec} {
     global points
     dict for {key value} $plan {
@@ -392,7 +357,7 @@ proc column {plan x half spec} {
             }
             set mid [set ${kind}_mid]
             stack $tx $mid
-            lappend points($net) [list $tx $mid]
+            lappend points([strip_net $net $dir]) [list $tx $mid]
             if {$kind eq "p"} {
                 set below [lindex $n [expr {$terminal eq "left" ? 2 : 3}]]
                 if {$n ne "" && $below ne "vss" && $below ne $net} {
@@ -405,7 +370,14 @@ proc column {plan x half spec} {
     set gx [expr {$x - $half}]
     branch $x $gx $y
     stack $gx $y square
-    lappend points($gate) [list $gx $y]
+    lappend points([strip_net $gate $dir]) [list $gx $y]
+}
+
+# nets reached from both strips, joined by a link riser in the centre gap
+set linked {clk_s en_b same change3 master0_write master1_write master2_write}
+proc strip_net {net dir} {
+    global linked
+    return [expr {$dir < 0 && $net in $linked ? "${net}_upper" : $net}]
 }
 
 # Columns left to right from x0. Returns the x after the last.
@@ -421,77 +393,84 @@ proc place {plan x0 columns} {
     return $x
 }
 
-# A bit's two clocked nfets go at the end nearer the head's centre (clock_side left or right),
-# which keeps the clock tracks short.
-proc bit_columns {bit clock_side} {
+# A bit's latches. The master's clocked nfet stands by the trunk driver, so only its write
+# node reaches here. change is code XOR slave, a transmission-gate pair.
+proc bit_columns {bit} {
     global buffer_size
     lassign $buffer_size($bit) wp wn
+    set c code$bit
     set m master$bit
     set s slave$bit
-    set clocked [list \
-        [list clk_m [list Mclk$bit 0.84 ${m}_write vss] {}] \
-        [list clk_s [list Msclk$bit 0.84 ${s}_write vss] {}]]
-    set rest [list \
-        [list code$bit [list Min$bit 0.42 vss code${bit}_b] [list Mip$bit 0.42 vdd code${bit}_b]] \
-        [list code$bit [list Mset$bit 0.84 ${m}_b ${m}_write] {}] \
-        [list code${bit}_b [list Mreset$bit 0.84 ${m}_write $m] {}] \
+    return [list \
+        [list $c [list Min$bit 0.42 vss ${c}_b] [list Mip$bit 0.42 vdd ${c}_b]] \
+        [list $c [list Mset$bit 0.84 ${m}_b ${m}_write] {}] \
+        [list ${c}_b [list Mreset$bit 0.84 ${m}_write $m] {}] \
         [list en_b [list Mclr$bit 0.42 vss $m] {}] \
         [list $m [list Mkn$bit 0.42 vss ${m}_b] [list Mkp$bit 0.42 vdd ${m}_b]] \
         [list ${m}_b [list Mfn$bit 0.42 vss $m] [list Mfp$bit 0.42 vdd $m]] \
-        [list $m [list Msset$bit 0.84 ${s}_b ${s}_write] {}] \
-        [list ${m}_b [list Msreset$bit 0.84 ${s}_write $s] {}] \
-        [list en_b [list Msclr$bit 0.42 vss $s] {}] \
-        [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.42 vdd ${s}_b]] \
-        [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.42 vdd $s]] \
-        [list ${s}_b [list Mbn$bit $wn vss code${bit}_buf] [list Mbp$bit $wp vdd code${bit}_buf]]]
-    return [expr {$clock_side eq "left" ? [concat [lreverse $clocked] $rest] : [concat $rest $clocked]}]
+        [list $m [list Msset$bit 1.26 ${s}_b ${s}_write] {}] \
+        [list ${m}_b [list Msreset$bit 1.26 ${s}_write $s] {}] \
+        [list clk_s [list Msclk$bit 1.26 ${s}_write vss] {}] \
+        [list en_b [list Msclr$bit 0.84 vss $s] {}] \
+        [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.84 vdd ${s}_b]] \
+        [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.84 vdd $s]] \
+        [list ${s}_b [list Mbn$bit $wn vss ${c}_buf] [list Mbp$bit $wp vdd ${c}_buf]] \
+        [list ${s}_b [list Mtn$bit 0.42 $c change$bit] {}] \
+        [list $s {} [list Mtp$bit 0.42 $c change$bit]] \
+        [list $s [list Mtnb$bit 0.42 ${c}_b change$bit] {}] \
+        [list ${s}_b {} [list Mtpb$bit 0.42 ${c}_b change$bit]]]
 }
 
 # HEAD
-# Lower strip: bit 3 and the carrier gates left of the centre gap, the clock, damp and en
-# gates right of it, then the timer next to Rt. Upper strip: bits 2, 1 and 0.
-set gap_x0 23.4
-set gap_x1 27.6
-set head_left [expr {$gap_x0 - 18 * $column_pitch}]
-set left_columns [concat [bit_columns 3 right] {
-    {car {Mn1 1.26 car_b n1} {Mp1 1.26 car_b vdd}}
-    {en {Mn1e 1.26 n1 vss} {Mp1e 0.42 vdd car_b}}
-    {fired {Mn2d 1.0 car_buf vss} {Mp2d 8.4 vdd p2}}
-    {car_b {Mn2 3.0 vss car_buf} {Mp2 8.4 p2 car_buf}}
-}]
+# Lower strip: bit 3 left of the centre gap; right of it the trunk driver, the masters'
+# clocked nfets and the slave clock, then car_b's NAND3, the timer's NAND, the clear, damp
+# and the timer next to Rt. Upper strip: bit 2 left of the gap, the change NOR and bits 1
+# and 0 right of it.
+set gap_x0 22.9
+set gap_x1 29.1
+set left_columns [bit_columns 3]
+set head_left [expr {$gap_x0 - [llength $left_columns] * $column_pitch}]
 set right_columns {
-    {car_buf {Mncb 0.84 vss cbn} {Mpcb 1.68 vdd cbn}}
-    {clk_s {Mnm2 0.42 clk_m vss} {Mpm1 2.52 vdd pm}}
-    {cbn {Mnm1 1.26 vss clk_m} {Mpm2 2.52 pm clk_m}}
-    {clk_m {Mns2 0.42 clk_s vss} {Mps1 2.52 vdd ps}}
-    {car_buf {Mns1 1.26 vss clk_s} {Mps2 2.52 ps clk_s}}
-    {bound_b {Mnfi 0.64 vss fired} {Mpfi 1.26 vdd fired}}
+    {car_b {Mn2a 1.5 vss car_buf} {Mp2a 2.1 vdd car_buf}}
+    {car_b {Mn2b 1.5 vss car_buf} {Mp2b 2.1 vdd car_buf}}
+    {car_buf {Mclk3 0.84 master3_write vss} {}}
+    {car_buf {Mclk2 0.84 master2_write vss} {}}
+    {car_buf {Mclk1 0.84 master1_write vss} {}}
+    {car_buf {Mclk0 0.84 master0_write vss} {}}
+    {car_buf {Mns1 0.84 vss clk_s} {Mps2 2.52 ps clk_s}}
+    {same {Mns2 0.84 clk_s vss} {Mps1 2.52 vdd ps}}
+    {car {Mn1 1.26 n1 car_b} {Mp1 0.84 vdd car_b}}
+    {bound_b {} {Mp1b 0.84 vdd car_b}}
+    {bound_b {Mn1b 1.26 n2 n1} {}}
+    {en {Mn1e 1.26 n2 vss} {Mp1e 0.42 vdd car_b}}
+    {car {Mnc1 0.64 n3 timer_b} {Mpc1 0.42 vdd timer_b}}
+    {en {Mnc2 0.64 n3 vss} {Mpc2 0.42 vdd timer_b}}
+    {en {Mnen 0.64 vss en_b} {Mpen 1.26 vdd en_b}}
     {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
     {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
-    {en {Mnen 0.42 vss en_b} {Mpen 0.42 vdd en_b}}
-    {car_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
+    {timer_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
     {tn {} {Ct 3 vdd vdd 1.0}}
     {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
 }
 place $lower $head_left $left_columns
 set lower_right [place $lower $gap_x1 $right_columns]
-foreach net {en_b clk_m clk_s} {
-    set lower_count($net) [llength $points($net)]
+
+set nor_columns {
+    {change3 {Mnsame3 0.42 same vss} {Mpsame0 0.84 vdd same_p3}}
+    {change2 {} {Mpsame1 0.84 same_p3 same_p2}}
+    {change2 {Mnsame2 0.42 same vss} {}}
+    {change1 {} {Mpsame2 0.84 same_p2 same_p1}}
+    {change1 {Mnsame1 0.42 same vss} {}}
+    {change0 {Mnsame0 0.42 same vss} {Mpsame3 0.84 same same_p1}}
 }
-set upper_columns [concat [bit_columns 2 right] [bit_columns 1 left] [bit_columns 0 left]]
-set link_x0 23.5
-set link_x1 25.1
-set upper_left [expr {$link_x0 - 20 * $column_pitch}]
-place $upper $upper_left [lrange $upper_columns 0 19]
-set upper_right [place $upper $link_x1 [lrange $upper_columns 20 end]]
-foreach net {en_b clk_m clk_s} {
-    set points(${net}_upper) [lrange $points($net) $lower_count($net) end]
-    set points($net) [lrange $points($net) 0 [expr {$lower_count($net) - 1}]]
-}
+set upper_left_columns [bit_columns 2]
+set upper_left [expr {$gap_x0 - [llength $upper_left_columns] * $column_pitch}]
+place $upper $upper_left $upper_left_columns
+set upper_right [place $upper $gap_x1 [concat $nor_columns [bit_columns 1] [bit_columns 0]]]
 
 # STRIP RAILS AND WELLS
 set timer_x [expr {$lower_right + 1.0}]
-foreach {plan x1} [list $lower [expr {$lower_right}] $upper [expr {max($upper_right, $row_width)}]] {
+foreach {plan x1} [list $lower $lower_right $upper [expr {max($upper_right, $row_width)}]] {
     rail p [dict get $plan rail_n] $supply_x1 $x1
     rail n [dict get $plan rail_p] $supply_x1 $x1
     set y1 [expr {[dict get $plan rail_p] - 0.6 * [dict get $plan dir]}]
@@ -500,8 +479,9 @@ foreach {plan x1} [list $lower [expr {$lower_right}] $upper [expr {max($upper_ri
 }
 
 # TIMER RESISTOR
-# Rt stands right of the lower strip, clear of its rails and well. Its upper right end takes
-# tn, which the timer's nodes keep short, and its lower left end t_top.
+# Rt stands right of the lower strip, clear of its rails and well, and reaches into the
+# channel below the upper strip's tracks. Its upper right end takes tn, which the timer's
+# nodes keep short, and its lower left end t_top.
 set timer_y [expr {[dict get $lower rail_p] + 0.3}]
 box [on_grid $timer_x]um [on_grid $timer_y]um [on_grid $timer_x]um [on_grid $timer_y]um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rt l $timer_fold_length nx $timer_folds snake 1 guard 0
@@ -525,21 +505,88 @@ dict for {net x} $feed_x {
     via1 $x [dict get $trunk_y $trunk]
     lappend tap_x($trunk) $x
 }
-foreach {net x} {clk_m 23.9 en_b 24.3 clk_s 24.7} {
-    lappend points($net) [list $x [track_y ${net}_upper]]
-    lappend points(${net}_upper) [list $x [track_y ${net}_upper]]
+foreach net $linked x {23.3 23.75 24.2 24.65 27.55 28.0 28.45} {
+    lappend points($net) [list $x link]
+    lappend points(${net}_upper) [list $x link]
+}
+
+# TRACKS
+# One metal3 track a net, packed from the lower strip upwards: first the nets that only the
+# lower strip reaches, the carrier's nets nearest to it, then the feeds that the upper strip
+# drives, then the upper strip's own nets. Nets whose spans keep 0.7 um apart share a track,
+# and no riser then crosses another's.
+proc span_of {net} {
+    global points
+    set xs {}
+    foreach point $points($net) {
+        lappend xs [lindex $point 0]
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    return [list [expr {min($x1, $x2 - 0.6)}] [expr {max($x2, $x1 + 0.6)}]]
+}
+set carrier_nets {car car_b car_buf timer_b n1 n2 n3 ps t_top tn bound_b}
+set feeds {code3_buf code2_buf code1_buf code0_buf}
+set groups [list $carrier_nets {} $feeds {}]
+foreach net [lsort [array names points]] {
+    if {$net in $carrier_nets || $net in $feeds} {
+        continue
+    }
+    set from_upper 0
+    foreach point $points($net) {
+        if {[lindex $point 1] ne "link" && [lindex $point 1] > $channel_y} {
+            set from_upper 1
+        }
+    }
+    lset groups [expr {$from_upper ? 3 : 1}] [concat [lindex $groups [expr {$from_upper ? 3 : 1}]] $net]
+}
+set next 0
+foreach group $groups {
+    set first $next
+    foreach net $group {
+        set span($net) [span_of $net]
+        lassign $span($net) x1 x2
+        set index $first
+        while 1 {
+            set free 1
+            foreach other [array names track] {
+                if {$track($other) != $index} {
+                    continue
+                }
+                lassign $span($other) o1 o2
+                if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr index
+        }
+        set track($net) $index
+        set next [expr {max($next, $index + 1)}]
+    }
+}
+if {$next > $tracks} {
+    error "the channel needs $next tracks, not $tracks"
+}
+proc track_y {net} {
+    global track channel_y track_pitch
+    return [expr {$channel_y + $track($net) * $track_pitch}]
 }
 
 # RISERS AND TRACKS
 foreach net [array names points] {
-    if {![info exists track($net)]} {
-        error "net $net has no track"
-    }
     set y [track_y $net]
     set xs {}
     set last -1e9
     foreach point [lsort -real -index 0 $points($net)] {
         lassign $point x from
+        if {$from eq "link"} {
+            set other [expr {[string match *_upper $net] ? [string range $net 0 end-6] : "${net}_upper"}]
+            set from [track_y $other]
+        }
         vwire metal2 $x $from $y 0.14
         if {$x - $last < 0.01} {
             continue
@@ -552,18 +599,8 @@ foreach net [array names points] {
         }
         set last $x
     }
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.6)}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
+    lassign $span($net) x1 x2
     hwire metal3 $x1 $x2 $y 0.36
-    set span($net) [list $x1 $x2]
-    foreach other [array names span] {
-        if {$other ne $net && $track($other) == $track($net)} {
-            lassign $span($other) o1 o2
-            if {$x1 < $o2 + 0.7 && $o1 < $x2 + 0.7} {
-                error "$net and $other overlap on track $track($net)"
-            }
-        }
-    }
 }
 
 # TRUNKS
