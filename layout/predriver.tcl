@@ -317,7 +317,7 @@ proc strip_plan {plan base} {
 }
 set lower [strip_plan $lower 0]
 set channel_y [expr {[dict get $lower rail_n] + 0.5}]
-set tracks 26
+set tracks 27
 set upper [strip_plan $upper [expr {$channel_y + ($tracks - 1) * $track_pitch + 0.5}]]
 
 # COLUMNS
@@ -374,7 +374,7 @@ proc column {plan x half spec} {
 }
 
 # nets reached from both strips, joined by a link riser in the centre gap
-set linked {clk_s en_b same change3 master0_write master1_write master2_write}
+set linked {clk_s en_b same change3 master0_write master1_write master2_write en}
 proc strip_net {net dir} {
     global linked
     return [expr {$dir < 0 && $net in $linked ? "${net}_upper" : $net}]
@@ -394,7 +394,7 @@ proc place {plan x0 columns} {
 }
 
 # A bit's latches. The master's clocked nfet stands by the trunk driver, so only its write
-# node reaches here. change is code XOR slave, a transmission-gate pair.
+# node reaches here. change is code XOR slave, an AOI22.
 proc bit_columns {bit} {
     global buffer_size
     lassign $buffer_size($bit) wp wn
@@ -402,12 +402,12 @@ proc bit_columns {bit} {
     set m master$bit
     set s slave$bit
     return [list \
-        [list $c [list Min$bit 0.42 vss ${c}_b] [list Mip$bit 0.42 vdd ${c}_b]] \
-        [list $c [list Mset$bit 0.84 ${m}_b ${m}_write] {}] \
-        [list ${c}_b [list Mreset$bit 0.84 ${m}_write $m] {}] \
-        [list en_b [list Mclr$bit 0.42 vss $m] {}] \
-        [list $m [list Mkn$bit 0.42 vss ${m}_b] [list Mkp$bit 0.42 vdd ${m}_b]] \
-        [list ${m}_b [list Mfn$bit 0.42 vss $m] [list Mfp$bit 0.42 vdd $m]] \
+        [list $c [list Min$bit 0.64 vss ${c}_b] [list Mip$bit 0.84 vdd ${c}_b]] \
+        [list $c [list Mset$bit 1.26 ${m}_b ${m}_write] {}] \
+        [list ${c}_b [list Mreset$bit 1.26 ${m}_write $m] {}] \
+        [list en_b [list Mclr$bit 0.84 vss $m] {}] \
+        [list $m [list Mkn$bit 0.42 vss ${m}_b] [list Mkp$bit 0.84 vdd ${m}_b]] \
+        [list ${m}_b [list Mfn$bit 0.42 vss $m] [list Mfp$bit 0.84 vdd $m]] \
         [list $m [list Msset$bit 1.26 ${s}_b ${s}_write] {}] \
         [list ${m}_b [list Msreset$bit 1.26 ${s}_write $s] {}] \
         [list clk_s [list Msclk$bit 1.26 ${s}_write vss] {}] \
@@ -415,10 +415,13 @@ proc bit_columns {bit} {
         [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.84 vdd ${s}_b]] \
         [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.84 vdd $s]] \
         [list ${s}_b [list Mbn$bit $wn vss ${c}_buf] [list Mbp$bit $wp vdd ${c}_buf]] \
-        [list ${s}_b [list Mtn$bit 0.42 $c change$bit] {}] \
-        [list $s {} [list Mtp$bit 0.42 $c change$bit]] \
-        [list $s [list Mtnb$bit 0.42 ${c}_b change$bit] {}] \
-        [list ${s}_b {} [list Mtpb$bit 0.42 ${c}_b change$bit]]]
+        [list $s [list Mxn2_$bit 0.42 change${bit}_set vss] [list Mxp2_$bit 0.84 vdd change${bit}_p]] \
+        [list $c [list Mxn1_$bit 0.42 change$bit change${bit}_set] {}] \
+        [list $c {} [list Mxp1_$bit 0.84 vdd change${bit}_p]] \
+        [list ${c}_b [list Mxn3_$bit 0.42 change$bit change${bit}_reset] {}] \
+        [list ${c}_b {} [list Mxp3_$bit 0.84 change${bit}_p change$bit]] \
+        [list ${s}_b [list Mxn4_$bit 0.42 change${bit}_reset vss] {}] \
+        [list ${s}_b {} [list Mxp4_$bit 0.84 change${bit}_p change$bit]]]
 }
 
 # HEAD
@@ -426,19 +429,17 @@ proc bit_columns {bit} {
 # clocked nfets and the slave clock, then car_b's NAND3, the timer's NAND, the clear, damp
 # and the timer next to Rt. Upper strip: bit 2 left of the gap, the change NOR and bits 1
 # and 0 right of it.
-set gap_x0 22.9
-set gap_x1 29.1
+set gap_x0 24.4
+set gap_x1 31.3
 set left_columns [bit_columns 3]
 set head_left [expr {$gap_x0 - [llength $left_columns] * $column_pitch}]
 set right_columns {
     {car_b {Mn2a 1.5 vss car_buf} {Mp2a 2.1 vdd car_buf}}
     {car_b {Mn2b 1.5 vss car_buf} {Mp2b 2.1 vdd car_buf}}
-    {car_buf {Mclk3 0.84 master3_write vss} {}}
-    {car_buf {Mclk2 0.84 master2_write vss} {}}
-    {car_buf {Mclk1 0.84 master1_write vss} {}}
-    {car_buf {Mclk0 0.84 master0_write vss} {}}
-    {car_buf {Mns1 0.84 vss clk_s} {Mps2 2.52 ps clk_s}}
-    {same {Mns2 0.84 clk_s vss} {Mps1 2.52 vdd ps}}
+    {car_buf {Mclk3 1.26 master3_write vss} {}}
+    {car_buf {Mclk2 1.26 master2_write vss} {}}
+    {car_buf {Mclk1 1.26 master1_write vss} {}}
+    {car_buf {Mclk0 1.26 master0_write vss} {}}
     {car {Mn1 1.26 n1 car_b} {Mp1 0.84 vdd car_b}}
     {bound_b {} {Mp1b 0.84 vdd car_b}}
     {bound_b {Mn1b 1.26 n2 n1} {}}
@@ -451,17 +452,31 @@ set right_columns {
     {timer_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
     {tn {} {Ct 3 vdd vdd 1.0}}
     {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
+    {same {Mnany 0.42 vss change_any} {Mpany 0.42 vdd change_any}}
+    {change_any {Mstep_set 0.64 step_b step_set} {}}
+    {car {Mstep_set_car 0.64 step_set vss} {}}
+    {car {Mstep_reset_car 0.64 vss step_reset} {}}
+    {same {Mstep_reset 0.64 step_reset step} {}}
+    {step {Mstep_kn 0.42 vss step_b} {Mstep_kp 0.42 vdd step_b}}
+    {step_b {Mstep_fn 0.42 vss step} {Mstep_fp 0.42 vdd step}}
+    {step_b {Mns2 0.42 clk_s_early vss} {Mps1 0.84 vdd ps}}
+    {car {Mns1 0.42 vss clk_s_early} {Mps2 0.84 ps clk_s_early}}
+    {clk_s_early {Mnck1 0.42 vss clk_s_b} {Mpck1 0.84 vdd clk_s_b}}
+    {clk_s_b {Mnck2 1.26 vss clk_s} {Mpck2 2.52 vdd clk_s}}
 }
 place $lower $head_left $left_columns
 set lower_right [place $lower $gap_x1 $right_columns]
 
 set nor_columns {
-    {change3 {Mnsame3 0.42 same vss} {Mpsame0 0.84 vdd same_p3}}
+    {en {Mnsame_en 0.84 same_n vss} {Mpsame_en 0.42 vdd same}}
+    {change3 {Mnsame3 0.42 same_n same} {}}
+    {change3 {} {Mpsame0 0.84 vdd same_p3}}
     {change2 {} {Mpsame1 0.84 same_p3 same_p2}}
-    {change2 {Mnsame2 0.42 same vss} {}}
+    {change2 {Mnsame2 0.42 same same_n} {}}
     {change1 {} {Mpsame2 0.84 same_p2 same_p1}}
-    {change1 {Mnsame1 0.42 same vss} {}}
-    {change0 {Mnsame0 0.42 same vss} {Mpsame3 0.84 same same_p1}}
+    {change1 {Mnsame1 0.42 same_n same} {}}
+    {change0 {Mnsame0 0.42 same same_n} {}}
+    {change0 {} {Mpsame3 0.84 same same_p1}}
 }
 set upper_left_columns [bit_columns 2]
 set upper_left [expr {$gap_x0 - [llength $upper_left_columns] * $column_pitch}]
@@ -505,7 +520,7 @@ dict for {net x} $feed_x {
     via1 $x [dict get $trunk_y $trunk]
     lappend tap_x($trunk) $x
 }
-foreach net $linked x {23.3 23.75 24.2 24.65 27.55 28.0 28.45} {
+foreach net $linked x {27.55 28.0 28.45 28.9 29.35 29.8 30.25 30.7} {
     lappend points($net) [list $x link]
     lappend points(${net}_upper) [list $x link]
 }
@@ -525,7 +540,7 @@ proc span_of {net} {
     set x2 [tcl::mathfunc::max {*}$xs]
     return [list [expr {min($x1, $x2 - 0.6)}] [expr {max($x2, $x1 + 0.6)}]]
 }
-set carrier_nets {car car_b car_buf timer_b n1 n2 n3 ps t_top tn bound_b}
+set carrier_nets {car car_b car_buf timer_b n1 n2 n3 t_top tn bound_b}
 set feeds {code3_buf code2_buf code1_buf code0_buf}
 set groups [list $carrier_nets {} $feeds {}]
 foreach net [lsort [array names points]] {
