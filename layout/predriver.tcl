@@ -425,10 +425,11 @@ proc bit_columns {bit} {
 }
 
 # HEAD
-# Lower strip: bit 3 left of the centre gap; right of it the trunk driver, the masters'
-# clocked nfets and the slave clock, then car_b's NAND3, the timer's NAND, the clear, damp
-# and the timer next to Rt. Upper strip: bit 2 left of the gap, the change NOR and bits 1
-# and 0 right of it.
+# Lower strip: bit 3 left of the centre gap. Right of it, everything that switches each
+# carrier cycle comes first, so that its wires stay short: the trunk driver, the masters'
+# clocked nfets, car_b's NAND3, the carrier inputs of the slave clock and the step latch, and
+# the timer. The slave clock, the step latch, the clear and damp follow, and Rt ends the
+# strip. Upper strip: bit 2 left of the gap, the change NOR and bits 1 and 0 right of it.
 set gap_x0 24.4
 set gap_x1 31.3
 set left_columns [bit_columns 3]
@@ -444,25 +445,25 @@ set right_columns {
     {bound_b {} {Mp1b 0.84 vdd car_b}}
     {bound_b {Mn1b 1.26 n2 n1} {}}
     {en {Mn1e 1.26 n2 vss} {Mp1e 0.42 vdd car_b}}
+    {car {Mns1 0.42 vss clk_s_early} {Mps2 0.84 ps clk_s_early}}
+    {car {Mstep_set_car 0.64 step_set vss} {}}
+    {car {Mstep_reset_car 0.64 vss step_reset} {}}
     {car {Mnc1 0.64 n3 timer_b} {Mpc1 0.42 vdd timer_b}}
     {en {Mnc2 0.64 n3 vss} {Mpc2 0.42 vdd timer_b}}
-    {en {Mnen 0.64 vss en_b} {Mpen 1.26 vdd en_b}}
-    {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
-    {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
     {timer_b {Mnt 0.42 vss tn} {Mpt 1.0 t_top vdd}}
     {tn {} {Ct 3 vdd vdd 1.0}}
     {tn {Mndet 0.84 vss bound_b} {Mpdet 0.42 vdd bound_b}}
-    {same {Mnany 0.42 vss change_any} {Mpany 0.42 vdd change_any}}
-    {change_any {Mstep_set 0.64 step_b step_set} {}}
-    {car {Mstep_set_car 0.64 step_set vss} {}}
-    {car {Mstep_reset_car 0.64 vss step_reset} {}}
-    {same {Mstep_reset 0.64 step_reset step} {}}
-    {step {Mstep_kn 0.42 vss step_b} {Mstep_kp 0.42 vdd step_b}}
-    {step_b {Mstep_fn 0.42 vss step} {Mstep_fp 0.42 vdd step}}
     {step_b {Mns2 0.42 clk_s_early vss} {Mps1 0.84 vdd ps}}
-    {car {Mns1 0.42 vss clk_s_early} {Mps2 0.84 ps clk_s_early}}
     {clk_s_early {Mnck1 0.42 vss clk_s_b} {Mpck1 0.84 vdd clk_s_b}}
     {clk_s_b {Mnck2 1.26 vss clk_s} {Mpck2 2.52 vdd clk_s}}
+    {step_b {Mstep_fn 0.42 vss step} {Mstep_fp 0.42 vdd step}}
+    {step {Mstep_kn 0.42 vss step_b} {Mstep_kp 0.42 vdd step_b}}
+    {same {Mstep_reset 0.64 step_reset step} {}}
+    {change_any {Mstep_set 0.64 step_b step_set} {}}
+    {same {Mnany 0.42 vss change_any} {Mpany 0.42 vdd change_any}}
+    {en {Mnen 0.64 vss en_b} {Mpen 1.26 vdd en_b}}
+    {en {Mndb 0.84 vss nd} {Mpda 0.84 damp vdd}}
+    {bound_b {Mnda 0.84 nd damp} {Mpdb 0.84 vdd damp}}
 }
 place $lower $head_left $left_columns
 set lower_right [place $lower $gap_x1 $right_columns]
@@ -470,13 +471,13 @@ set lower_right [place $lower $gap_x1 $right_columns]
 set nor_columns {
     {en {Mnsame_en 0.84 same_n vss} {Mpsame_en 0.42 vdd same}}
     {change3 {Mnsame3 0.42 same_n same} {}}
-    {change3 {} {Mpsame0 0.84 vdd same_p3}}
-    {change2 {} {Mpsame1 0.84 same_p3 same_p2}}
+    {change3 {} {Mpsame0 1.26 vdd same_p3}}
+    {change2 {} {Mpsame1 1.26 same_p3 same_p2}}
     {change2 {Mnsame2 0.42 same same_n} {}}
-    {change1 {} {Mpsame2 0.84 same_p2 same_p1}}
+    {change1 {} {Mpsame2 1.26 same_p2 same_p1}}
     {change1 {Mnsame1 0.42 same_n same} {}}
     {change0 {Mnsame0 0.42 same same_n} {}}
-    {change0 {} {Mpsame3 0.84 same same_p1}}
+    {change0 {} {Mpsame3 1.26 same same_p1}}
 }
 set upper_left_columns [bit_columns 2]
 set upper_left [expr {$gap_x0 - [llength $upper_left_columns] * $column_pitch}]
