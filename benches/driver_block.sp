@@ -20,7 +20,7 @@ Xcar_drive car_in 0 0 drive drive car sky130_fd_sc_hd__inv_2
 * CODE AND ENABLE
 * First run: en clears every latch at power-up, and the code is 15. en falls 0.3 ns after the
 * eighth carrier rise (cycle 7), in the middle of a gate pulse, and the code pins go to 1 while en
-* is low. en rises again in the high half of cycle 11, and code 1 runs from cycle 13.
+* is low. en rises again in the high half of cycle 11, and code 1 runs from cycle 13 at the latest.
 Vcode0 code0_source 0 {vdd}
 Vcode1 code1_source 0 pwl(0 {vdd} {start+8*period} {vdd} {start+8*period+0.3n} 0)
 Vcode2 code2_source 0 pwl(0 {vdd} {start+8*period} {vdd} {start+8*period+0.3n} 0)
@@ -56,7 +56,7 @@ Xload3_7 vpa g3_7 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W={wswitch} nf=1 ad={wswitc
 .control
 set num_threads=1
 save v(supply) v(car) v(en) v(damp) i(vsupply) v(g0_0) v(g1_0) v(g1_1) v(g2_0) v(g2_1) v(g2_2) v(g2_3) v(g3_0) v(g3_1) v(g3_2) v(g3_3) v(g3_4) v(g3_5) v(g3_6) v(g3_7)
-tran 10p 35.5n 0 10p
+tran 10p 40n 0 10p
 
 * Every measured value starts at a sentinel, because a failed meas keeps its old value.
 * Any sentinel left at the end stops the deck with a non-zero exit.
@@ -198,8 +198,9 @@ end
 let en_low_energy = -idle_charge * supply_v / 2
 
 * ENERGY AT CODE 1
-* Two whole cycles once code 1 has passed the head's latches after en rose.
-let one_start = 1e-9 + 13 * cycle + 0.2e-9
+* Two whole cycles from cycle 15, once code 1 has passed the head's latches after en rose and
+* the slave clock has stopped, so that the figure holds no part of the step itself.
+let one_start = 1e-9 + 15 * cycle + 0.2e-9
 let one_stop = one_start + 2 * cycle
 let one_charge = 1e30
 meas tran one_charge INTEG i(vsupply) FROM=$&one_start TO=$&one_stop

@@ -3,11 +3,12 @@ reeftx enable after power-up at code 0: masters come up set, carriers start late
 .include fixture.inc
 .param late=50n
 
-* The head's master and slave latches are never written while the carrier is absent, and silicon
-* resolves their power-up state by mismatch. Each is forced to 1, the worst state, for the
-* operating point.
+* The head's masters are never written while the carrier is absent, and silicon resolves their
+* power-up state by mismatch. Each is forced to 1, the worst state, for the operating point. The
+* slaves are left to the operating point, which clears them: forced to 1 against their clears,
+* all eight latches drop in the first time step, and the 1 nH ground bond wire lifts vss_core by
+* about 0.13 V at ff_cold, which the gates follow against the board ground.
 .ic v(xdut.xdrv.master0)={vdd} v(xdut.xdrv.master1)={vdd} v(xdut.xdrv.master2)={vdd} v(xdut.xdrv.master3)={vdd}
-.ic v(xdut.xdrv.slave0)={vdd} v(xdut.xdrv.slave1)={vdd} v(xdut.xdrv.slave2)={vdd} v(xdut.xdrv.slave3)={vdd}
 
 Vdata data_source 0 pulse(0 {vdd} 5n 300p 300p {50n-300p} 100n)
 Vcode0 code0_source 0 0
