@@ -926,6 +926,88 @@ ss_cold, and the drawn cell costs more energy than the one it would replace. The
 keeps its drawn predriver. The next version needs the head's latch timing at ss_cold (the code
 window of the code-step rows) and a compact head whose clocks switch only at a code step.
 
+### Retimed head
+
+The head was redrawn so that its latch clocks switch only at a code step and the nets that
+switch every cycle stay next to the trunk feed. The core now takes this predriver, with `damp`
+on the soft cap's damping switch.
+
+- Each master is written while the trunk is high, through a clocked nfet that stands beside the
+  trunk driver, so only its write node runs to the latch.
+- `change` of each bit is code XOR slave, an AOI22 whose inputs are all gates, so the code pins
+  stay light. `same` is NOR4 of the four, held high while `en` is low.
+- A step latch, open while `car` is high, samples `change_any` (the inverse of `same`). A step
+  that the head sees before `car` falls opens the slaves in that low half, and a later one in
+  the next, so the slaves are never opened part of the way through a low half.
+- The slave clock `clk_s` is NOT `car` AND the step latch, from a small NOR and two inverters
+  into 33 fF of wire. It follows `car`, about two gates ahead of the trunk, which leaves the
+  slaves most of the low half, and it does not switch at a steady code.
+- `car_b` is NAND3(`car`, `en`, `bound_b`) and the trunk a plain inverter (2 x 2.1 um pfets,
+  2 x 1.5 um nfets). The timer takes its own NAND of `car` and `en`.
+
+The latches have 0.84 um keeper pfets, 1.26 um write stacks and 0.84 um clears. The cell is
+4090.6 um2 (commit 13760d6: 2778 um2), because the head's upper strip is about 89 um long.
+As extracted, the trunk carries 29.7 fF of wire, `car_b` 7.7 fF, `car` 6.5 fF and `timer_b`
+2.9 fF.
+
+| Figure, `driver_block` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| energy at code 15 (fJ) | 908.3 | 733.2 | 1115.4 |
+| energy at code 1 (fJ) | 394.7 | 316.8 | 484.3 |
+| energy with `en` low (fJ) | 1.19 | 1.71 | 1.19 |
+| bound (ns) | 2.82 | 3.52 | 2.22 |
+| gate duty (%) | 50.9 | 50.0 | 50.5 |
+
+These come from `signoff run signoff/predriver.toml -j 2`, which ends in SIGNOFF PASS (DRC, LVS,
+`gate_skew` 0.94 to 1.89 ps, the neighbour-trunk fault caught). At 430 MHz code 15 is about
+391 uW, still over the 300 uW budget (about 700 fJ): the 15 units add 36.7 fJ each, and the
+trunk with its 15 carrier inputs is most of the 358 fJ left at code 0.
+
+Whole core, extracted, `signoff sim signoff/reeftx.toml BENCH --corner C --samples 0`:
+
+| Run | Result |
+|---|---|
+| `codestep`, all five arrival cases, ss_cold | 44.49 to 44.51 %, no stray cycle |
+| same, ss_hot | 43.47 %, no stray cycle |
+| same, tt | 44.33 to 44.36 %, no stray cycle |
+| same, ff_cold | 45.03 %, no stray cycle |
+| `stop`, stopped high, tt / ss_hot / ss_cold / ff_cold | drain peak 1.307 / 1.462 / 1.379 / 1.513 V |
+| `stop`, stopped low, tt / ss_hot / ss_cold / ff_cold | 2.477 / 2.192 / 2.244 / 2.760 V (limit 1.8 V, listed) |
+| `stop`, gate pulse after the restart | 25.0 to 44.9 %, under 40 % in 4 of 8 runs (listed) |
+| `clear`, both tones, ss_cold and ff_cold | drain peak 1.026 to 1.214 V, gates 4.6 to 4.9 mV after |
+| `enable`, ss_cold and ff_cold | gates 32 and 70 mV while disabled, 7.6 and 8.5 mV at enable |
+| `edge`, ss_cold and ff_cold, skew 0 and 150 ps either way | gate pulse 44.38 to 45.03 %, select margin 0.61 to 0.98 ns |
+| `fsk`, tt | 0.772 mW (0.837 mW on the previous predriver), no bit error, 18.5 mV ripple |
+
+Failures met on the way:
+
+- Ct (3 um wide) overhung the 2.52 um p row of the lower strip onto the vdd tap, and LVS found
+  a `cap_var_lvt`. The p row is 3.0 um.
+- Rt folded eleven times extracted at 110.83 um with 10.255 um folds: Magic takes about 0.2 um
+  off each bend, not 0.48 um as in the seven-fold snake. The folds are 10.0 um.
+- With 0.42 um keepers and 0.84 um writes, the slave of bit 3 (13 to 14 fF a node as drawn)
+  never flipped at ss_hot, so bit 3 half-switched each cycle and the gates rose 0.35 ns late,
+  which cut the 57 % pulse to 1.11 ns. The keepers went to 0.84 um and the writes to 1.26 um.
+- The en-low energy read 20 fJ at ss_hot because the clear was still settling: `en_b` came from
+  a 0.42 um inverter into 34 fF, and 0.42 um clears fought 0.84 um keepers. The inverter is now
+  1.26/0.64 um and the clears 0.84 um.
+- In the core at ss_cold, with the slave clock NOR(trunk, `same`), code steps gave 8.1 to 9.5 %
+  and 2 to 6 stray cycles. The slave clock rose in 500 ps into 28 fF, the slave writes took 300
+  to 500 ps more, and the bit wires settled as the trunk rose. Falling bits also reached the
+  masters late, because their `code_b` charged `change` (20 fF) through the transmission gates
+  of the first XOR.
+- With the slave clock NOR(`car`, `same`) and stronger masters, 0.3 and 0.9 ns passed (44 %),
+  but 1.5 ns gave 15 % and 1 to 2 stray cycles at ss_cold: `same` fell after `car`, so the
+  slaves opened late in a low half and either flipped as the trunk rose or half-wrote and fell
+  back. The step latch, the AOI22 and the buffered slave clock mended it.
+- The code-1 energy read 516 fJ at ss_hot, because the slave clock of the step at `en` rise
+  still ran in the window. The NOR4 pfets went to 1.26 um, and the deck measures code 1 from
+  cycle 15.
+- `enable` with the slaves forced to 1 as well as the masters read 0.137 V at ff_cold, for one
+  time step after t = 0: held at 1 against their clears in the operating point, all eight
+  latches drop at once and the ground bond wire lifts `vss_core` by about 0.13 V. The deck forces
+  the masters only, as the row describes (0.070 V).
+
 ### Switch array at 3.0 um
 
 The switch array was redrawn at 3.0 um, the pitch planned for the lean predriver row (commit
