@@ -978,6 +978,8 @@ Whole core, extracted, `signoff sim signoff/reeftx.toml BENCH --corner C --sampl
 | `enable`, ss_cold and ff_cold | gates 32 and 70 mV while disabled, 7.6 and 8.5 mV at enable |
 | `edge`, ss_cold and ff_cold, skew 0 and 150 ps either way | gate pulse 44.38 to 45.03 %, select margin 0.61 to 0.98 ns |
 | `fsk`, tt | 0.772 mW (0.837 mW on the previous predriver), no bit error, 18.5 mV ripple |
+| `pa`, ss_hot, both tones | -10.17 dBm, 70.36 % drain efficiency, -37.3 dBc HD2, drain peak 1.169 V |
+| `driver_block --samples 30`, tt | gate skew 8.54 to 15.68 ps |
 
 Failures met on the way:
 
