@@ -959,7 +959,9 @@ As extracted, the trunk carries 29.7 fF of wire, `car_b` 7.7 fF, `car` 6.5 fF an
 | gate duty (%) | 50.9 | 50.0 | 50.5 |
 
 These come from `signoff run signoff/predriver.toml -j 2`, which ends in SIGNOFF PASS (DRC, LVS,
-`gate_skew` 0.94 to 1.89 ps, the neighbour-trunk fault caught). At 430 MHz code 15 is about
+`gate_skew` 0.94 to 1.89 ps, the neighbour-trunk fault caught). The deck now runs 40 ns and then
+16 ns for the bound, in 12.9 s at tt on the extracted cell (0.23 s per simulated ns, ngspice
+beside two other runs). At 430 MHz code 15 is about
 391 uW, still over the 300 uW budget (about 700 fJ): the 15 units add 36.7 fJ each, and the
 trunk with its 15 carrier inputs is most of the 358 fJ left at code 0.
 
