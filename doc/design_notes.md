@@ -982,6 +982,8 @@ Whole core, extracted, `signoff sim signoff/reeftx.toml BENCH --corner C --sampl
 | `fsk`, tt | 0.772 mW (0.837 mW on the previous predriver), no bit error, 18.5 mV ripple |
 | `pa`, ss_hot, both tones | -10.17 dBm, 70.36 % drain efficiency, -37.3 dBc HD2, drain peak 1.169 V |
 | `driver_block --samples 30`, tt | gate skew 8.54 to 15.68 ps |
+| `codes`, tt | span 6.36 dB, smallest step 0.036 dB, code-step pulse 44.18 %, no gate map error, skew 2.35 ps |
+| `standby`, tt | 1.86 uW |
 
 Failures met on the way:
 
