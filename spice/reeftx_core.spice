@@ -17,7 +17,7 @@ Xdrv vdd vss car_sel code0 code1 code2 code3 en damp
 * OUTPUT STAGE
 Xsw drain vss
 + g0_0 g1_0 g1_1 g2_0 g2_1 g2_2 g2_3 g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 switch_array
-* the soft cap's damping switch is on while en is low
+* the soft cap's damping switch is on while en is low and once the pulse bound has fired
 Xcap drain vss damp soft_cap
 
 * SUPPLY DECOUPLING
