@@ -4,7 +4,8 @@ reeftx is a 420/440 MHz binary-FSK transmit back end on SKY130 for a capsule-end
 phase-locked carriers, AC-coupled into self-biased buffers, both rise on each edge of a 20 MHz
 reference. The data selects one of them through a transmission-gate select that changes only
 while both buffered carriers are high, so the tone changes with continuous phase at 20 Mb/s. A
-code-gated predriver drives a 4-bit binary-weighted class-E switch array, which with a MIM shunt
+code-gated predriver, whose pulse bound ends any gate pulse that a stopped carrier would stretch,
+drives a 4-bit binary-weighted class-E switch array, which with a MIM shunt
 capacitor and an off-chip choke, series tank and L-match delivers the tone into a 50 ohm antenna.
 A power-ramp sequencer steps the 4-bit code up on enable and down on disable. The core is fed
 through bond wires and carries its own damped decap, and while `en` is low the carrier buffers'
@@ -12,62 +13,64 @@ bias is off, so a disabled core with the carriers and the reference running draw
 
 ## Results
 
-Worst corner of each row, on transistors. The extracted column is the clean-clone `.ci/run` of
-commit 90fb4ac, on the bench fixture with 1 nH bond wires and 50 fF pads on both core supplies,
-with the switch array, predriver, soft cap and decap drawn and extracted with capacitance and the
-carrier buffers and tone select as schematics. The column before it is the clean-clone CI run of
-commit 53fc0eb, with an ideal ground, a 0.5 ohm supply and no decap.
+Worst corner of each row, on transistors. The last column is the clean-clone `.ci/run` of commit
+e8c68c6, on the bench fixture with 1 nH bond wires and 50 fF pads on both core supplies, with the
+switch array, predriver, soft cap and decap drawn and extracted with capacitance and the carrier
+buffers and tone select as schematics. The column before it is the clean-clone CI run of commit
+90fb4ac on the same fixture, with the former predriver, a MOS decap and no stop guard.
 
-| Figure | Limit | Before the bond wires | Extracted | Where, extracted |
+| Figure | Limit | 90fb4ac | e8c68c6 | Where, e8c68c6 |
 |---|---|---|---|---|
-| Output power at code 15 | at least -16 dBm | -10.22 dBm | -10.26 dBm | ss_hot, 440 MHz |
+| Output power at code 15 | at least -16 dBm | -10.26 dBm | -10.17 dBm | ss_hot, 440 MHz |
 | Drain efficiency at code 15 | at least 50 % | 70.4 % | 70.4 % | ss_hot, 420 MHz |
-| Second harmonic | at most -30 dBc | -36.6 dBc | -36.7 dBc | ff_cold, 420 MHz |
-| Shortest gate pulse at a data edge | at least 40 % | 45.1 % | 45.6 % | ss_hot |
-| Third-cycle period error after a data edge | at most 2 % | 1.03 % | 1.01 % | ss_hot |
+| Second harmonic | at most -30 dBc | -36.7 dBc | -36.4 dBc | ff_cold, 420 MHz |
+| Shortest gate pulse at a data edge | at least 40 % | 45.6 % | 43.2 % | ss_hot |
+| Third-cycle period error after a data edge | at most 2 % | 1.01 % | 1.07 % | ss_cold |
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
-| Code span, code 1 to 15 | at least 6 dB | 6.35 dB | 6.35 dB | tt |
-| Smallest power step, codes 1 to 15 | at least 0 dB | 0.038 dB | 0.044 dB | tt |
-| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.834 mW | 0.837 mW (41.9 pJ/bit) | tt |
-| Buffer start-up after the supply ramp | at most 1000 ns | 419 ns | 166 ns | ss_hot |
-| Bias loop phase margin | at least 45 deg | 87.4 deg | 84.7 deg | ss_hot |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.42 V | 1.43 V | ff_cold, 420 MHz |
-| Supply ripple at the core's pads | at most 50 mV | | 21.3 mV | tt |
-| Core power with `en` low | at most 40 uW | | 1.85 uW | tt |
-| Global efficiency, antenna over all supply power | 21 %, stretch | | 15.3 % | tt |
+| Code span, code 1 to 15 | at least 6 dB | 6.35 dB | 6.36 dB | tt |
+| Smallest power step, codes 1 to 15 | at least 0 dB | 0.044 dB | 0.038 dB | tt |
+| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.837 mW (41.9 pJ/bit) | 0.772 mW (38.6 pJ/bit) | tt |
+| Buffer start-up after the supply ramp | at most 1000 ns | 166 ns | 166 ns | ss_hot |
+| Bias loop phase margin | at least 45 deg | 84.7 deg | 84.7 deg | ss_hot |
+| Peak drain voltage at code 15 | at most 1.8 V | 1.43 V | 1.46 V | ff_cold, 420 MHz |
+| Peak drain voltage, selected carrier stopped high | at most 1.8 V | 5.88 V | 1.51 V | ff_cold |
+| Supply ripple at the core's pads | at most 50 mV | 21.3 mV | 18.0 mV | tt |
+| Core power with `en` low | at most 40 uW | 1.85 uW | 1.86 uW | tt |
+| Global efficiency, antenna over all supply power | 21 %, stretch | 15.3 % | 16.9 % | tt |
 
-The start-up figure is the `startup` deck's own late-carrier delay (now 250 ns) plus at most 16 ns
-of buffer settling. The project's further rows (select margin, gate skew, clear and enable,
-stopped carrier) are in the README's results table, from the same run.
+The start-up figure is the `startup` deck's own late-carrier delay (250 ns after the ramp) less
+the ramp, plus at most 17 ns of buffer settling. The project's further rows (select margin, gate
+skew, clear and enable, stopped carrier) are in the README's results table, from the same run.
 
 By corner at code 15, extracted transistors against the real-number model, from the `model` bench
 in the same run. The transistor figures come from the model bench's own short steady-tone deck.
 
 | Corner | Transistors, 420 / 440 MHz | Model, 420 / 440 MHz | Efficiency, transistors | Efficiency, model | Model error |
 |---|---|---|---|---|---|
-| tt | -8.43 / -9.43 dBm | -8.77 / -9.74 dBm | 73.4 / 75.2 % | 73.5 / 75.1 % | 0.34 dB |
-| ss_hot | -9.31 / -10.25 dBm | -9.62 / -10.53 dBm | 70.5 / 72.6 % | 70.7 / 72.6 % | 0.30 dB |
-| ss_cold | -9.15 / -10.09 dBm | -9.42 / -10.36 dBm | 72.8 / 74.7 % | 73.0 / 74.8 % | 0.27 dB |
-| ff_cold | -7.67 / -8.70 dBm | -8.04 / -9.04 dBm | 75.3 / 76.6 % | 75.2 / 76.6 % | 0.38 dB |
+| tt | -8.35 / -9.36 dBm | -8.69 / -9.67 dBm | 73.5 / 75.2 % | 73.4 / 75.0 % | 0.34 dB |
+| ss_hot | -9.22 / -10.15 dBm | -9.55 / -10.47 dBm | 70.5 / 72.4 % | 70.6 / 72.5 % | 0.33 dB |
+| ss_cold | -8.97 / -9.97 dBm | -9.29 / -10.27 dBm | 73.0 / 74.6 % | 73.0 / 74.6 % | 0.32 dB |
+| ff_cold | -7.59 / -8.64 dBm | -7.98 / -8.98 dBm | 75.4 / 76.6 % | 75.2 / 76.5 % | 0.39 dB |
 
 ## Plots
 
 Output power and drain efficiency against code on both tones, from the model at tt
-(`make plots`, `tools/plot_model.py` with the typical parameters). The model reads 0.37 dB below
+(`make plots`, `tools/plot_model.py` with the typical parameters). The model reads 0.34 dB below
 the transistors at code 15.
 
 ![Model output power and efficiency against code](plots/model_codes_tt.png)
 
 Switch gate, drain and antenna at the two data edges of the `edge` bench at tt, extracted
-(the design notes give the run).
+(`make plots`, whose title names the commit of the run).
 
 ![Gates, drain and antenna at a data edge](plots/edge_tt.png)
 
-Layout of the switch array, predriver and soft cap (`make plots`, from the built GDS).
+Layout of the switch array, predriver, soft cap and decap (`make plots`, from the built GDS).
 
 ![Switch array](plots/switch_array_layout.png)
 ![Predriver](plots/predriver_layout.png)
 ![Soft cap](plots/soft_cap_layout.png)
+![Decap](plots/decap_layout.png)
 
 ## Operating rules
 
@@ -79,70 +82,89 @@ Layout of the switch array, predriver and soft cap (`make plots`, from the built
   0 to 0.2 ns after the reference edge at the core's pins, which the code-step rows cover (the
   sequencer's code then arrives 0.3 to 1.5 ns after the edge). ss_hot and ff_cold were not swept.
 - **Carrier stopped.** With the selected carrier stopped at code 15 and `en` high (`stop` bench,
-  every corner, same run), the drain peaks at 5.19 to 5.88 V when the carrier stops high, since the switch
-  stays on until the AC-coupled buffer decays (about 10 ns), and at 2.14 to 2.69 V when it stops
-  low. Both are above the 1.8 V rating of nfet_01v8 and stand open in the pending list. The
-  carriers must never stop while `active` is high, and `active` must fall as soon as either
-  synthesizer loses lock; the core's own clear on loss of lock comes with the synthesizers. After
-  a restart the gates run short pulses (down to 20 % at ss_cold) for about four cycles, while the
-  buffer's bias recovers.
+  every corner, same run), the predriver's pulse bound ends the gate pulse after 2.2 to 3.5 ns and
+  turns on the soft cap's damping switch, so the drain peaks at 1.30 to 1.51 V when the carrier
+  stops high. When it stops low the drain still rings to 2.19 to 2.76 V, above the 1.8 V rating of
+  nfet_01v8, which stands open in the pending list. The carriers must therefore never stop while
+  `active` is high, and `active` must fall as soon as either synthesizer loses lock; the core's
+  own clear on loss of lock comes with the synthesizers. After a restart the gates run short
+  pulses (down to 25 % at ss_cold) for about four cycles, while the buffer's bias recovers.
 - **Carrier sliding down.** A carrier that slides from 420 to 250 MHz in 2 us at code 15 with
   `en` high, as when a synthesizer loses lock (`make carrier_slide`, recorded in the carrier slide
-  notes, tt only so far), takes the drain over 1.8 V from about 355 down to 260 MHz, with a peak of
-  2.21 V near 315 MHz. The core must therefore be disabled before a carrier leaves its band.
+  notes, commit 26dca46), takes the drain over 1.8 V below about 355 MHz at tt (365 MHz at
+  ff_cold, 335 MHz at ss_hot), with peaks of 2.20, 2.45 and 1.95 V near 315 MHz. The pulse bound
+  does not act here, since no half period reaches it. The core must therefore be disabled before a
+  carrier leaves its band.
 - **Standby.** While `en` is low the carrier buffers' bias is off and their outputs rest low, and
-  `ref_clk` keeps running. The core then draws 1.85 uW at tt with the carriers and the reference
+  `ref_clk` keeps running. The core then draws 1.86 uW at tt with the carriers and the reference
   running. The buffers settle within 45 ns of `en` rising (ss_cold), well inside the sequencer's
   first 16 reference cycles.
 - **Supply.** The figures hold with 1 nH bond wires and 50 fF pads on `vdd` and `vss`. The core's
   31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over the
-  corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 21.4 mV
+  corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 18.0 mV
   peak at code 15 and tt.
 - **Sequencer handover.** The SoC enables the sequencer only after both synthesizers lock, and
   keeps the reference and both carriers running until `active` falls. A ramp-down from code 15
   takes 15 x 16 x 50 ns = 12 us. A reset lowers `active` at once, and the `clear` bench holds the
-  drain peak to 1.36 V at worst for a clear in the middle of a gate pulse.
+  drain peak to 1.21 V at worst for a clear in the middle of a gate pulse.
 
 ## Error budget
 
 At tt, code 15, 20 Mb/s with the data alternating between the tones. Each line names its source:
 the block benches with the drawn cells extracted, or the model's steady state with their
 parameters. `switch_block`, `select_block` and `driver_block` and the model are those that the
-model bench ran at tt in the clean-clone `.ci/run` of commit 90fb4ac. `buffer_block`, which no row
+model bench ran at tt in the clean-clone `.ci/run` of commit e8c68c6. `buffer_block`, which no row
 uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt --samples 0` at commit
-6912ac7.
+6912ac7 (the carrier buffer has not changed since).
 
 | Step | 420 MHz | 440 MHz | Source |
 |---|---|---|---|
 | Switch on-resistance at code 15 | 24.4 ohm | 24.4 ohm | `switch_block` |
-| Drain rail power | 180.9 uW | 141.5 uW | model |
-| Switch loss (on-resistance and discharge of the drain at turn-on) | 15.2 uW | 10.0 uW | model |
-| Rail and choke DC resistance | 0.5 uW | 0.3 uW | model |
-| Switch efficiency | 91.3 % | 92.7 % | model |
-| Tank inductor loss | 22.3 uW | 16.8 uW | model |
-| Match inductor loss | 9.2 uW | 7.4 uW | model |
+| Drain rail power | 184.3 uW | 143.9 uW | model |
+| Switch loss (on-resistance and discharge of the drain at turn-on) | 15.6 uW | 10.3 uW | model |
+| Rail and choke DC resistance | 0.6 uW | 0.3 uW | model |
+| Switch efficiency | 91.2 % | 92.6 % | model |
+| Tank inductor loss | 22.7 uW | 17.1 uW | model |
+| Match inductor loss | 9.4 uW | 7.5 uW | model |
 | Choke loss | 0.7 uW | 0.7 uW | model |
-| Antenna power | 132.9 uW (-8.77 dBm) | 106.2 uW (-9.74 dBm) | model |
-| Drain efficiency | 73.5 % | 75.1 % | model |
+| Antenna power | 135.3 uW (-8.69 dBm) | 107.9 uW (-9.67 dBm) | model |
+| Drain efficiency | 73.4 % | 75.0 % | model |
 
-| Core power | Power | Source |
-|---|---|---|
-| Two carrier buffers, 33.7 uA each at 1.8 V | 121.5 uW | `buffer_block` |
-| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.1 uW | `select_block` |
-| Predriver and switch gates, 1104 fJ a cycle at 430 MHz on average | 474.7 uW | `driver_block` |
-| Drain rail, mean of the tones | 161.2 uW | model |
-| Sum | 787.5 uW, 39.4 pJ/bit | |
-| Model, alternating data | 788.7 uW, 39.4 pJ/bit | model bench's steady-tone testbench |
-| Whole core on transistors, 20 bits of PRBS7 (`fsk`), bond-wire fixture | 837.2 uW, 41.9 pJ/bit | same CI run |
-| Sequencer's clock buffer on `ref_clk`, inside the `fsk` figure | 1.3 uW | `fsk` |
-| Carrier sources, through the coupling capacitors, outside the supply figures | 5.4 uW | `fsk` |
+| Core power | Block bench | In the core | Source of the block figure |
+|---|---|---|---|
+| Two carrier buffers, 33.7 uA each at 1.8 V | 121.5 uW | 117.6 uW | `buffer_block` |
+| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.1 uW | 46.6 uW | `select_block` |
+| Predriver and switch gates, 908 fJ a cycle at 430 MHz on average | 390.6 uW | 427.5 uW | `driver_block` |
+| Decap, loss in its damping resistor | | 1.6 uW | |
+| Sequencer's clock buffer on `ref_clk` | | 1.3 uW | |
+| Drain rail, mean of the tones | 164.1 uW | 177.1 uW | model |
+| Sum | 706.3 uW, 35.3 pJ/bit | 771.7 uW, 38.6 pJ/bit | |
+| Model, alternating data | 707.1 uW | | model bench's steady-tone testbench |
+| Whole core on transistors, 20 bits of PRBS7 (`fsk`), bond-wire fixture | | 771.7 uW | same CI run |
+| Carrier sources, through the coupling capacitors, outside the supply figures | | 5.4 uW | `fsk` |
 
-The sum of the block lines falls 49.7 uW (6 %) short of the whole-core run, 48.4 uW once the
-clock buffer is counted, against the 30 uW that the error budget should leave untraced. The
-block benches leave out the select's output stage driving the predriver, the supply's 0.5 ohm and
-the bond wires, and the decap's leakage; these have not been measured apart, so the budget is not
-yet closed. The predriver takes 57 % of the core power. The carrier sources deliver only 5.4 uW
-because the coupling capacitor works into the buffer's small gate load, not into a ground.
+The "in the core" column splits the same `fsk` run by block: a copy of its run folder from that
+CI run, with each block of `reeftx_core` fed through its own 0 V source from the core's rail,
+run with ngspice and signoff's start-up file and averaged over the same reference periods as
+`fsk`'s power. It gives the same total (594.6 uW of core power and 177.1 uW of drain rail), so
+every microwatt of the whole core is placed in a block. The block benches, however, fall 65.4 uW
+(8 %) short of the whole core, 64.1 uW once the clock buffer is counted, against the 30 uW that
+the error budget should leave untraced. Three lines make up the gap:
+
+- The predriver draws 36.9 uW more in the core. `driver_block` drives its carrier input from a
+  kit inverter with 100 ps edges and loads each gate with a schematic switch unit whose drain sits
+  at the drain rail. In the core the input comes from the tone select's output stage, and the
+  drains swing to about 1.3 V, so each gate also charges its gate-drain overlap.
+- The tone select draws 16.5 uW more in the core. `select_block` loads its output with the input
+  inverter of the former predriver. The retimed head's carrier input is the NAND3, the timer's
+  NAND, the slave clock's NOR and the step latch, with 6.5 fF of wire.
+- The drain rail takes 13.0 uW more on transistors with PRBS7 data than in the model's steady
+  tones.
+
+These were not separated further. The budget closes once `driver_block` and `select_block` load
+their cells as the core does. The predriver takes 55 % of the total power. The carrier
+sources deliver only 5.4 uW because the coupling capacitor works into the buffer's small gate
+load, not into a ground.
 
 ## Power-ramp sequencer
 
@@ -160,18 +182,21 @@ high from `enable` until one reference period after the code reaches 0. `active`
 | Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.151 ns (fast) |
 | Code pins' change after the reference edge at the core | 0.3 to 1.5 ns | 0.475 (fast) to 1.457 ns (slow) |
 
-The code window keeps the step clear of the predriver masters' closing, which the `codestep` sweep
-put at 1.7 ns (ff_cold) to 2.0 ns (ss_cold); there a 7 to 8 step runs one carrier cycle at code
-15 (design notes, Code arrival window). The `codestep` rows hold the gate pulse at 45.26 % or more
-and count no cycle at a stray code at 0.3, 0.9 and 1.5 ns on both tones at all four corners.
+The code window was set to keep the step clear of the former predriver's masters closing, which
+the `codestep` sweep put at 1.7 ns (ff_cold) to 2.0 ns (ss_cold) (design notes, Code arrival
+window). Where the retimed head's masters close has not been swept. In the clean-clone `.ci/run`
+of commit e8c68c6 the `codestep` rows hold the gate pulse at 43.49 % or more and count no cycle at
+a stray code at 0.3, 0.9 and 1.5 ns on both tones at all four corners, and with the carriers 0.2 ns
+late (code at 0.3 ns) or on the reference edge (code at 1.5 ns).
 
 ## Planted faults
 
-Each is a patch applied to a copy of the project, and each is caught in the same CI run:
+Each is a patch applied to a copy of the project, and each is caught in the clean-clone `.ci/run` of commit e8c68c6:
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | Bit-2 switch units drawn and netlisted at half width | `bit_weights` | 51.0 to 53.5 % weight error, against 2 % |
 | Carrier buffer with an odd number of inversions | `buffer_rests_low` | output rests at 1.62 to 1.80 V, against 0.1 V |
-| A bit-2 predriver unit tapped from the bit-3 code trunk | `gate_map` (and LVS in the predriver's own configuration) | 16 settled spans, against 0 |
+| A bit-2 predriver unit tapped from the bit-3 code trunk | LVS in the predriver's own configuration | unmatched nets |
+| The pulse bound cut from the carrier trunk's NAND3 | `stop_high_drain_peak` | 5.32 to 5.78 V, against 1.8 V |
 | Sequencer stepping every 15 reference cycles | `logic_bench` | 173 failures, against 0 |
