@@ -1079,11 +1079,13 @@ Failures met on the way:
 
 ### Switch array at 3.0 um
 
-The switch array was redrawn at 3.0 um, the pitch planned for the lean predriver row (commit
-f1a8437, not in the core either). At that pitch the switch array passes its own sign-off (`signoff run signoff/switch_array.toml -j 2`,
-SIGNOFF PASS, 464.6 um2 against about 692 um2 at 4.6 um). Its extracted drain capacitance falls
-to 52.7 fF at tt from the 58.6 fF of the 4.6 um row, so C1 must be checked again with
-`drain_turn_on_v` once the predriver row is drawn at the same pitch.
+The switch array was redrawn at 3.0 um, the pitch of the lean predriver row (commit f1a8437),
+and came into the core with the retimed head. It passes its own sign-off (SIGNOFF PASS, 464.6 um2
+against about 692 um2 at 4.6 um), and its extracted drain capacitance falls to 52.7 fF at tt from
+the 58.6 fF of the 4.6 um row. C1 was left as it was. In the clean-clone `.ci/run` of commit
+e8c68c6 the drain at the switch's turn-on (`pa`, `drain_turn_on_v`) is 90 and 60 mV at tt (420
+and 440 MHz), 120 and 130 mV at ss_hot and 59 and 23 mV at ff_cold, against 100 mV at tt and 420
+MHz on the 4.6 um row, so the switch still turns on near zero drain voltage.
 
 ## Longer time steps
 
@@ -1202,6 +1204,38 @@ keep 50 and 25 ps. The next savings are a decap drawn with fewer, larger devices
 netlist is what the whole-core decks pay for, and fewer whole-core runs for the code-step rows.
 The decap has since been drawn with 21 devices, which saves about a fifth of each whole-core deck
 (Bond wires, pads and the supply decap).
+
+The clean-clone `.ci/run` of commit e8c68c6 took 1552 s and 186.9 CPU-minutes. Against the run of
+90fb4ac it has the MIM decap, the truncation tolerance of 20 (Truncation tolerance), the shorter
+`startup` records, the retimed lean predriver (256 devices extracted against 306), the layout
+fault in the predriver's configuration alone (the faults took 124 s rather than 889 s), and the
+new `pulse_bound_cut` fault on four short `stop` runs. Each deck's wall time a run, eight runs at
+once (`python3 tools/deck_times.py build/signoff/reeftx/spec`), with the sum over its runs:
+
+| Bench | Runs | Simulated ns a run | Seconds a run | Seconds per ns | Minutes, all runs |
+|---|---|---|---|---|---|
+| clear | 8 | 114 | 41 | 0.36 | 5.6 |
+| codes | 1 | 1553 | 728 | 0.47 | 12.1 |
+| codestep | 20 | 215 | 97 | 0.45 | 32.2 |
+| driver_block | 30 | 56 | 20 | 0.35 | 10.5 |
+| edge | 22 | 125 | 88 | 0.71 | 31.2 |
+| enable | 4 | 120 | 28 | 0.23 | 1.9 |
+| fsk | 4 | 1050 | 475 | 0.45 | 32.4 |
+| pa | 8 | 150 | 60 | 0.40 | 7.9 |
+| select_block | 30 | 108 | 12 | 0.11 | 6.1 |
+| standby | 1 | 200 | 70 | 0.35 | 1.2 |
+| startup | 4 | 900 | 283 | 0.31 | 18.1 |
+| stop | 8 | 150 | 72 | 0.48 | 9.4 |
+
+The decks take 169 of the 187 CPU-minutes, the `model` bench about 8 (105 to 144 s a corner), and
+the flow, the faults and the four cell configurations the rest. The run is still 67 CPU-minutes
+over the limit. Eight runs at once cost much of it: a copy of the `pa` run at tt took 37.8 s of CPU
+alone on this machine against 60 s in CI, so on a 2-core machine, with two runs at once, the same
+work needs fewer CPU-minutes than here. The `codes` sweep was not split, since its one run
+(12 minutes) starts early and ends well before the last `codestep` and `edge` runs. The remaining
+savings are deck by deck: the comparisons at a truncation tolerance of 30 held every timing figure
+of `codestep`, `edge`, `startup`, `stop` and `clear` within tolerance (about a sixth of their time
+more), and `driver_block` repeats its energy and bound cases in each of its 30 mismatch samples.
 
 ## Carrier sliding down
 
