@@ -241,11 +241,12 @@ Third review
 
 The drawn design (commit bb01943 and its clean-clone CI run) was read again together with the
 plan for the next stage. Each finding below has its test or run. The fixes of E1, E2 and T3 are
-only partly in the core. The lean predriver that carries the pulse bound was designed and drawn
-(commits 5fe936c and 13760d6, kept in the history; design notes under Lean predriver, on its
-schematic), but drawn it takes 1198 fJ a cycle against the core predriver's 1104 fJ, and its code
-steps at ss_cold cut the gate pulse to 6.5 %. The core therefore keeps its drawn predriver, and the
-rows that need the lean one stand in ``signoff/pending``.
+only partly met. The lean predriver was designed and drawn twice (commits 5fe936c and 13760d6,
+kept in the history), and its third version, with a head whose latch clocks switch only at a code
+step (design notes under Retimed head), is in the core: 908 fJ a cycle at tt against the former
+predriver's 1104 fJ, every code-step row met at every corner, and the pulse bound holding the
+stopped-high drain peak under 1.8 V. The figures below are from the clean-clone ``.ci/run`` of
+commit e8c68c6.
 
 .. list-table::
    :header-rows: 1
@@ -260,24 +261,25 @@ rows that need the lean one stand in ``signoff/pending``.
      - A carrier that stops while ``en`` is high drives the drain to 5.0 to 6.2 V (stopped high)
        or about 2.2 V (stopped low).
      - serious
-     - Open. A pulse bound in the lean predriver's head (a res_high_po and pfet-gate timer on the
-       ungated carrier, 2.26 ns at ff_cold to 3.58 ns at ss_hot drawn) ends a long gate pulse and
-       turns on the drain damping. With the drawn lean predriver in a scratch core the stopped-high
-       drain peak is 1.30 to 1.51 V at the four corners, but that predriver is not in the core. For a stop in the low half,
-       three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
+     - Partly. A pulse bound in the predriver's head (a res_high_po and pfet-gate timer, 2.22 ns at
+       ff_cold to 3.52 ns at ss_hot) ends a long gate pulse and turns on the drain damping, and the
+       stopped-high drain peak is 1.30 to 1.51 V at the four corners. A planted fault that cuts the
+       bound from the trunk's NAND3 takes it to 5.32 to 5.78 V. For a stop in the low half (2.19 to
+       2.76 V), three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
        a clamp); the best, the detector, reached 1.77 V at tt and 1.81 V at ff_cold on the
        schematic soft cap and was not drawn. The clear on loss of lock comes with the
        synthesizers.
-     - ``stop`` bench, rows ``stop_high_drain_peak`` and ``stop_low_drain_peak`` at every corner
-       (both pending), ``pulse_after_restart``; ``make carrier_slide``; design notes under
+     - ``stop`` bench, rows ``stop_high_drain_peak`` (met) and ``stop_low_drain_peak`` (pending)
+       at every corner, ``pulse_after_restart`` (pending); fault ``pulse_bound_cut``; ``make carrier_slide``; design notes under
        Stopped carrier and Damping a stop in the low half
    * - E2
      - The predriver takes 475 uW of 834 uW, 221 uW of it with every unit cleared.
      - serious
      - Partly. The carrier buffers' bias is off while ``en`` is low, so a disabled core draws
-       about 2 uW. The lean predriver (code retimed once per bit in the head, NAND and inverter
-       units, trunk gated by ``en``) takes 851 fJ a cycle on its schematic with wire estimates and
-       1198 fJ drawn, against a 700 fJ budget; its head's wires and latch clocks must shrink.
+       about 2 uW. The retimed lean predriver (code retimed once a step in the head, NAND and
+       inverter units, trunk gated by ``en`` and the bound) takes 908 fJ a cycle drawn, against a
+       700 fJ budget, and the core 0.772 mW; most of the 358 fJ left at code 0 is the trunk and
+       its 15 carrier inputs.
      - row ``standby_power``; row ``total_power_lean`` (pending); the lean predriver's
        ``driver_block`` energies in the design notes
    * - E5
@@ -285,8 +287,9 @@ rows that need the lean one stand in ``signoff/pending``.
        decoupling.
      - serious
      - The fixture feeds ``vdd`` and ``vss`` through 1 nH bond wires and 50 fF pads, and a drawn
-       31 pF decap damped to a Q near 1 by res_high_po puts the supply resonance at about 640 MHz,
-       between the tones and their second harmonics. Without it the core supply moved by 101 mV.
+       31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over
+       the corners, puts the supply resonance at 600 to 680 MHz, between the tones and their second
+       harmonics. Without it the core supply moved by 101 mV; with it, 18.0 mV at tt.
      - every row of ``signoff/reeftx.toml`` on the new fixture; row ``supply_ripple`` (``fsk``);
        ``signoff/decap.toml`` with its own row
    * - T1
@@ -299,7 +302,8 @@ rows that need the lean one stand in ``signoff/pending``.
      - serious
      - Budget 300 uW for the predriver and 650 uW for the core. The lean schematic misses it
        (851 fJ, about 366 uW), on schematics with no wire loads it saves nothing against the old
-       one (719 against 661 fJ), and drawn it takes 1198 fJ. The budget is not met.
+       one (719 against 661 fJ), drawn it took 1198 fJ, and with the retimed head 908 fJ (about
+       391 uW) and 0.772 mW for the core. The budget is not met after these three attempts.
      - row ``total_power_lean`` (pending); ``driver_block`` energy at code 15, code 1 and ``en``
        low on the lean predriver
    * - L1

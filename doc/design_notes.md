@@ -843,9 +843,9 @@ ns on the new fixture, each with other work on the machine.
 
 The lean predriver retimes the code once per bit in a head at the row's centre, and each of the
 15 units is a NAND of the carrier trunk and its bit followed by an output inverter. It carries the
-pulse bound of the stop guard. It is not in the core yet: the core keeps the drawn predriver of
-commit bb01943 until the lean one is drawn, because every row is signed off with the predriver
-extracted. The lean design is kept in the history (commit 5fe936c, with its notes up to commit
+pulse bound of the stop guard. Its first two versions, on the schematic and drawn, stayed out of
+the core, which kept the drawn predriver of commit bb01943; the third, with the retimed head
+below, is in the core. The first version is kept in the history (commit 5fe936c, with its notes up to commit
 d1e42f1, merged without its changes). Every figure below is from its schematic with the estimated
 wire loads of a 17-slice row at a 3 um pitch (trunk 25 fF, code wires 4 to 25 fF, 1 fF a gate),
 run with `signoff sim signoff/reeftx.toml BENCH --corner C --schematic` at commit 5fe936c unless
