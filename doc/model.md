@@ -60,22 +60,23 @@ then 10 whole antenna cycles. On the `pa` deck at tt (one 100 ns run of each ton
 power over 10 cycles moved by under 0.003 dB from 30 ns on, and the rail power by 0.3 % between
 50 and 70 ns, so the short deck's efficiency reads at most about 0.3 points high.
 
-Figures from the `model` bench in the clean-clone `.ci/run` of commit 53fc0eb (the row
-`model_agreement`, 0.408 dB at worst), with the switch array, predriver and soft cap extracted. The
-same figures came from the CI run of commit dfddf2f, and from `signoff sim signoff/reeftx.toml
-model --corner CORNER` on that tree before it was committed.
+Figures from the `model` bench in the clean-clone `.ci/run` of commit e8c68c6 (the row
+`model_agreement`, 0.387 dB at worst), on the bond-wire fixture with the switch array, retimed
+predriver, soft cap and decap extracted. The CI run of commit 53fc0eb, on an ideal ground with the
+former predriver, gave 0.408 dB at worst.
 
 | Corner | Model, 420 / 440 MHz, dBm | Transistors, dBm | Model efficiency, % | Transistor efficiency, % | Error, dB |
 |---|---|---|---|---|---|
-| tt | -8.77 / -9.74 | -8.39 / -9.40 | 73.5 / 75.1 | 73.5 / 75.3 | 0.37 |
-| ss_hot | -9.62 / -10.53 | -9.27 / -10.21 | 70.7 / 72.6 | 70.6 / 72.7 | 0.35 |
-| ss_cold | -9.42 / -10.36 | -9.09 / -10.04 | 73.0 / 74.8 | 72.9 / 74.8 | 0.33 |
-| ff_cold | -8.05 / -9.04 | -7.64 / -8.67 | 75.2 / 76.6 | 75.3 / 76.7 | 0.41 |
+| tt | -8.69 / -9.67 | -8.35 / -9.36 | 73.4 / 75.0 | 73.5 / 75.2 | 0.34 |
+| ss_hot | -9.55 / -10.47 | -9.22 / -10.15 | 70.6 / 72.5 | 70.5 / 72.4 | 0.33 |
+| ss_cold | -9.29 / -10.27 | -8.97 / -9.97 | 73.0 / 74.6 | 73.0 / 74.6 | 0.32 |
+| ff_cold | -7.98 / -8.98 | -7.59 / -8.64 | 75.2 / 76.5 | 75.4 / 76.6 | 0.39 |
 
 The model reads 0.3 to 0.4 dB low on both tones at every corner, with the efficiency within
 0.3 points. The offset has not been traced. The harmonic currents that the model leaves out and
 the finite gate edges, which it takes as a step, are the likely parts. The limit is 1 dB.
 
-The model's code sweep at tt (`make plots`, `tools/plot_model.py`) gives a span of 6.5 dB at
-420 MHz and 5.6 dB at 440 MHz from code 1 to code 15. The transistor `codes` bench, which toggles
-the data, gave 6.35 dB in the CI run of commit 2ea8335.
+The model's code sweep at tt (`make plots`, `tools/plot_model.py`, with the typical parameters
+that `make model-params` wrote at commit b1cc938) gives a span of 6.5 dB at 420 MHz and 5.6 dB at
+440 MHz from code 1 to code 15. The transistor `codes` bench, which toggles the data, gave 6.36 dB
+in the CI run of commit e8c68c6.
