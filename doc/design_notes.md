@@ -1230,8 +1230,10 @@ once (`python3 tools/deck_times.py build/signoff/reeftx/spec`), with the sum ove
 The decks take 169 of the 187 CPU-minutes, the `model` bench about 8 (105 to 144 s a corner), and
 the flow, the faults and the four cell configurations the rest. The run is still 67 CPU-minutes
 over the limit. Eight runs at once cost much of it: a copy of the `pa` run at tt took 37.8 s of CPU
-alone on this machine against 60 s in CI, so on a 2-core machine, with two runs at once, the same
-work needs fewer CPU-minutes than here. The `codes` sweep was not split, since its one run
+alone on this machine, 39.4 and 41.3 s as two copies at once, and 60 s in CI. Scaled by that ratio,
+the decks' 169 CPU-minutes would be about 112 with two runs at once, so on a 2-core machine the
+whole run needs about 130 CPU-minutes, about 65 minutes of wall time. This is an estimate from one
+deck; CI was not run on two cores. The `codes` sweep was not split, since its one run
 (12 minutes) starts early and ends well before the last `codestep` and `edge` runs. The remaining
 savings are deck by deck: the comparisons at a truncation tolerance of 30 held every timing figure
 of `codestep`, `edge`, `startup`, `stop` and `clear` within tolerance (about a sixth of their time
