@@ -1231,7 +1231,7 @@ The decks take 169 of the 187 CPU-minutes, the `model` bench about 8 (105 to 144
 the flow, the faults and the four cell configurations the rest. The run is still 67 CPU-minutes
 over the limit. Eight runs at once cost much of it: a copy of the `pa` run at tt took 37.8 s of CPU
 alone on this machine, 39.4 and 41.3 s as two copies at once, and 60 s in CI. Scaled by that ratio,
-the decks' 169 CPU-minutes would be about 112 with two runs at once, so on a 2-core machine the
+the decks' 169 CPU-minutes would be about 114 with two runs at once, so on a 2-core machine the
 whole run needs about 130 CPU-minutes, about 65 minutes of wall time. This is an estimate from one
 deck; CI was not run on two cores. The `codes` sweep was not split, since its one run
 (12 minutes) starts early and ends well before the last `codestep` and `edge` runs. The remaining
