@@ -14,7 +14,7 @@ T {WIRE LOADS} -260 540 0 0 0.4 0.4 {}
 T {about 150 fF, 40x the gate load} -380 40 0 0 0.2 0.2 {}
 T {hvt, raises the replica trip} -150 200 0 0 0.2 0.2 {}
 T {lvt, trip 100 to 150 mV below stage 1} -150 380 0 0 0.2 0.2 {}
-T {about 190 kohm, bias time constant 30 ns} -40 330 0 0 0.2 0.2 {}
+T {about 950 kohm, so that a held carrier moves the bias by about 0.1 V in ten cycles} -40 330 0 0 0.2 0.2 {}
 T {short L, fast at 0.8 V p-p input} -150 -100 0 0 0.2 0.2 {}
 T {small gate load behind Cc} -150 80 0 0 0.2 0.2 {}
 T {strong p evens rise and fall} 50 -100 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} -180 330 0 1 {name=l7 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -220 360 0 0 {name=l8 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -180 390 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 360 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -60 300 0 0 {name=Rb W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -60 300 0 0 {name=Rb W=0.35 L=1050 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} -60 330 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 300 0 0 {name=l13 sig_type=std_logic lab=vss}
