@@ -314,3 +314,25 @@ C {lab_pin.sym} 920 420 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {capa.sym} 520 600 0 0 {name=Cw_en_b m=1 value=0.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 520 570 0 0 {name=l76 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 520 630 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=MNd
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 120 330 0 1 {name=l82 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 80 360 0 0 {name=l83 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 120 390 0 1 {name=l84 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 120 360 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 300 0 0 {name=Rd W=0.35 L=1050 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 270 0 0 {name=l86 sig_type=std_logic lab=fb_pass}
+C {lab_pin.sym} 240 330 0 0 {name=l87 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 220 300 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {diode and about 950 kohm, a pull-down path alone, so the bias settles as fast downward as upward} 140 400 0 0 0.2 0.2 {}
