@@ -14,7 +14,7 @@ T {WIRE LOADS} -260 540 0 0 0.4 0.4 {}
 T {about 150 fF, 40x the gate load} -380 40 0 0 0.2 0.2 {}
 T {hvt, raises the replica trip} -150 200 0 0 0.2 0.2 {}
 T {lvt, trip 100 to 150 mV below stage 1} -150 380 0 0 0.2 0.2 {}
-T {about 950 kohm, so that a held carrier moves the bias by about 0.1 V in ten cycles} -40 330 0 0 0.2 0.2 {}
+T {about 190 kohm, bias time constant 30 ns} -40 330 0 0 0.2 0.2 {}
 T {short L, fast at 0.8 V p-p input} -150 -100 0 0 0.2 0.2 {}
 T {small gate load behind Cc} -150 80 0 0 0.2 0.2 {}
 T {strong p evens rise and fall} 50 -100 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} -180 330 0 1 {name=l7 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -220 360 0 0 {name=l8 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -180 390 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 360 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -60 300 0 0 {name=Rb W=0.35 L=1050 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -60 300 0 0 {name=Rb W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} -60 330 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 300 0 0 {name=l13 sig_type=std_logic lab=vss}
@@ -314,56 +314,3 @@ C {lab_pin.sym} 920 420 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {capa.sym} 520 600 0 0 {name=Cw_en_b m=1 value=0.5f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 520 570 0 0 {name=l76 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 520 630 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 360 0 0 {name=MNd
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 120 330 0 1 {name=l82 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 80 360 0 0 {name=l83 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 120 390 0 1 {name=l84 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 120 360 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 300 0 0 {name=Rd W=0.35 L=1050 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 270 0 0 {name=l86 sig_type=std_logic lab=fb_pass}
-C {lab_pin.sym} 240 330 0 0 {name=l87 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 220 300 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {diode and about 950 kohm, a pull-down path alone, so the bias settles as fast downward as upward} 140 400 0 0 0.2 0.2 {}
-T {START-UP} 1040 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -60 0 0 {name=Rs W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 -90 0 0 {name=l89 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1100 -30 0 0 {name=l90 sig_type=std_logic lab=en_late}
-C {lab_pin.sym} 1080 -60 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 60 0 0 {name=Cs model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 30 0 0 {name=l92 sig_type=std_logic lab=en_late}
-C {lab_pin.sym} 1100 90 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {about 1 Mohm and 300 fF, so en_late turns MPs off about 250 ns after en rises} 1140 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 240 0 0 {name=MPs
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1080 240 0 0 {name=l94 sig_type=std_logic lab=en_late}
-C {lab_pin.sym} 1120 210 0 1 {name=l95 sig_type=std_logic lab=fb_pass}
-C {lab_pin.sym} 1120 270 0 1 {name=l96 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 1120 240 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1100 420 0 0 {name=Rf W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 390 0 0 {name=l98 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 1100 450 0 0 {name=l99 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1080 420 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {about 190 kohm, the fast bias path for start-up only} 1140 440 0 0 0.2 0.2 {}
