@@ -529,6 +529,75 @@ then start with a 38.6 % pulse at tt and 20.5 % at ss_cold, where the loop is sl
 45 % after about four more cycles. Stopped low, the swing sits above the bias instead, and the
 first low pulses are 43.9 % long at tt and 34.8 % at ss_cold.
 
+### Restart pulse attempts
+
+The bias loop cannot both hold its level through a ten-cycle stop and settle quickly. While the
+pin is held, the replica's output sits at one rail and the gate moves at the loop's slew rate,
+about 26 mV/ns at ss_cold with 190 kohm, so after the 23.8 ns stop the gate's swing sits about
+0.3 V below its centre (stopped high) or 0.37 V above it (stopped low). After the restart the
+swing still straddles the replica's trip point, so the loop corrects only through the small change
+in duty, about 40 mV a cycle at ss_cold. The gate pulses then grow from 25 % after a stop high,
+and the low pulses grow from 30 % after a stop low, over four or more cycles.
+
+Three attempts were made on the buffer's schematic. Each was committed on its own and run with
+`signoff sim signoff/reeftx.toml stop --corner ss_cold,ss_hot,tt,ff_cold --samples 0` (both stop
+cases). None kept the other rows, so the buffer was put back as it was at d57bdf5. Shortest gate
+pulse after the restart (%):
+
+| Run | ss_cold high | ss_cold low | ss_hot high | ss_hot low | tt high | tt low | ff_cold high | ff_cold low |
+|---|---|---|---|---|---|---|---|---|
+| as built, d57bdf5 | 25.03 | 30.00 | 28.59 | 37.01 | | | | |
+| (1) bias resistor 950 kohm, daea08d | 48.60 | 38.46 | 46.79 | 40.67 | 48.69 | 42.92 | 49.65 | 44.56 |
+| (2) with a pull-down diode path, 162bab0 | 43.99 | 40.73 | 49.40 | 42.11 | 48.76 | 43.94 | 47.02 | 44.90 |
+| (3) with a start-up fast path, edd084b | 43.94 | 40.85 | 49.40 | 42.24 | 48.70 | 44.02 | 47.19 | 45.06 |
+
+The as-built row ran at ss_cold and ss_hot only. The drain peaks moved by less than 0.02 V in
+every attempt (1.511 V stopped high and 2.759 V stopped low, both at ff_cold, in attempt (3)).
+
+- (1) `Rb` went from 210 to 1050 um (about 950 kohm), so the gate drifts about five times more
+  slowly in a stop. A stop high then passes at every corner, but a stop low gives 38.46 % at
+  ss_cold. The bench starts the carrier from the operating point, with the gate at the replica's
+  trip point, and with the slower loop the gate's low level is still about 0.1 V above its settled
+  value when the stop comes, which adds to the upward drift of a low stop. The upward current
+  (vdd less the gate) is also about 1.4 times the downward one at ss_cold. Scratch runs at ss_cold (the signoff run
+  decks with only the resistor edited, ngspice in signoff's compatibility mode) gave 35.3 and
+  37.0 % at 570 kohm and 45.7 and 37.3 % at 1.36 Mohm (stop high, stop low), and 36.1 % for a
+  stop low at 1.9 Mohm, so no single value passes both cases. The `buffer_block` bench, run on a copy of
+  that commit, gave 50.44 % duty, 226 ps and 43.0 uA at tt, and at ss_cold and ss_hot it stops because the bias has
+  not settled within its record (46.3 to 45.7 % at ss_cold).
+- (2) A pull-down path beside `Rb`, a diode-connected nfet `MNd` (0.42/0.15 um) in series with
+  `Rd` (about 950 kohm) from the gate to `fb_pass`, conducts only while the gate is above `fb` by
+  a threshold, so the bias comes down about as fast as it goes up. The row is met (40.73 %), but
+  only because the path moves the loop's balance: at ss_cold the buffer's output duty settles near
+  40 %. `startup`, run at ss_cold only, gives no value (the running case is at 38 to 42 % from 175 to 290 ns,
+  not settled by the end of its 300 ns record), so `startup`, `gates_without_carrier` and
+  `settle_after_enable` are not measured there. `buffer_idle` with 30 samples at tt and ss_cold
+  gave 7.78e-7 V at most, as before.
+- (3) As (2), with a fast bias path for start-up only: `MPs` (0.42/0.15 um) and `Rf` (190 kohm)
+  from `fb_pass` to the gate, with the gate of `MPs` on `en_late`, which `Rs` (about 1 Mohm) and
+  `Cs` (12 um MIM, about 300 fF) delay from `en`, so the path is on for about 250 ns after `en`
+  rises (an estimate from the time constant) and off in the stop bench, where `en` is high from
+  the start. The row is met (40.85 %). `startup` (all four corners) gave a
+  settle time of 160.0 ns and 31.3 ns from `en` at tt and 150.4 and 19.9 ns at ff_cold, but no
+  value at ss_hot and ss_cold, where the output duty stays at 36 to 41 % from 127 to 298 ns in the
+  running case. `buffer_block` gave 48.85 %, 255 ps and 53.3 uA at tt, against 51.03 %, 199 ps
+  and 33.7 uA for d57bdf5 (same command on a copy of that commit), and at ss_cold and ss_hot it
+  stops with the bias not settled (42.2 to 41.5 % at ss_cold).
+
+The `startup`, `buffer_block` and `buffer_idle` figures come from `signoff sim
+signoff/reeftx.toml BENCH --corner C --samples 0` (30 samples for `buffer_idle`) on the
+attempt's commit. `standby`, `loop`, `edge` and `fsk` were not run for any attempt, and `startup` not for (1), since
+each attempt had already broken `startup` or `buffer_block`. Two other directions were tried in
+scratch runs at ss_cold only and not committed. A smaller `Rb` (63 kohm) restores the bias faster
+but still in steps, and gave 28.4 and 36.0 %. A window of two lvt nfet diodes (2 um) from the gate
+to a 1 pF node held at the gate's average through 900 kohm lifted the low level by only 0.08 V
+after a stop high and cut the swing after a stop low from 0.73 to 0.65 V, for 18.0 and 30.1 %.
+
+A fix needs a restore that moves the gate by about 0.3 V within one cycle of a restart and does
+nothing to the normal swing of about 0.37 V either side of the bias, which calls for a clamp level
+that tracks the replica, not a threshold voltage. Holding the predriver's trunk off until the
+buffer has recovered would cover a stop high only, where the pulse bound fires.
+
 ## Damping a stop in the low half
 
 After a stop in the low half the drain rings up about 1.5 ns after the missed rising edge (1.9 ns
@@ -630,7 +699,8 @@ capacitance and reference the trip to the drain rail rather than to vdd.
   (34.8 % after a stop low) against the 40 % that the restart figure asks for, set by the buffer's bias loop, which slews at about 5 uA
   through its 190 kohm resistor. A clear on loss of lock holds `en` low until the synthesizer has
   relocked, far longer than this recovery, so in the system the restart happens with the buffer
-  in standby. The bench holds `en` high.
+  in standby. The bench holds `en` high. Three attempts on the buffer are recorded under
+  Restart pulse attempts.
 - The recorded carrier-slide sweep was not built.
 
 ## Deck timings of the standby and stop benches
