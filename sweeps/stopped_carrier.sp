@@ -35,8 +35,7 @@ meas tran stop_time when stop=0.5 rise=1
 * normal peak in the cycles before the stop, then the peak after it
 meas tran drain_peak_before_v max v(drain) from=90n to=$&stop_time
 meas tran drain_peak_stopped_v max v(drain) from=$&stop_time to=1.1u
-let near_peak = 0.999*drain_peak_stopped_v
-meas tran drain_peak_time when v(drain)=$&near_peak rise=1 from=$&stop_time
+meas tran drain_peak_time max_at v(drain) from=$&stop_time to=1.1u
 
 * the switch releases when the gate falls through half supply
 meas tran gate_fall when v(xdut.g3_0)=$&half fall=1 from=$&stop_time
