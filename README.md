@@ -126,7 +126,9 @@ stop or slide while `active` is high (datasheet, Operating rules).
 
 CI took 1552 s and 186.9 CPU-minutes on this 8-core machine, down from 2737 s and 253.2
 CPU-minutes, and still over the 120 CPU-minutes that it must stay under (design notes, CI time on
-the bond-wire fixture).
+the bond-wire fixture). A second clean-clone run, of commit ffdf6d3 (the same design, with notes
+and the stopped-carrier sweep's deck changed), gave every row's figure unchanged in 1409 s and
+164.6 CPU-minutes.
 
 The real-number model, its parameters and its agreement with the transistors at each corner are
 in the model notes (`doc/model.md`), and the datasheet (`doc/datasheet.md`) carries the results by

@@ -1303,7 +1303,9 @@ over the limit. Eight runs at once cost much of it: a copy of the `pa` run at tt
 alone on this machine, 39.4 and 41.3 s as two copies at once, and 60 s in CI. Scaled by that ratio,
 the decks' 169 CPU-minutes would be about 114 with two runs at once, so on a 2-core machine the
 whole run needs about 130 CPU-minutes, about 65 minutes of wall time. This is an estimate from one
-deck; CI was not run on two cores. The `codes` sweep was not split, since its one run
+deck; CI was not run on two cores. A second clean-clone `.ci/run`, of commit ffdf6d3 (the same
+design and decks), gave the same figure for every row in 1409 s and 164.6 CPU-minutes, so the CPU
+time of one run moves by over a tenth with what else the machine is doing. The `codes` sweep was not split, since its one run
 (12 minutes) starts early and ends well before the last `codestep` and `edge` runs. The remaining
 savings are deck by deck: the comparisons at a truncation tolerance of 30 held every timing figure
 of `codestep`, `edge`, `startup`, `stop` and `clear` within tolerance (about a sixth of their time
