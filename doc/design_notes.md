@@ -1305,7 +1305,7 @@ the decks' 169 CPU-minutes would be about 114 with two runs at once, so on a 2-c
 whole run needs about 130 CPU-minutes, about 65 minutes of wall time. This is an estimate from one
 deck; CI was not run on two cores. A second clean-clone `.ci/run`, of commit ffdf6d3 (the same
 design and decks), gave the same figure for every row in 1409 s and 164.6 CPU-minutes, so the CPU
-time of one run moves by over a tenth with what else the machine is doing. The `codes` sweep was not split, since its one run
+time of one run moves by over a tenth between runs of the same work on this machine. The `codes` sweep was not split, since its one run
 (12 minutes) starts early and ends well before the last `codestep` and `edge` runs. The remaining
 savings are deck by deck: the comparisons at a truncation tolerance of 30 held every timing figure
 of `codestep`, `edge`, `startup`, `stop` and `clear` within tolerance (about a sixth of their time
