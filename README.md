@@ -133,7 +133,9 @@ and the stopped-carrier sweep's deck changed), gave every row's figure unchanged
 The real-number model, its parameters and its agreement with the transistors at each corner are
 in the model notes (`doc/model.md`), and the datasheet (`doc/datasheet.md`) carries the results by
 corner, the operating rules and the error budget. The recorded sweeps are `make stopped_carrier`,
-`make skew_sweep` and `make carrier_slide`, outside CI, with their tables in `doc/`.
+`make skew_sweep` and `make carrier_slide`, outside CI, with their tables in `doc/`. The
+stopped-carrier and skew tables are still those of commit 0786ec3, with the former predriver and
+no pulse bound; the `stop` rows above hold the present design's stopped-carrier figures.
 
 ## Use
 
