@@ -158,6 +158,9 @@ make flow         # the sequencer through the stock OpenROAD flow on sky130hd, w
 bash .ci/run      # what CI runs: pytest installed, make build, measurement tests, signoff run on every configuration, CPU time
 ```
 
+`make sim` prints the `fsk` figures and each row that they feed. It exits with signoff's status,
+which is non-zero while a row at tt is missed, as the lean power budget (0.65 mW) still is, so
+make reports an error after a complete run; a run that fails prints "runs failed" with its log.
 `make test` runs the measurement tests alone, and `signoff sim signoff/reeftx.toml BENCH --corner
 tt` runs one bench at one corner and prints its figures.
 
