@@ -8,7 +8,7 @@ set track_pitch 0.7
 set trunk_width 0.3
 set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3 g3_7}
 
-array set unit_size {Mpa 0.64 Mpb 0.42 Mna 1.26 Mnb 0.64 Mop 0.84 Mon 0.64}
+array set unit_size {Mpb 1.68 Mpa 1.0 Mna 0.84 Mnb 0.42}
 array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn
 
 # Rt is folded eleven times. Magic extracts it about 2 um short of the folds added up.
@@ -177,21 +177,20 @@ proc supply_stack {x y} {
 }
 
 # ROW PLAN
-# From the lower edge: vss rail, output inverter O (n, then p), vdd rail, NAND (p, then n), vss
-# rail, then the carrier trunk and the four bit wires.
+# From the lower edge: vss rail, the NOR's n row, its p row, vdd rail, then the inverted carrier
+# trunk and the four inverted bit wires. The trunk keeps a free track from the bit wires.
 set row [dict create rail_bottom 0.45]
-dict set row r5_top [expr {0.95 + $unit_size(Mon)}]
-dict set row r4_bottom [expr {[dict get $row r5_top] + 1.18}]
-dict set row rail_vdd [expr {[dict get $row r4_bottom] + $unit_size(Mop) + 0.6}]
-dict set row r3_top [expr {[dict get $row rail_vdd] + 0.6 + $unit_size(Mpa)}]
-dict set row r2_bottom [expr {[dict get $row r3_top] + 1.18}]
-dict set row rail_vss [expr {[dict get $row r2_bottom] + $unit_size(Mna) + 0.5}]
-dict set row hop [expr {[dict get $row rail_vss] + 0.56}]
+set n_width [expr {max($unit_size(Mna), $unit_size(Mnb))}]
+set p_width [expr {max($unit_size(Mpa), $unit_size(Mpb))}]
+dict set row rn_top [expr {0.95 + $n_width}]
+dict set row rp_bottom [expr {[dict get $row rn_top] + 1.18}]
+dict set row rail_vdd [expr {[dict get $row rp_bottom] + $p_width + 0.6}]
+dict set row hop [expr {[dict get $row rail_vdd] + 0.56}]
 set trunk_y [dict create]
 set y [expr {[dict get $row hop] + 0.47}]
-foreach net {car_buf code3 code2 code1 code0} {
+foreach net {trunk_b bit3_b bit2_b bit1_b bit0_b} {
     dict set trunk_y $net $y
-    set y [expr {$y + 0.56}]
+    set y [expr {$y + ($net eq "trunk_b" ? 1.12 : 0.56)}]
 }
 set drop_y [expr {$y - 0.56 + 0.5}]
 set row_width [expr {$positions * $pitch}]
@@ -200,8 +199,8 @@ set vss_strap -2.2
 set vdd_strap -1.4
 
 # UNIT SLICE
-# O in the lower rows drives the gate pin at the slice centre. The NAND's B (code) and A (car)
-# columns sit in the upper rows and share li1 bars: vdd-nb-vdd on p, vss-mid-nb on n.
+# The bit column B and the carrier column A share li1 bars: vss-gate-vss on n, vdd-mid-gate on p.
+# The gate leaves from the n bar and A's p drain down to the gate pin on metal2.
 proc unit_slice {name x0 bit} {
     global unit_size row trunk_y
     dict for {key value} $row {
@@ -210,79 +209,65 @@ proc unit_slice {name x0 bit} {
     foreach device [array names unit_size] {
         set w($device) $unit_size($device)
     }
-    set r4_mid [expr {$r4_bottom + 0.21}]
-    set r5_mid [expr {$r5_top - 0.21}]
-    set r3_mid [expr {$r3_top - 0.21}]
-    set r2_mid [expr {$r2_bottom + 0.21}]
+    set rn_mid [expr {$rn_top - 0.21}]
+    set rp_mid [expr {$rp_bottom + 0.21}]
 
-    # OUTPUT INVERTER
-    set xo [expr {$x0 + 1.72}]
-    set Mon [fet ${name}_Mon nfet $w(Mon) 0.15 $xo [expr {$r5_top - $w(Mon) / 2}] top]
-    set Mop [fet ${name}_Mop pfet $w(Mop) 0.15 $xo [expr {$r4_bottom + $w(Mop) / 2}] bottom]
-    set gap45 [joint [list $Mon $Mop]]
-    extend [dict get $Mon right] [dict get $Mon bottom] $rail_bottom
-    extend [dict get $Mop right] [dict get $Mop top] $rail_vdd
-    stack [dict get $Mop left] $r4_mid
-    stack [dict get $Mon left] $r5_mid
-    vwire metal2 [dict get $Mop left] 0.07 $r4_mid 0.14
-
-    # NAND
+    # NOR
     set xb [expr {$x0 + 1.08}]
     set xa [expr {$x0 + 2.08}]
-    set Mpb [fet ${name}_Mpb pfet $w(Mpb) 0.15 $xb [expr {$r3_top - $w(Mpb) / 2}] top]
-    set Mpa [fet ${name}_Mpa pfet $w(Mpa) 0.15 $xa [expr {$r3_top - $w(Mpa) / 2}] top]
-    set Mnb [fet ${name}_Mnb nfet $w(Mnb) 0.15 $xb [expr {$r2_bottom + $w(Mnb) / 2}] bottom]
-    set Mna [fet ${name}_Mna nfet $w(Mna) 0.15 $xa [expr {$r2_bottom + $w(Mna) / 2}] bottom]
-    set gap23 [joint [list $Mnb $Mpb]]
+    set Mnb [fet ${name}_Mnb nfet $w(Mnb) 0.15 $xb [expr {$rn_top - $w(Mnb) / 2}] top]
+    set Mna [fet ${name}_Mna nfet $w(Mna) 0.15 $xa [expr {$rn_top - $w(Mna) / 2}] top]
+    set Mpb [fet ${name}_Mpb pfet $w(Mpb) 0.15 $xb [expr {$rp_bottom + $w(Mpb) / 2}] bottom]
+    set Mpa [fet ${name}_Mpa pfet $w(Mpa) 0.15 $xa [expr {$rp_bottom + $w(Mpa) / 2}] bottom]
+    set gap [joint [list $Mnb $Mpb]]
     joint [list $Mna $Mpa]
-    extend [dict get $Mpb left] [dict get $Mpb bottom] $rail_vdd
-    extend [dict get $Mpa right] [dict get $Mpa bottom] $rail_vdd
-    extend [dict get $Mnb left] [dict get $Mnb top] $rail_vss
-    bar [dict get $Mpb right] [dict get $Mpa left] [expr {[dict get $Mpa bottom] - 0.02}] [expr {$r3_top + 0.02}]
-    bar [dict get $Mnb right] [dict get $Mna left] [expr {$r2_bottom - 0.02}] [expr {[dict get $Mna top] + 0.02}]
+    extend [dict get $Mnb left] [dict get $Mnb bottom] $rail_bottom
+    extend [dict get $Mna right] [dict get $Mna bottom] $rail_bottom
+    extend [dict get $Mpb left] [dict get $Mpb top] $rail_vdd
+    bar [dict get $Mnb right] [dict get $Mna left] \
+        [expr {min([dict get $Mnb bottom], [dict get $Mna bottom]) - 0.02}] [expr {$rn_top + 0.02}]
+    bar [dict get $Mpb right] [dict get $Mpa left] [expr {$rp_bottom - 0.02}] \
+        [expr {max([dict get $Mpb top], [dict get $Mpa top]) + 0.02}]
 
-    # nb from the p bar and Mna up and down one track to O's gate
-    set nb_x [dict get $Mna right]
-    mcon [expr {($xa + $xb) / 2}] $r3_mid
-    hwire metal1 [expr {($xa + $xb) / 2}] $nb_x $r3_mid 0.14
-    via1 $nb_x $r3_mid
-    stack $nb_x $r2_mid
-    branch $xo $nb_x $gap45
-    stack $nb_x $gap45 square
-    vwire metal2 $nb_x $gap45 $r2_mid 0.14
+    # gate from the n bar and Mpa's drain down to the pin
+    set gate_x [dict get $Mpa right]
+    mcon [expr {($xa + $xb) / 2}] $rn_mid
+    hwire metal1 [expr {($xa + $xb) / 2}] $gate_x $rn_mid 0.14
+    mcon $gate_x $rp_mid
+    vwire metal1 $gate_x $rn_mid $rp_mid 0.14
+    via1 $gate_x $rn_mid
+    vwire metal2 $gate_x 0.07 $rn_mid 0.14
 
-    # car straight up into the lowest trunk, code over it on metal1
+    # trunk straight up, bit over it on metal1
     set car_x [expr {$x0 + 1.58}]
-    branch $xa $car_x $gap23
-    stack $car_x $gap23 square
-    vwire metal2 $car_x $gap23 [dict get $trunk_y car_buf] 0.14
-    set code_x [expr {$x0 + 0.5}]
-    branch $xb $code_x $gap23
-    stack $code_x $gap23 square
-    vwire metal2 $code_x $gap23 $hop 0.14
-    via1 $code_x $hop
-    vwire metal1 $code_x $hop [dict get $trunk_y code$bit] 0.14
-    via1 $code_x [dict get $trunk_y code$bit]
-    return [dict create car_buf $car_x code$bit $code_x gate [dict get $Mop left]]
+    branch $xa $car_x $gap
+    stack $car_x $gap square
+    vwire metal2 $car_x $gap [dict get $trunk_y trunk_b] 0.14
+    set bit_x [expr {$x0 + 0.5}]
+    branch $xb $bit_x $gap
+    stack $bit_x $gap square
+    vwire metal2 $bit_x $gap $hop 0.14
+    via1 $bit_x $hop
+    vwire metal1 $bit_x $hop [dict get $trunk_y bit${bit}_b] 0.14
+    via1 $bit_x [dict get $trunk_y bit${bit}_b]
+    return [dict create trunk_b $car_x bit${bit}_b $bit_x gate $gate_x]
 }
 
 # ROW
 load predriver
 box 0um 0um 0um 0um
 
-foreach key {rail_bottom rail_vss} {
-    rail p [dict get $row $key] $supply_x1 $row_width
-}
+rail p [dict get $row rail_bottom] $supply_x1 $row_width
 rail n [dict get $row rail_vdd] $supply_x1 $row_width
-rect nwell $supply_x1 [expr {[dict get $row r4_bottom] - 0.5}] $row_width [expr {[dict get $row r3_top] + 0.5}]
+rect nwell $supply_x1 [expr {[dict get $row rp_bottom] - 0.5}] $row_width [expr {[dict get $row rail_vdd] + 0.5}]
 
 set position 1
 foreach gate $order {
     set bit [string index $gate 1]
     set taps [unit_slice unit_$gate [expr {$position * $pitch}] $bit]
     set gate_x($gate) [dict get $taps gate]
-    lappend tap_x(car_buf) [dict get $taps car_buf]
-    lappend tap_x(code$bit) [dict get $taps code$bit]
+    lappend tap_x(trunk_b) [dict get $taps trunk_b]
+    lappend tap_x(bit${bit}_b) [dict get $taps bit${bit}_b]
     incr position
 }
 
@@ -414,7 +399,7 @@ proc bit_columns {bit} {
         [list en_b [list Msclr$bit 0.84 vss $s] {}] \
         [list $s [list Mskn$bit 0.42 vss ${s}_b] [list Mskp$bit 0.84 vdd ${s}_b]] \
         [list ${s}_b [list Msfn$bit 0.42 vss $s] [list Msfp$bit 0.84 vdd $s]] \
-        [list ${s}_b [list Mbn$bit $wn vss ${c}_buf] [list Mbp$bit $wp vdd ${c}_buf]] \
+        [list $s [list Mbn$bit $wn vss bit${bit}_b] [list Mbp$bit $wp vdd bit${bit}_b]] \
         [list $s [list Mxn2_$bit 0.42 change${bit}_set vss] [list Mxp2_$bit 0.84 vdd change${bit}_p]] \
         [list $c [list Mxn1_$bit 0.42 change$bit change${bit}_set] {}] \
         [list $c {} [list Mxp1_$bit 0.84 vdd change${bit}_p]] \
@@ -435,12 +420,13 @@ set gap_x1 31.3
 set left_columns [bit_columns 3]
 set head_left [expr {$gap_x0 - [llength $left_columns] * $column_pitch}]
 set right_columns {
-    {car_b {Mn2a 1.5 vss car_buf} {Mp2a 2.1 vdd car_buf}}
-    {car_b {Mn2b 1.5 vss car_buf} {Mp2b 2.1 vdd car_buf}}
-    {car_buf {Mclk3 1.26 master3_write vss} {}}
-    {car_buf {Mclk2 1.26 master2_write vss} {}}
-    {car_buf {Mclk1 1.26 master1_write vss} {}}
-    {car_buf {Mclk0 1.26 master0_write vss} {}}
+    {car_gated {Mn2a 1.5 vss trunk_b} {Mp2a 2.9 vdd trunk_b}}
+    {car_gated {Mn2b 1.5 vss trunk_b} {Mp2b 2.9 vdd trunk_b}}
+    {car_gated {Mclk3 0.64 master3_write vss} {}}
+    {car_gated {Mclk2 0.64 master2_write vss} {}}
+    {car_gated {Mclk1 0.64 master1_write vss} {}}
+    {car_gated {Mclk0 0.64 master0_write vss} {}}
+    {car_b {Mng 0.64 vss car_gated} {Mpg 2.1 vdd car_gated}}
     {car {Mn1 1.26 n1 car_b} {Mp1 0.84 vdd car_b}}
     {bound_b {} {Mp1b 0.84 vdd car_b}}
     {bound_b {Mn1b 1.26 n2 n1} {}}
@@ -511,10 +497,10 @@ foreach {net x y} $ends {
 
 # FEEDS AND LINKS
 # Every feed leaves the channel in the centre gap and drops to its trunk on metal1 across the
-# others. car_buf lands on the centre unit's own tap, so both halves of its trunk are equal.
-set feed_x [dict create code3_buf 25.08 car_buf 25.58 code2_buf 26.08 code1_buf 26.58 code0_buf 27.08]
+# others. trunk_b lands on the centre unit's own tap, so both halves of its trunk are equal.
+set feed_x [dict create bit3_b 25.08 trunk_b 25.58 bit2_b 26.08 bit1_b 26.58 bit0_b 27.08]
 dict for {net x} $feed_x {
-    set trunk [expr {$net eq "car_buf" ? "car_buf" : [string range $net 0 4]}]
+    set trunk $net
     lappend points($net) [list $x $drop_y]
     via1 $x $drop_y
     vwire metal1 $x $drop_y [dict get $trunk_y $trunk] 0.14
@@ -541,8 +527,8 @@ proc span_of {net} {
     set x2 [tcl::mathfunc::max {*}$xs]
     return [list [expr {min($x1, $x2 - 0.6)}] [expr {max($x2, $x1 + 0.6)}]]
 }
-set carrier_nets {car car_b car_buf timer_b n1 n2 n3 t_top tn bound_b}
-set feeds {code3_buf code2_buf code1_buf code0_buf}
+set carrier_nets {car car_b car_gated trunk_b timer_b n1 n2 n3 t_top tn bound_b}
+set feeds {bit3_b bit2_b bit1_b bit0_b}
 set groups [list $carrier_nets {} $feeds {}]
 foreach net [lsort [array names points]] {
     if {$net in $carrier_nets || $net in $feeds} {
@@ -626,7 +612,7 @@ dict for {net y} $trunk_y {
 
 # SUPPLY STRAPS
 # metal4 left of the row joins every rail of its kind
-set vss_rails [list [dict get $row rail_bottom] [dict get $row rail_vss] [dict get $lower rail_n] [dict get $upper rail_n]]
+set vss_rails [list [dict get $row rail_bottom] [dict get $lower rail_n] [dict get $upper rail_n]]
 set vdd_rails [list [dict get $row rail_vdd] [dict get $lower rail_p] [dict get $upper rail_p]]
 foreach {x rails} [list $vss_strap $vss_rails $vdd_strap $vdd_rails] {
     vwire metal4 $x [tcl::mathfunc::min {*}$rails] [tcl::mathfunc::max {*}$rails] 0.4
