@@ -426,7 +426,7 @@ set right_columns {
     {car_gated {Mclk2 0.64 master2_write vss} {}}
     {car_gated {Mclk1 0.64 master1_write vss} {}}
     {car_gated {Mclk0 0.64 master0_write vss} {}}
-    {car_b {Mng 0.64 vss car_gated} {Mpg 2.1 vdd car_gated}}
+    {car_b {Mng 0.84 vss car_gated} {Mpg 2.1 vdd car_gated}}
     {car {Mn1 1.26 n1 car_b} {Mp1 0.84 vdd car_b}}
     {bound_b {} {Mp1b 0.84 vdd car_b}}
     {bound_b {Mn1b 1.26 n2 n1} {}}
