@@ -1157,6 +1157,71 @@ e8c68c6 the drain at the switch's turn-on (`pa`, `drain_turn_on_v`) is 90 and 60
 and 440 MHz), 120 and 130 mV at ss_hot and 59 and 23 mV at ff_cold, against 100 mV at tt and 420
 MHz on the 4.6 um row, so the switch still turns on near zero drain voltage.
 
+### NOR units
+
+The NAND and output inverter of each unit gave way to a single NOR2 of an inverted trunk
+`trunk_b` and an inverted bit wire (commits 350d7a4 and f6f3a9f). The head now inverts `car_b`
+into `car_gated`, which clocks the four masters and drives the trunk driver, and each bit buffer
+takes its slave rather than the slave's inverse. The carrier still passes four gates from `car`
+to a switch gate, but the 15 `nb` nodes and 30 devices are gone. The unit is a 1.68 um bit pfet at
+vdd in series with a 1.0 um carrier pfet, and a 0.84 um carrier nfet beside a 0.42 um bit nfet
+that holds the gate low at bit 0. The row loses the inverter's two device rows, so the cell is
+3851.2 um2 against 4090.6 um2.
+
+A supply split of `driver_block` at tt on the extracted cell (a scratch copy of signoff's run
+folder, each pfet's source fed through its own 0 V source and the energy summed by the node it
+charges) gives 236 fJ for the trunk, 88 fJ for `car_gated`, 43 fJ for `car_b`, 65 fJ for the
+timer (`t_top` and `timer_b`) and 17.8 fJ for each unit's gate, against 278 fJ for `car_buf`, 73 fJ
+for `car_b` and 33 fJ a unit (the `nb` node and the gate) before. The trunk still carries 25.5 fF
+of wire. About 0.7 fF of it a unit couples to the unit's own bit wire inside the slice (5.96,
+2.55, 0.93 fF to bits 3, 2, 1), and a free track between the trunk and the bit wires changed it
+by 0.3 fF only.
+
+| Figure, `driver_block` | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| energy at code 15 (fJ) | 698.8 | 563.5 | 854.7 |
+| energy at code 1 (fJ) | 409.6 | 327.7 | 503.8 |
+| energy with `en` low (fJ) | 1.88 | 2.33 | 2.06 |
+| bound (ns) | 2.80 | 3.51 | 2.20 |
+| gate duty (%) | 50.0 | 50.1 | 49.6 |
+
+These come from `signoff run signoff/predriver.toml` at f6f3a9f (SIGNOFF PASS, `gate_skew` 0.44 to
+0.75 ps, the neighbour-trunk fault caught). At 430 MHz code 15 is 300 uW, the budget.
+
+The first cut failed `gate_skew_block`: `signoff sim signoff/reeftx.toml driver_block --corner tt`
+gave 23.25 ps (4 of 30 samples over 20 ps). Every sample's spread was in the gate fall (4.8 ps in
+the rise). The fall starts when `trunk_b` rises, through the trunk driver's pfets, and the
+carrier nfet must then overcome a pfet stack that is still partly on. The runs at tt, 30 samples:
+
+| Trunk pfets | Carrier nfet | Master clocks | `car_gated` nfet | Worst skew | `driver_block` duty, tt / ss_hot |
+|---|---|---|---|---|---|
+| 2 x 2.1 um | 0.64 um | 1.26 um | 1.26 um | 23.25 ps | 50.1 / 50.0 % |
+| 2 x 2.9 um | 0.64 um | 0.64 um | 1.26 um | 19.40 ps | |
+| 2 x 2.9 um | 0.84 um | 0.64 um | 1.26 um | 13.56 ps | 48.3 / 47.4 % |
+| 2 x 2.9 um | 0.84 um | 0.64 um | 0.64 um | 14.43 ps | 51.7 / 52.6 % |
+| 2 x 2.9 um | 0.84 um | 0.64 um | 0.84 um | 13.94 ps | 50.0 / 50.1 % |
+
+The smaller nfet in the `car_gated` inverter delays the gate fall and sets the duty. At 0.64 um
+`edge` at ss_hot gave 41.39 % (`signoff sim signoff/reeftx.toml edge --corner ss_hot`), against
+43.19 % on commit cb5406c, and 37.85 % in the worst of ten mismatch samples at that corner, which
+the row runs at tt only. The shortest segment near a data edge is the gate's low gap, not a pulse,
+so a longer duty costs margin there. At 0.84 um the same run gave 43.78 %.
+
+Whole core, extracted, at f6f3a9f unless said:
+
+| Run | Result |
+|---|---|
+| `edge`, ss_hot, skew 0 and 150 ps either way | gate pulse 43.78 to 43.86 %, select margin 0.65 to 0.81 ns |
+| `pa`, ss_hot, both tones | -10.19 dBm, 70.39 % drain efficiency, -37.34 dBc HD2 |
+| `codestep`, all five arrival cases, ss_hot (at 350d7a4) | 43.49 %, no stray cycle |
+| `codes`, tt | span 6.39 dB, smallest step 0.038 dB, code-step pulse 45.31 %, no gate map error, skew 0.99 ps |
+| `stop`, stopped high, all corners | drain peak 1.306 to 1.513 V (ff_cold) |
+| `stop`, stopped low, all corners | 2.185 to 2.756 V (ff_cold, listed) |
+| `stop`, gate pulse after the restart | 24.75 % at ss_cold, under 40 % in 5 of 8 runs (listed; 25.0 % and 4 of 8 before) |
+| `clear`, ss_cold and ff_cold | drain peak 1.028 to 1.215 V, gates 4.4 to 4.8 mV after |
+| `enable`, all corners | gates 26 to 71 mV while disabled, 8.4 to 9.6 mV at enable |
+| `fsk`, tt (at 350d7a4) | 0.681 mW, 11.6 mV ripple, global efficiency 19.1 % |
+
 ## Longer time steps
 
 CI must fit 120 CPU-minutes, so the decks' maximum time step was lengthened where a comparison
