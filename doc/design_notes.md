@@ -1186,7 +1186,7 @@ by 0.3 fF only.
 | gate duty (%) | 50.0 | 50.1 | 49.6 |
 
 These come from `signoff run signoff/predriver.toml` at f6f3a9f (SIGNOFF PASS, `gate_skew` 0.44 to
-0.75 ps, the neighbour-trunk fault caught). At 430 MHz code 15 is 300 uW, the budget.
+0.75 ps, the neighbour-trunk fault caught). At 430 MHz code 15 takes about 300 uW, the budget.
 
 The first cut failed `gate_skew_block`: `signoff sim signoff/reeftx.toml driver_block --corner tt`
 gave 23.25 ps (4 of 30 samples over 20 ps). Every sample's spread was in the gate fall (4.8 ps in
