@@ -15,7 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ant) v(drain) v(ref_source) v(data_source) v(vdd_source) v(xdut.xsel.sel) v(xdut.xsel.sel_b) v(xdut.clo) v(xdut.chi) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-tran 25p 125n 0 25p
+* The last window read, the third antenna cycle after the second edge, ends by 109 ns at ss_cold.
+tran 25p 114n 0 25p
 let sel = v(xdut.xsel.sel)
 let sel_b = v(xdut.xsel.sel_b)
 let car_lo = v(xdut.clo)
