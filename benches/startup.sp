@@ -18,8 +18,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd_source) v(en_source) v(xdut.clo) v(xdut.chi) v(car_lo_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
 
+* Each record ends at least 25 good periods after the buffers have settled at the slowest corner
+* (about 110, 266 and 105 ns at ss_cold and ss_hot), for the 20 that the measurement needs.
+
 * carriers running from the start
-tran 20p 300n 0 50p
+tran 20p 200n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
@@ -29,9 +32,10 @@ let g3 = v(xdut.g3_0)
 wrdata startup_running.dat v(vdd_source) v(car_lo_source) out_lo out_hi g0 g1 g2 g3
 
 * carriers 250 ns late
+* Only the reference and data pins switch for the first 250 ns, so this case takes a 100 ps step.
 alterparam late=250n
 reset
-tran 20p 400n 0 50p
+tran 20p 340n 0 100p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
@@ -47,7 +51,7 @@ alterparam ramp=1p
 alterparam en_start=60n
 alterparam en_rise=300p
 reset
-tran 20p 200n 0 50p
+tran 20p 170n 0 50p
 let out_lo = v(xdut.clo)
 let out_hi = v(xdut.chi)
 let g0 = v(xdut.g0_0)
