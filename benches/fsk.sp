@@ -2,6 +2,10 @@ reeftx whole path: 20 bits of PRBS7 at 20 Mb/s, code 15
 .param vdd=1.8 vpa=0.35
 .include fixture.inc
 
+* This run's steps are set more by truncation error than the other decks', so it takes a tolerance
+* of 30 over the fixture's 20 (design notes, Truncation tolerance).
+.option trtol=30
+
 * PRBS7 (x^7 + x^6 + 1, from all ones), bits 71 to 90: 00100100110110101101
 * Bit n is set up 5 ns after the reference edge at n*50 ns and sent from the edge at (n+1)*50 ns.
 Vdata data_source 0 pwl(0 0 105n 0 105.3n {vdd} 155n {vdd} 155.3n 0 255n 0 255.3n {vdd} 305n {vdd} 305.3n 0
