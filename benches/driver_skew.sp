@@ -54,7 +54,7 @@ set wr_singlescale
 set wr_vecnames
 save v(supply) v(car) v(g0_0) v(g1_0) v(g1_1) v(g2_0) v(g2_1) v(g2_2) v(g2_3) v(g3_0) v(g3_1) v(g3_2) v(g3_3) v(g3_4) v(g3_5) v(g3_6) v(g3_7)
 
-* The skew is taken over carrier cycles 3 to 6, which end by about 16.5 ns at ss_hot.
+* The skew is taken over carrier cycles 3 to 6, whose last gate fall comes by 16.6 ns at ss_cold.
 tran 10p 18.5n 0 10p
 wrdata driver_skew.dat v(supply) v(car) v(g0_0) v(g1_0) v(g1_1) v(g2_0) v(g2_1) v(g2_2) v(g2_3) v(g3_0) v(g3_1) v(g3_2) v(g3_3) v(g3_4) v(g3_5) v(g3_6) v(g3_7)
 .endc
