@@ -20,7 +20,7 @@ Ven en_source 0 pwl(0 0 74.85n 0 75.15n {vdd})
 .control
 set num_threads=1
 save v(vdd_source) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-tran 50p 120n 0 50p
+tran 50p 120n 0 100p
 
 * gates with en low, and through the first carrier cycles after en rises
 meas tran g0_low max v(xdut.g0_0) from=0 to=75n

@@ -43,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref_source) v(data_source) v(supply) v(xsel.sel) v(xsel.sel_b) v(clo) v(chi) v(car_sel) v(ref) v(ref_clk) i(vsupply)
-tran 5p 108.2n 0 5p
+tran 5p 108.2n 0 10p
 let sel = v(xsel.sel)
 let sel_b = v(xsel.sel_b)
 let car_lo = v(clo)
