@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(drain) v(vdd_source) v(stop_lo) v(stop_hi) v(xdut.g0_0) v(xdut.g1_0) v(xdut.g2_0) v(xdut.g3_0)
-* The restart's last window ends by 128.5 ns at ss_cold after a stop high, the latest found.
+* The restart's last window ends by 128.5 ns (ss_cold, stopped high).
 tran 25p 138n 60n 25p
 let held = v(stop_lo) + v(stop_hi)
 let g0 = v(xdut.g0_0)

@@ -128,7 +128,10 @@ CI took 1552 s and 186.9 CPU-minutes on this 8-core machine, down from 2737 s an
 CPU-minutes, and still over the 120 CPU-minutes that it must stay under (design notes, CI time on
 the bond-wire fixture). A second clean-clone run, of commit ffdf6d3 (the same design, with notes
 and the stopped-carrier sweep's deck changed), gave every row's figure unchanged in 1409 s and
-164.6 CPU-minutes.
+164.6 CPU-minutes. Since then the predriver's mismatch samples have a short deck of their own and
+six decks run shorter, with longer steps or with a looser truncation tolerance where a comparison
+held their figures, which should save about 20 CPU-minutes (design notes, CI time, second pass);
+CI has not been run again.
 
 The real-number model, its parameters and its agreement with the transistors at each corner are
 in the model notes (`doc/model.md`), and the datasheet (`doc/datasheet.md`) carries the results by

@@ -1234,6 +1234,31 @@ the predriver's configuration, where LVS catches it. In the core's configuration
 whole code sweep for `gate_map`, about 16 CPU-minutes of the CI run of 90fb4ac, where it failed
 16 settled spans.
 
+### On the retimed design
+
+With the MIM decap and the retimed predriver the tolerance no longer buys time. Each pair below
+is the same run of commit cb5406c, once as committed (20) and once with the fixture's tolerance
+at 30 in a scratch copy, side by side on two cores (`signoff sim signoff/reeftx.toml BENCH
+--corner CORNER --at ... -j 1`, the worst corner of each deck's rows). Seconds are those of the
+ngspice run.
+
+| Bench, run | Seconds, 20 / 30 | Largest change of a figure |
+|---|---|---|
+| codestep, ss_hot, code at 0.3 ns, carriers 0.2 ns late | 121 / 123 | gate pulse 0.005 point, no stray cycle |
+| edge, ss_hot, 440 MHz carrier 150 ps late | 64 / 74 | gate pulse under 0.001 point, period error 0.0003 point, select margin 0.01 ps |
+| clear, ff_cold, 420 MHz | 44 / 44 | drain peak at the clear 0.4 mV, before it 1.2 mV, clear pulse under 0.001 point |
+| stop, ff_cold, stopped high | 65 / 65 | drain peak 0.6 mV, before it 5.2 mV, restart pulse 0.14 point |
+| startup, ss_hot | 201 / 196 | settling 0.006 ns, gate levels 0.15 mV |
+| pa, ss_hot, 420 MHz | 57 / 63 | output power under 0.0001 dB, efficiency 0.001 point, HD2 0.006 dB, drain peak 0.8 mV, ripple 0.18 mV |
+| fsk, tt | 394 / 377 | total power 0.05 % (0.7717 to 0.7714 mW), ripple 0.50 mV, global efficiency 0.002 point, no bit error |
+
+The steps of the 25 ps decks are now set by their maximum step and by the short steps that follow
+each corner of the two carrier sources, four a period each: 61 to 64 % of the accepted steps of
+the `codestep`, `edge`, `pa` and `stop` runs above sit at the 25 ps maximum, at either tolerance.
+Only `fsk`, with a 50 ps maximum step, still has two thirds of its steps below it, and it is the
+one deck that now takes 30 (its own `.option` line after the fixture's). The timing decks keep 20,
+since 30 saved nothing on them and moved the stop's restart pulse by 0.14 point.
+
 ## CI time on the bond-wire fixture
 
 `.ci/run` now prints its own CPU time, the user and system time of every process that it waited
@@ -1310,6 +1335,134 @@ time of one run moves by over a tenth between runs of the same work on this mach
 savings are deck by deck: the comparisons at a truncation tolerance of 30 held every timing figure
 of `codestep`, `edge`, `startup`, `stop` and `clear` within tolerance (about a sixth of their time
 more), and `driver_block` repeats its energy and bound cases in each of its 30 mismatch samples.
+
+## CI time, second pass
+
+The decks were gone through again for the 120 CPU-minutes that CI must stay under. Every run
+below is `signoff sim signoff/reeftx.toml BENCH --corner CORNER --at ... -j 1` on commit cb5406c,
+or on a scratch copy of it with the one deck change named, two runs side by side beside other work
+on this machine. Seconds are those of the ngspice run, and only the two of a pair compare. The
+`driver_skew` samples are a run of commit de804da and the `driver_block` samples one of a0833ca,
+with neither deck changed between them (`signoff sim signoff/reeftx.toml BENCH --corner tt
+--samples 30 -j 2`), and the kept `edge`, `stop` and `fsk`
+decks were run again at commit 8e532eb, at ss_cold, ff_cold and tt, with the same figures as
+their scratch copies.
+
+### Where the time goes
+
+A whole-core run takes about 3.9 Newton iterations an accepted step at 2.8 to 2.9 ms each, 64 %
+of it in loading the devices (`rusage all` added to scratch copies of `edge` and `codestep` at
+tt). The steps are held by the maximum step and by the carrier sources' corners (On the retimed
+design, under Truncation tolerance), so a deck costs about its simulated time over its maximum
+step, and a larger truncation tolerance does not move that.
+
+The `edge` deck is no slower than the others. Beside `codestep` at tt it ran at 0.57 s a simulated
+ns against 0.60, with 203 and 204 iterations a ns and 2.80 and 2.92 ms an iteration. A mismatch
+sample costs no more than the nominal run (60 and 72 s against 88 s, three runs at once, with 25237
+and 25491 iterations against 25376). Saving `v(ant)` alone rather than its 13 vectors took 47 s
+against 46 s with the same steps. We take its 0.71 s a ns in the CI run of e8c68c6 to reflect the
+machine's load while its runs ran (`deck_times.py` measures wall time), not the deck. Its record
+ran 16 ns past the last window that the measurement reads: the third antenna cycle after the second
+data edge ends at 108.7 ns at ss_cold with the 440 MHz carrier 150 ps early (that run's record cut
+at 108 ns fails, cut at 109 ns gives the same figures).
+
+The `codestep` measurement reads three carrier cycles either side of each of its four steps,
+about 64 ns of the 215 ns. The steps must follow reference edges 50 ns apart, and the last needs
+about 10 ns after it, so only the 50 ns before the first step could go. It cannot, because the
+figures still move with the time since the start at the slow corners. The carrier buffers' bias
+starts from an operating point with no carrier and settles with a time constant of up to 35 ns
+(`buffer_block`). Three attempts at a shorter start, none kept:
+
+| Attempt | Run | Before / after | Seconds |
+|---|---|---|---|
+| reference edges 30 ns earlier in a scratch fixture (data edges at 20 and 70 ns, 82 ns record) | edge, ss_cold, 440 MHz carrier 150 ps early | gate pulse 44.42 / 42.65 %, select margin 0.608 / 0.664 ns; at the second edge alone 44.42 / 44.04 % | 58 / 38 |
+| en falling 50 ns earlier (51.1 ns, the same carrier phase) | clear, ff_cold, 420 MHz | drain peak at the clear 1.2146 / 1.2123 V, clear pulse 38.68 / 38.75 % | 41 / 24 |
+| same | clear, ss_cold, 420 MHz | clear pulse 31.85 / 33.69 %, drain peak at the clear 1.0872 / 1.0854 V | |
+| same | clear, ss_hot, 440 MHz | clear pulse 33.14 / 34.86 %, drain peak at the clear 1.0640 / 1.0784 V | |
+| carrier stopped 50 ns earlier (13 or 12 cycles in) | stop, ff_cold, stopped high | drain peak 1.5123 / 1.5108 V, restart pulse 42.65 / 42.64 % | 42 / 27 |
+| same | stop, ss_cold, stopped high | restart pulse 25.03 / 26.25 %, drain peak 1.3782 / 1.3735 V, peak before the stop 1.195 / 1.250 V | 45 / 33 |
+
+The clear and stop attempts pass at ff_cold and fail at the slow corners by 1.2 to 1.8 points of
+gate pulse, and the edge attempt fails by 1.8 points at ss_cold. The same drift is in the present
+decks: in the edge attempt the second data edge, 50 ns after the first in both, still moved by 0.37
+point between 70 and 100 ns. Carrier sources that rest at their mean before the first edge, as in
+`select_block`, would start the bias near its running value, but they move today's figures at the
+slow corners, so they would be a change of the benches to be reviewed for itself, not a shorter
+run.
+
+### Longer maximum steps
+
+The figures read from gate edges move by 0.08 to 0.23 point with a longer maximum step, about as
+much at 30 ps as at 35 ps, against the tolerance of 0.1 point. None of these was kept:
+
+| Bench, run | Maximum step | Before / after | Seconds |
+|---|---|---|---|
+| codestep, ss_hot, code at 0.3 ns, carriers 0.2 ns late | 50 ps | 43.493 / 43.267 % | 93 / 65 |
+| same | 35 ps | 43.493 / 43.401 % | |
+| same | 50 ps, truncation tolerance 7 | 43.493 / 43.538 % | 92, beside the 35 ps run at 79 |
+| codestep, ss_cold, code at 1.5 ns, carriers on the edge | 35 and 30 ps | 44.509 / 44.369 and 44.375 % | |
+| codestep, tt, code at 0.9 ns | 35 ps | 44.272 / 44.181 % | |
+| edge, ss_cold, 440 MHz carrier 150 ps early | 35 ps | gate pulse 44.415 / 44.218 %, period error 1.095 / 1.046 %, select margin 0.608 / 0.597 ns | 58 / 45 |
+| same | 30 ps | gate pulse 44.415 / 44.207 % | |
+| edge, ss_hot, 440 MHz carrier 150 ps late | 35 ps | gate pulse 43.212 / 43.134 %, period error 2.323 / 2.288 % | |
+| pa, ss_hot, 420 MHz | 50 ps | efficiency 70.367 / 70.488 %, output power 0.016 dB, drain peak 10.5 mV | |
+| clear, ff_cold, 420 MHz | 50 ps | clear pulse 38.68 / 37.70 %, drain peak at the clear 8.4 mV | |
+| stop, ff_cold, stopped high | 50 ps | restart pulse 42.65 / 41.93 %, drain peak 4.9 mV | |
+| standby, tt | 100 ps | standby power within 0.01 %, gates at rest 0.7 mV higher | 49 / 46 |
+
+The `standby` step passes but saves too little to take. The `select_block` and `enable` decks took
+longer steps within tolerance (below).
+
+### Changes kept
+
+| Bench | Change | Run | Figures, before / after | Seconds a run | Seconds a simulated ns |
+|---|---|---|---|---|---|
+| driver_skew (new), gate_skew_block row | the skew alone on driver_block's stimulus, 18.5 ns | tt, 30 samples, against driver_block's | every sample within 0.007 ps, 8.54 to 15.68 ps, worst sample 17 | 17.9 / 6.8 | 0.32 / 0.37 |
+| edge | record 125 to 114 ns | ss_hot, 440 MHz carrier 150 ps late | the same to the last digit | 51 / 48 | 0.41 / 0.42 |
+| startup | records 300, 400, 200 to 200, 340, 170 ns; 100 ps step in the late-carrier case | ss_hot | late-carrier settling 166.46 / 164.77 ns, from the carriers' start 16.18 / 14.52 ns, gates with no carrier 2.64 / 2.53 mV, the rest the same | 127 / 87 | 0.14 / 0.12 |
+| same | same | ss_cold | settling 164.81 / 164.79 ns, from the carriers' start 14.537 / 14.545 ns, gates with no carrier 2.51 / 2.42 mV, the rest the same | 126 / 88 | 0.14 / 0.12 |
+| stop | record 150 to 138 ns | ff_cold, stopped high | the same to the last digit | 60 / 62, with 0.92 of the steps | 0.40 / 0.45 |
+| fsk | truncation tolerance 30 | tt | as in the table under Truncation tolerance | 394 / 377 | 0.38 / 0.36 |
+| select_block | maximum step 5 to 10 ps | tt | select margin 0.9163 / 0.9151 ns, delay 0.5174 / 0.5189 ns, carrier path 151.55 / 151.72 uW, ref_clk delay 179.51 / 179.56 ps, rise 60.40 / 60.82 ps | 12 / 7 | 0.11 / 0.06 |
+| same | same | ss_cold | select margin 0.7449 / 0.7441 ns, carrier path 114.48 / 114.46 uW, ref_clk delay 247.73 / 247.83 ps, rise 79.66 / 80.02 ps | 11 / 6 | 0.10 / 0.06 |
+| enable | maximum step 50 to 100 ps | ff_cold | gates with en low 70.505 / 70.505 mV, after en rises 9.636 / 9.578 mV | 31 / 25 | 0.26 / 0.21 |
+
+The `driver_skew` deck is `driver_block`'s first run up to `en` falling, with the code at 15
+throughout and only the skew measured, in `measure/driver_skew.py` with its tests. Sample for
+sample it gives `driver_block`'s skew within 0.007 ps, so it draws the same mismatch. The nominal
+`driver_block` runs keep every figure for the predriver's configuration and the model. The two
+30-sample runs ran one after the other, two samples at once; side by side the ratio was 0.36 to
+0.37. At ss_hot, ss_cold and ff_cold (two samples each) the last gate fall of the window came by
+16.6 ns. The `startup` settling moved by less than one carrier period, which is the resolution of
+that measurement, as when its records were first cut. The `stop` record holds the restart's last
+window, which ends by 128.5 ns at ss_cold after a stop high (records of cb5406c cut at 128 ns fail
+there), and the planted `pulse_bound_cut`, applied to a scratch copy with the shorter deck, still
+reads 5.78 V at ss_cold and 5.32 V at ff_cold. The `select_block` step moves the model's
+carrier-path power by 0.1 % and ref_clk's rise by 0.4 ps, inside the 85 ps that the flow's
+constraints take. A single pair cannot resolve a few percent on this shared machine (the shorter
+`stop` run took the longer), so the estimate below takes the step count for `stop`.
+
+### Estimate
+
+Scaling each bench's minutes in the CI run of e8c68c6 by its ratio above:
+
+| Bench | CPU-minutes, e8c68c6 | Ratio | Estimate |
+|---|---|---|---|
+| driver_block, now driver_skew | 10.5 | 0.38 | 4.0 |
+| edge | 31.2 | 0.94 | 29.3 |
+| startup | 18.1 | 0.69 | 12.5 |
+| stop | 9.4 | 0.92 | 8.6 |
+| fsk | 32.4 | 0.96 | 31.0 |
+| select_block | 6.1 | 0.58 | 3.5 |
+| enable | 1.9 | 0.81 | 1.5 |
+
+These seven drop from 109.6 to about 90 CPU-minutes, and the stop fault's four runs and the
+model bench's `select_block` runs save under a minute more, so a clean-clone run would take about
+20 CPU-minutes less: about 167 against the 187 of e8c68c6, or 147 against the 165 of ffdf6d3.
+CI was not run. That is still over 120. Under the tolerances of Longer time steps the remaining
+decks are held by their start and their maximum step, and the largest remaining factor is the
+number of runs at once: a `pa` run took 37.8 s of CPU alone and 60 s in CI (CI time on the
+bond-wire fixture).
 
 ## Carrier sliding down
 
