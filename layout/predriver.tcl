@@ -8,7 +8,7 @@ set track_pitch 0.7
 set trunk_width 0.3
 set order {g3_0 g2_0 g3_1 g1_0 g3_2 g2_1 g3_3 g0_0 g3_4 g2_2 g3_5 g1_1 g3_6 g2_3 g3_7}
 
-array set unit_size {Mpb 1.68 Mpa 1.0 Mna 0.84 Mnb 0.42}
+array set unit_size {Mpb 1.68 Mpa 0.64 Mna 0.84 Mnb 0.42}
 array set buffer_size {0 {0.84 0.42} 1 {0.84 0.42} 2 {1.26 0.64} 3 {2.52 1.26}}   ;# Mbp Mbn
 
 # Rt is folded eleven times. Magic extracts it about 2 um short of the folds added up.
@@ -420,8 +420,8 @@ set gap_x1 31.3
 set left_columns [bit_columns 3]
 set head_left [expr {$gap_x0 - [llength $left_columns] * $column_pitch}]
 set right_columns {
-    {car_gated {Mn2a 1.5 vss trunk_b} {Mp2a 2.9 vdd trunk_b}}
-    {car_gated {Mn2b 1.5 vss trunk_b} {Mp2b 2.9 vdd trunk_b}}
+    {car_gated {Mn2a 1.5 vss trunk_b} {Mp2a 2.5 vdd trunk_b}}
+    {car_gated {Mn2b 1.5 vss trunk_b} {Mp2b 2.5 vdd trunk_b}}
     {car_gated {Mclk3 0.64 master3_write vss} {}}
     {car_gated {Mclk2 0.64 master2_write vss} {}}
     {car_gated {Mclk1 0.64 master1_write vss} {}}

@@ -17,12 +17,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l_Mpb_d lab=mid}
 C {lab_pin.sym} 20 -30 0 0 {name=l_Mpb_s lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l_Mpb_b lab=vdd}
 T {bit pfet, static at vdd, wide so that the carrier pfet sets the stack} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mpa L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mpa L=0.15 W=0.64 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 150 0 0 {name=l_Mpa_g lab=car_b}
 C {lab_pin.sym} 20 180 0 0 {name=l_Mpa_d lab=gate}
 C {lab_pin.sym} 20 120 0 0 {name=l_Mpa_s lab=mid}
 C {lab_pin.sym} 20 150 0 0 {name=l_Mpa_b lab=vdd}
-T {carrier pfet at the output: the gate rise} 40 140 0 0 0.2 0.2 {}
+T {carrier pfet at the output, small: it loads the trunk, and the gate rise at turn-on can be slow} 40 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mna L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l_Mna_g lab=car_b}
 C {lab_pin.sym} 20 270 0 0 {name=l_Mna_d lab=gate}
