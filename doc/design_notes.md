@@ -1160,15 +1160,15 @@ MHz on the 4.6 um row, so the switch still turns on near zero drain voltage.
 ### NOR units
 
 The NAND and output inverter of each unit gave way to a single NOR2 of an inverted trunk
-`trunk_b` and an inverted bit wire (commits 350d7a4 and f6f3a9f). The head now inverts `car_b`
+`trunk_b` and an inverted bit wire (commits 350d7a4, f6f3a9f and d1e6116). The head now inverts `car_b`
 into `car_gated`, which clocks the four masters and drives the trunk driver, and each bit buffer
 takes its slave rather than the slave's inverse. The carrier still passes four gates from `car`
 to a switch gate, but the 15 `nb` nodes and 30 devices are gone. The unit is a 1.68 um bit pfet at
-vdd in series with a 1.0 um carrier pfet, and a 0.84 um carrier nfet beside a 0.42 um bit nfet
+vdd in series with a 0.64 um carrier pfet, and a 0.84 um carrier nfet beside a 0.42 um bit nfet
 that holds the gate low at bit 0. The row loses the inverter's two device rows, so the cell is
 3851.2 um2 against 4090.6 um2.
 
-A supply split of `driver_block` at tt on the extracted cell (a scratch copy of signoff's run
+A supply split of `driver_block` at tt on the extracted cell of 350d7a4 (a scratch copy of signoff's run
 folder, each pfet's source fed through its own 0 V source and the energy summed by the node it
 charges) gives 236 fJ for the trunk, 88 fJ for `car_gated`, 43 fJ for `car_b`, 65 fJ for the
 timer (`t_top` and `timer_b`) and 17.8 fJ for each unit's gate, against 278 fJ for `car_buf`, 73 fJ
@@ -1186,26 +1186,35 @@ by 0.3 fF only.
 | gate duty (%) | 50.0 | 50.1 | 49.6 |
 
 These come from `signoff run signoff/predriver.toml` at f6f3a9f (SIGNOFF PASS, `gate_skew` 0.44 to
-0.75 ps, the neighbour-trunk fault caught). At 430 MHz code 15 takes about 300 uW, the budget.
+0.75 ps, the neighbour-trunk fault caught), with the 1.0 um carrier pfet and 2 x 2.9 um trunk pfets
+of the skew runs below. At 430 MHz code 15 took about 300 uW, the budget. The last row of the
+skew runs is the cell as it stands: 657.5, 529.8 and 803.7 fJ at tt, ss_hot and ff_cold, about
+283 uW at tt.
 
 The first cut failed `gate_skew_block`: `signoff sim signoff/reeftx.toml driver_block --corner tt`
 gave 23.25 ps (4 of 30 samples over 20 ps). Every sample's spread was in the gate fall (4.8 ps in
 the rise). The fall starts when `trunk_b` rises, through the trunk driver's pfets, and the
-carrier nfet must then overcome a pfet stack that is still partly on. The runs at tt, 30 samples:
+carrier nfet must then overcome a pfet stack that is still partly on. The skew runs are at tt with
+30 samples, the last row (commit d1e6116) with the `driver_skew` deck, the others with
+`driver_block`, each on a scratch copy of the cell with those sizes:
 
-| Trunk pfets | Carrier nfet | Master clocks | `car_gated` nfet | Worst skew | `driver_block` duty, tt / ss_hot |
-|---|---|---|---|---|---|
-| 2 x 2.1 um | 0.64 um | 1.26 um | 1.26 um | 23.25 ps | 50.1 / 50.0 % |
-| 2 x 2.9 um | 0.64 um | 0.64 um | 1.26 um | 19.40 ps | |
-| 2 x 2.9 um | 0.84 um | 0.64 um | 1.26 um | 13.56 ps | 48.3 / 47.4 % |
-| 2 x 2.9 um | 0.84 um | 0.64 um | 0.64 um | 14.43 ps | 51.7 / 52.6 % |
-| 2 x 2.9 um | 0.84 um | 0.64 um | 0.84 um | 13.94 ps | 50.0 / 50.1 % |
+| Trunk pfets | Carrier pfet | Carrier nfet | Master clocks | `car_gated` nfet | Worst skew | `driver_block` energy at code 15, tt | duty, tt / ss_hot |
+|---|---|---|---|---|---|---|---|
+| 2 x 2.1 um | 1.0 um | 0.64 um | 1.26 um | 1.26 um | 23.25 ps | 676.5 fJ | 50.1 / 50.0 % |
+| 2 x 2.9 um | 1.0 um | 0.64 um | 0.64 um | 1.26 um | 19.40 ps | | |
+| 2 x 2.9 um | 1.0 um | 0.84 um | 0.64 um | 1.26 um | 13.56 ps | 703.6 fJ | 48.3 / 47.4 % |
+| 2 x 2.9 um | 1.0 um | 0.84 um | 0.64 um | 0.64 um | 14.43 ps | 695.8 fJ | 51.7 / 52.6 % |
+| 2 x 2.9 um | 1.0 um | 0.84 um | 0.64 um | 0.84 um | 13.94 ps | 698.8 fJ | 50.0 / 50.1 % |
+| 2 x 2.9 um | 0.84 um | 0.84 um | 0.64 um | 0.84 um | 13.30 ps | 683.2 fJ | 49.8 / 49.7 % |
+| 2 x 2.1 um | 0.84 um | 0.84 um | 0.64 um | 0.84 um | 15.94 ps | 672.4 fJ | 51.1 / 51.5 % |
+| 2 x 2.5 um | 0.64 um | 0.84 um | 0.64 um | 0.84 um | 12.76 ps | 657.5 fJ | 49.8 / 49.6 % |
 
 The smaller nfet in the `car_gated` inverter delays the gate fall and sets the duty. At 0.64 um
 `edge` at ss_hot gave 41.39 % (`signoff sim signoff/reeftx.toml edge --corner ss_hot`), against
 43.19 % on commit cb5406c, and 37.85 % in the worst of ten mismatch samples at that corner, which
 the row runs at tt only. The shortest segment near a data edge is the gate's low gap, not a pulse,
-so a longer duty costs margin there. At 0.84 um the same run gave 43.78 %.
+so a longer duty costs margin there. At 0.84 um the same run gave 43.78 %, and 44.56 % with the
+0.64 um carrier pfet of d1e6116, whose `pa` run at ss_hot gave 70.34 % drain efficiency.
 
 Whole core, extracted, at f6f3a9f unless said:
 
@@ -1221,6 +1230,7 @@ Whole core, extracted, at f6f3a9f unless said:
 | `clear`, ss_cold and ff_cold | drain peak 1.028 to 1.215 V, gates 4.4 to 4.8 mV after |
 | `enable`, all corners | gates 26 to 71 mV while disabled, 8.4 to 9.6 mV at enable |
 | `fsk`, tt (at 350d7a4) | 0.681 mW, 11.6 mV ripple, global efficiency 19.1 % |
+| `fsk`, tt, d1e6116 with the carrier buffer and tone select of 260a637 | 0.637 mW, 9.6 mV ripple, global efficiency 20.3 % |
 
 ## Longer time steps
 
