@@ -33,10 +33,21 @@ Xsel vdd 0 ref data clo chi ref_clk car_sel tone_select
 * LOADS
 * sequencer clock: the root buffer of its flow's clock tree
 Xclock_load ref_clk 0 0 vdd vdd ref_clk_out sky130_fd_sc_hd__clkbuf_8
-* predriver input inverter and its wire estimate
-XMload_p car_sel_b car_sel vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-XMload_n car_sel_b car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-Cload_wire car_sel 0 2f
+* predriver carrier input
+* The trunk's NAND3 and the timer's NAND switch with the carrier, so each is an inverter here. The
+* slave clock and the step latch rest between code steps with their channels at vss, so only
+* their gates load car_sel. The capacitor is the extracted wire of the predriver's carrier input.
+* These devices have their own supply, since their current belongs to the predriver.
+Vload vdd_load 0 {vdd}
+XMload_trunk_p trunk_b car_sel vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_trunk_n trunk_b car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_timer_p timer_b car_sel vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_timer_n timer_b car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.453 nrs=0.453 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_slave_n 0 car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_slave_p 0 car_sel 0 vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_step_set 0 car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.453 nrs=0.453 sa=0 sb=0 sd=0 mult=1 m=1
+XMload_step_reset 0 car_sel 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.453 nrs=0.453 sa=0 sb=0 sd=0 mult=1 m=1
+Cload_wire car_sel 0 6.5f
 
 .control
 set num_threads=1
