@@ -148,18 +148,18 @@ C {lab_pin.sym} 1060 830 0 1 {name=l87 sig_type=std_logic lab=s_in}
 C {lab_pin.sym} 1060 860 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {keeper gate, minimum} 1140 850 0 0 0.2 0.2 {}
 T {BOTH-HIGH ENABLE} 1500 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=Men_na L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -120 0 0 {name=Men_na L=0.15 W=0.64 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -120 0 0 {name=l89 sig_type=std_logic lab=car_lo}
-C {lab_pin.sym} 1580 -150 0 1 {name=l90 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 1580 -90 0 1 {name=l91 sig_type=std_logic lab=en_x}
+C {lab_pin.sym} 1580 -150 0 1 {name=l90 sig_type=std_logic lab=en_x}
+C {lab_pin.sym} 1580 -90 0 1 {name=l91 sig_type=std_logic lab=en_y}
 C {lab_pin.sym} 1580 -120 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {stack of two, minimum to load the carriers little} 1660 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=Men_nb L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {stack of three, 0.64 keeps en close behind the later carrier and still loads the carriers little} 1660 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=Men_nb L=0.15 W=0.64 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 20 0 0 {name=l93 sig_type=std_logic lab=car_hi}
-C {lab_pin.sym} 1580 -10 0 1 {name=l94 sig_type=std_logic lab=en_x}
+C {lab_pin.sym} 1580 -10 0 1 {name=l94 sig_type=std_logic lab=en_y}
 C {lab_pin.sym} 1580 50 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 20 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {stack of two, minimum} 1660 10 0 0 0.2 0.2 {}
+T {as the 420 MHz gate} 1660 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 160 0 0 {name=Men_pa L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 160 0 0 {name=l97 sig_type=std_logic lab=car_lo}
 C {lab_pin.sym} 1580 190 0 1 {name=l98 sig_type=std_logic lab=en_b}
@@ -184,13 +184,25 @@ C {lab_pin.sym} 1580 610 0 1 {name=l110 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1580 550 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 580 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {2x n} 1660 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=Men_nc L=0.15 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 720 0 0 {name=l185 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1580 690 0 1 {name=l186 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1580 750 0 1 {name=l187 sig_type=std_logic lab=en_x}
+C {lab_pin.sym} 1580 720 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {top of the stack, so the nodes below it rest at vss while arm is low} 1660 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 860 0 0 {name=Men_pc L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 860 0 0 {name=l189 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 1580 830 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 890 0 1 {name=l191 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1580 860 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {parallel, minimum} 1660 850 0 0 0.2 0.2 {}
 T {SELECT LATCH AND DRIVERS} 2020 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 -120 0 0 {name=Mla_n L=0.15 W=0.64 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 -120 0 0 {name=l113 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2100 -150 0 1 {name=l114 sig_type=std_logic lab=q}
 C {lab_pin.sym} 2100 -90 0 1 {name=l115 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 2100 -120 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {on the select path, open only while both carriers are high} 2180 -130 0 0 0.2 0.2 {}
+T {on the select path, open only while en is high} 2180 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 20 0 0 {name=Mla_p L=0.15 W=0.64 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 20 0 0 {name=l117 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 2100 50 0 1 {name=l118 sig_type=std_logic lab=q}
@@ -226,7 +238,7 @@ C {lab_pin.sym} 2060 720 0 0 {name=l137 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 2100 690 0 1 {name=l138 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 2100 750 0 1 {name=l139 sig_type=std_logic lab=lat}
 C {lab_pin.sym} 2100 720 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {keeper gate, closed while a carrier is low} 2180 710 0 0 0.2 0.2 {}
+T {keeper gate, closed while en is low} 2180 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 860 0 0 {name=Mlk_p L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 860 0 0 {name=l141 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2100 890 0 1 {name=l142 sig_type=std_logic lab=sel}
@@ -300,3 +312,91 @@ C {devices/capa.sym} 3640 300 0 0 {name=Cw_car_hi m=1 value=3f footprint=1206 de
 C {lab_pin.sym} 3640 270 0 1 {name=l183 sig_type=std_logic lab=car_hi}
 C {lab_pin.sym} 3640 330 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {route from the 440 MHz buffer} 3700 290 0 0 0.2 0.2 {}
+T {ARM} 4040 -200 0 0 0.4 0.4 {}
+T {pending_b = m_out XOR sel is low while the sampled data differs from the select, and arm = pending AND clk opens the} 4040 -170 0 0 0.2 0.2 {}
+T {both-high enable only after a reference edge that brings a change, so en is still through the other carrier cycles.} 4040 -150 0 0 0.2 0.2 {}
+T {sel_x follows sel, not sel_b, so arm falls only once sel itself has switched, and the keeper then holds the new value.} 4040 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -60 0 0 {name=Mpd_n1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 -60 0 0 {name=l193 sig_type=std_logic lab=m_out}
+C {lab_pin.sym} 4120 -90 0 1 {name=l194 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4120 -30 0 1 {name=l195 sig_type=std_logic lab=pd_m}
+C {lab_pin.sym} 4120 -60 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {minimum, settles a half reference period ahead} 4200 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 80 0 0 {name=Mpd_n2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 80 0 0 {name=l197 sig_type=std_logic lab=sel_x}
+C {lab_pin.sym} 4120 50 0 1 {name=l198 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4120 110 0 1 {name=l199 sig_type=std_logic lab=pd_m}
+C {lab_pin.sym} 4120 80 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {minimum} 4200 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 220 0 0 {name=Mpd_n3 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 220 0 0 {name=l201 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} 4120 190 0 1 {name=l202 sig_type=std_logic lab=pd_m}
+C {lab_pin.sym} 4120 250 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 220 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {minimum} 4200 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 360 0 0 {name=Mpd_n4 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 360 0 0 {name=l205 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 4120 330 0 1 {name=l206 sig_type=std_logic lab=pd_m}
+C {lab_pin.sym} 4120 390 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 360 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {minimum} 4200 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 500 0 0 {name=Mpd_p1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 500 0 0 {name=l209 sig_type=std_logic lab=m_out}
+C {lab_pin.sym} 4120 470 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4120 530 0 1 {name=l211 sig_type=std_logic lab=pd_a}
+C {lab_pin.sym} 4120 500 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {minimum} 4200 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 640 0 0 {name=Mpd_p2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 640 0 0 {name=l213 sig_type=std_logic lab=sel_x}
+C {lab_pin.sym} 4120 610 0 1 {name=l214 sig_type=std_logic lab=pd_a}
+C {lab_pin.sym} 4120 670 0 1 {name=l215 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4120 640 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {minimum} 4200 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 780 0 0 {name=Mpd_p3 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 780 0 0 {name=l217 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} 4120 750 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4120 810 0 1 {name=l219 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 4120 780 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {minimum} 4200 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 920 0 0 {name=Mpd_p4 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 920 0 0 {name=l221 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 4120 890 0 1 {name=l222 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 4120 950 0 1 {name=l223 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4120 920 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {minimum} 4200 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 1060 0 0 {name=Msx_n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 1060 0 0 {name=l225 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 4120 1030 0 1 {name=l226 sig_type=std_logic lab=sel_x}
+C {lab_pin.sym} 4120 1090 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 1060 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {minimum, one gate pair to drive} 4200 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 1200 0 0 {name=Msx_p L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 1200 0 0 {name=l229 sig_type=std_logic lab=sel}
+C {lab_pin.sym} 4120 1170 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4120 1230 0 1 {name=l231 sig_type=std_logic lab=sel_x}
+C {lab_pin.sym} 4120 1200 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {minimum} 4200 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 -60 0 0 {name=Marm_n1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 -60 0 0 {name=l233 sig_type=std_logic lab=ref_b}
+C {lab_pin.sym} 4640 -90 0 1 {name=l234 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 4640 -30 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4640 -60 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {minimum, arm falls off the select path} 4720 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4620 80 0 0 {name=Marm_n2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 80 0 0 {name=l237 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4640 50 0 1 {name=l238 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 4640 110 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4640 80 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {minimum} 4720 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4620 220 0 0 {name=Marm_p1 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 220 0 0 {name=l241 sig_type=std_logic lab=pending_b}
+C {lab_pin.sym} 4640 190 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4640 250 0 1 {name=l243 sig_type=std_logic lab=arm_m}
+C {lab_pin.sym} 4640 220 0 1 {name=l244 sig_type=std_logic lab=vdd}
+T {series pair, arm rises ahead of the carriers} 4720 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4620 360 0 0 {name=Marm_p2 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 360 0 0 {name=l245 sig_type=std_logic lab=ref_b}
+C {lab_pin.sym} 4640 330 0 1 {name=l246 sig_type=std_logic lab=arm_m}
+C {lab_pin.sym} 4640 390 0 1 {name=l247 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 4640 360 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {as Marm_p1, on the side of arm} 4720 350 0 0 0.2 0.2 {}
