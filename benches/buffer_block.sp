@@ -10,8 +10,10 @@ Rcar car_source in 1k
 
 Xdut vdd 0 in out vdd carrier_buffer
 
-* next stage, one mux input and one NAND2 input
-XCload out 0 sky130_fd_pr__cap_mim_m3_1 W=2.05 L=2.05 MF=1 m=1
+* tone select input: a gate of the enable's NAND3 and a mux gate with its share of the mux node,
+* as a kit MIM of about 7.6 fF, which draws the output stage's current of the select bench's
+* 420 MHz buffer at tt
+XCload out 0 sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8 MF=1 m=1
 
 .control
 set num_threads=1
