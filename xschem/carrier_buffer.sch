@@ -12,24 +12,24 @@ T {REPLICA BIAS} -260 160 0 0 0.4 0.4 {}
 T {INVERTER CHAIN} -260 -180 0 0 0.4 0.4 {}
 T {WIRE LOADS} -260 540 0 0 0.4 0.4 {}
 T {about 150 fF, 40x the gate load} -380 40 0 0 0.2 0.2 {}
-T {hvt, raises the replica trip} -150 200 0 0 0.2 0.2 {}
+T {hvt at the first stage's pfet length, lowers the replica trip} -150 200 0 0 0.2 0.2 {}
 T {lvt, trip 100 to 150 mV below stage 1} -150 380 0 0 0.2 0.2 {}
 T {about 190 kohm, bias time constant 30 ns} -40 330 0 0 0.2 0.2 {}
-T {short L, fast at 0.8 V p-p input} -150 -100 0 0 0.2 0.2 {}
+T {0.18 um cuts its leakage while the gate sits high, still fast at 0.8 V p-p} -150 -100 0 0 0.2 0.2 {}
 T {small gate load behind Cc} -150 80 0 0 0.2 0.2 {}
 T {strong p evens rise and fall} 50 -100 0 0 0.2 0.2 {}
 T {minimum, light load on n1} 50 80 0 0 0.2 0.2 {}
-T {taper of about 2} 250 -100 0 0 0.2 0.2 {}
-T {taper of about 2} 250 80 0 0 0.2 0.2 {}
-T {drives mux, NAND and wire} 450 -100 0 0 0.2 0.2 {}
-T {drives mux, NAND and wire} 450 80 0 0 0.2 0.2 {}
+T {minimum, light load on n2} 250 -100 0 0 0.2 0.2 {}
+T {minimum} 250 80 0 0 0.2 0.2 {}
+T {about 13 fF of select input and wire} 450 -100 0 0 0.2 0.2 {}
+T {minimum, 2.4x p evens rise and fall} 450 80 0 0 0.2 0.2 {}
 T {wire estimate} -200 640 0 0 0.2 0.2 {}
 T {wire estimate to tone_select} 400 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=Cc model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 240 0 0 {name=MPr
-L=0.15
+L=0.18
 W=1.5
 nf=1
 mult=1
@@ -67,8 +67,8 @@ C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} -60 330 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 300 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -60 0 0 {name=MP1
-L=0.15
-W=1.5
+L=0.18
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,7 +85,7 @@ C {lab_pin.sym} -180 -90 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -60 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -200 60 0 0 {name=MN1
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,7 +102,7 @@ C {lab_pin.sym} -180 90 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 60 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2
 L=0.15
-W=1.26
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,7 +136,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -60 0 0 {name=MP3
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,7 +153,7 @@ C {lab_pin.sym} 220 -90 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -60 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN3
 L=0.15
-W=0.64
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ C {lab_pin.sym} 220 90 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 60 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=MP4
 L=0.15
-W=2.0
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,7 +187,7 @@ C {lab_pin.sym} 420 -90 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -60 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MN4
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
