@@ -12,10 +12,10 @@ T {REPLICA BIAS} -260 160 0 0 0.4 0.4 {}
 T {INVERTER CHAIN} -260 -180 0 0 0.4 0.4 {}
 T {WIRE LOADS} -260 540 0 0 0.4 0.4 {}
 T {about 150 fF, 40x the gate load} -380 40 0 0 0.2 0.2 {}
-T {hvt at the first stage's pfet length, lowers the replica trip} -150 200 0 0 0.2 0.2 {}
+T {hvt, lowers the replica trip} -150 200 0 0 0.2 0.2 {}
 T {lvt, trip 100 to 150 mV below stage 1} -150 380 0 0 0.2 0.2 {}
 T {about 190 kohm, bias time constant 30 ns} -40 330 0 0 0.2 0.2 {}
-T {0.18 um cuts its leakage while the gate sits high, still fast at 0.8 V p-p} -150 -100 0 0 0.2 0.2 {}
+T {0.18 um cuts its leakage while the gate sits high; the replica stays at 0.15 um, as a longer one slows the restart after a stop} -150 -100 0 0 0.2 0.2 {}
 T {small gate load behind Cc} -150 80 0 0 0.2 0.2 {}
 T {strong p evens rise and fall} 50 -100 0 0 0.2 0.2 {}
 T {minimum, light load on n1} 50 80 0 0 0.2 0.2 {}
@@ -29,7 +29,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=Cc model=cap_mim_m3_1 W=8.5 L
 C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 240 0 0 {name=MPr
-L=0.18
+L=0.15
 W=1.5
 nf=1
 mult=1
