@@ -15,7 +15,7 @@ T {about 150 fF, 40x the gate load} -380 40 0 0 0.2 0.2 {}
 T {hvt, lowers the replica trip} -150 200 0 0 0.2 0.2 {}
 T {lvt, trip 100 to 150 mV below stage 1} -150 380 0 0 0.2 0.2 {}
 T {about 190 kohm, bias time constant 30 ns} -40 330 0 0 0.2 0.2 {}
-T {0.18 um cuts its leakage while the gate sits high; the replica stays at 0.15 um, as a longer one slows the restart after a stop} -150 -100 0 0 0.2 0.2 {}
+T {short L, fast at 0.8 V p-p input; narrow, since it leaks while the gate sits high} -150 -100 0 0 0.2 0.2 {}
 T {small gate load behind Cc} -150 80 0 0 0.2 0.2 {}
 T {strong p evens rise and fall} 50 -100 0 0 0.2 0.2 {}
 T {minimum, light load on n1} 50 80 0 0 0.2 0.2 {}
@@ -67,8 +67,8 @@ C {lab_pin.sym} -60 270 0 0 {name=l11 sig_type=std_logic lab=fb_pass}
 C {lab_pin.sym} -60 330 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -80 300 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -60 0 0 {name=MP1
-L=0.18
-W=1.0
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
