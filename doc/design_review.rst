@@ -240,13 +240,14 @@ Third review
 ------------
 
 The drawn design (commit bb01943 and its clean-clone CI run) was read again together with the
-plan for the next stage. Each finding below has its test or run. The fixes of E1, E2 and T3 are
-only partly met. The lean predriver was designed and drawn twice (commits 5fe936c and 13760d6,
-kept in the history), and its third version, with a head whose latch clocks switch only at a code
-step (design notes under Retimed head), is in the core: 908 fJ a cycle at tt against the former
-predriver's 1104 fJ, every code-step row met at every corner, and the pulse bound holding the
+plan for the next stage. Each finding below has its test or run. The fixes of E1 and T1 are only
+partly met. The lean predriver was designed and drawn twice (commits 5fe936c and 13760d6, kept in
+the history), its third version, with a head whose latch clocks switch only at a code step
+(design notes under Retimed head), took 908 fJ a cycle at tt, and its fourth, with NOR units and
+no output inverters (design notes under NOR units), takes 657.5 fJ against the former
+predriver's 1104 fJ, with every code-step row met at every corner and the pulse bound holding the
 stopped-high drain peak under 1.8 V. The figures below are from the clean-clone ``.ci/run`` of
-commit e8c68c6.
+commit f0e54be.
 
 .. list-table::
    :header-rows: 1
@@ -263,9 +264,9 @@ commit e8c68c6.
      - serious
      - Partly. A pulse bound in the predriver's head (a res_high_po and pfet-gate timer, 2.22 ns at
        ff_cold to 3.52 ns at ss_hot) ends a long gate pulse and turns on the drain damping, and the
-       stopped-high drain peak is 1.30 to 1.51 V at the four corners. A planted fault that cuts the
-       bound from the trunk's NAND3 takes it to 5.32 to 5.78 V. For a stop in the low half (2.19 to
-       2.76 V), three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
+       stopped-high drain peak is 1.31 to 1.51 V at the four corners. A planted fault that cuts the
+       bound from the trunk's NAND3 takes it to 5.02 to 5.50 V. For a stop in the low half (2.18 to
+       2.75 V), three damping attempts are recorded (a drain-level detector, a timer on the other carrier,
        a clamp); the best, the detector, reached 1.77 V at tt and 1.81 V at ff_cold on the
        schematic soft cap and was not drawn. The clear on loss of lock comes with the
        synthesizers.
@@ -275,13 +276,13 @@ commit e8c68c6.
    * - E2
      - The predriver takes 475 uW of 834 uW, 221 uW of it with every unit cleared.
      - serious
-     - Partly. The carrier buffers' bias is off while ``en`` is low, so a disabled core draws
-       about 2 uW. The retimed lean predriver (code retimed once a step in the head, NAND and
-       inverter units, trunk gated by ``en`` and the bound) takes 908 fJ a cycle drawn, against a
-       700 fJ budget, and the core 0.772 mW; most of the 358 fJ left at code 0 is the trunk and
-       its 15 carrier inputs.
-     - row ``standby_power``; row ``total_power_lean`` (pending); the lean predriver's
-       ``driver_block`` energies in the design notes
+     - The carrier buffers' bias is off while ``en`` is low, so a disabled core draws about 2 uW.
+       The lean predriver retimes the code once a step in the head, and each unit is a NOR of the
+       inverted trunk (gated by ``en`` and the bound) and its inverted bit. It takes 657.5 fJ a
+       cycle at code 15, drawn (about 283 uW), and the core 0.637 mW, with the narrower carrier
+       buffers and a tone select whose latch enable switches only at a change of tone.
+     - rows ``standby_power`` and ``total_power_lean``; the lean predriver's ``driver_block``
+       energies in the design notes
    * - E5
      - The benches feed the core from an ideal ground and a stiff supply, and the core has no
        decoupling.
@@ -289,7 +290,7 @@ commit e8c68c6.
      - The fixture feeds ``vdd`` and ``vss`` through 1 nH bond wires and 50 fF pads, and a drawn
        31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over
        the corners, puts the supply resonance at 600 to 680 MHz, between the tones and their second
-       harmonics. Without it the core supply moved by 101 mV; with it, 18.0 mV at tt.
+       harmonics. Without it the core supply moved by 101 mV; with it, 9.6 mV at tt.
      - every row of ``signoff/reeftx.toml`` on the new fixture; row ``supply_ripple`` (``fsk``);
        ``signoff/decap.toml`` with its own row
    * - T1
@@ -300,12 +301,12 @@ commit e8c68c6.
    * - T3
      - The lean predriver's budget did not add up.
      - serious
-     - Budget 300 uW for the predriver and 650 uW for the core. The lean schematic misses it
-       (851 fJ, about 366 uW), on schematics with no wire loads it saves nothing against the old
-       one (719 against 661 fJ), drawn it took 1198 fJ, and with the retimed head 908 fJ (about
-       391 uW) and 0.772 mW for the core. The budget is not met after these three attempts.
-     - row ``total_power_lean`` (pending); ``driver_block`` energy at code 15, code 1 and ``en``
-       low on the lean predriver
+     - Budget 300 uW for the predriver and 650 uW for the core. The lean schematic missed it
+       (851 fJ, about 366 uW), drawn it took 1198 fJ, and with the retimed head 908 fJ (about
+       391 uW) and 0.772 mW for the core. With NOR units it takes 657.5 fJ (about 283 uW) and the
+       core 0.637 mW, so both budgets are met at tt.
+     - row ``total_power_lean``; ``driver_block`` energy at code 15, code 1 and ``en`` low on the
+       lean predriver
    * - L1
      - The code window was tested with the carriers 50 ps after the reference only, while the
        datasheet allowed 1 ns either way.

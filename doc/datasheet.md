@@ -14,32 +14,32 @@ bias is off, so a disabled core with the carriers and the reference running draw
 ## Results
 
 Worst corner of each row, on transistors. The last column is the clean-clone `.ci/run` of commit
-e8c68c6, on the bench fixture with 1 nH bond wires and 50 fF pads on both core supplies, with the
+f0e54be, on the bench fixture with 1 nH bond wires and 50 fF pads on both core supplies, with the
 switch array, predriver, soft cap and decap drawn and extracted with capacitance and the carrier
 buffers and tone select as schematics. The column before it is the clean-clone CI run of commit
-90fb4ac on the same fixture, with the former predriver, a MOS decap and no stop guard.
+e8c68c6 on the same fixture, with NAND-and-inverter predriver units and wider carrier buffers.
 
-| Figure | Limit | 90fb4ac | e8c68c6 | Where, e8c68c6 |
+| Figure | Limit | e8c68c6 | f0e54be | Where, f0e54be |
 |---|---|---|---|---|
-| Output power at code 15 | at least -16 dBm | -10.26 dBm | -10.17 dBm | ss_hot, 440 MHz |
+| Output power at code 15 | at least -16 dBm | -10.17 dBm | -10.18 dBm | ss_hot, 440 MHz |
 | Drain efficiency at code 15 | at least 50 % | 70.4 % | 70.4 % | ss_hot, 420 MHz |
-| Second harmonic | at most -30 dBc | -36.7 dBc | -36.4 dBc | ff_cold, 420 MHz |
-| Shortest gate pulse at a data edge | at least 40 % | 45.6 % | 43.2 % | ss_hot |
-| Third-cycle period error after a data edge | at most 2 % | 1.01 % | 1.07 % | ss_cold |
+| Second harmonic | at most -30 dBc | -36.4 dBc | -36.4 dBc | ff_cold, 420 MHz |
+| Shortest gate pulse at a data edge | at least 40 % | 43.2 % | 43.2 % | ss_hot |
+| Third-cycle period error after a data edge | at most 2 % | 1.07 % | 1.02 % | tt |
 | Bits on the wrong tone, 20 bits of PRBS7 | 0 | 0 | 0 | every corner |
-| Code span, code 1 to 15 | at least 6 dB | 6.35 dB | 6.36 dB | tt |
-| Smallest power step, codes 1 to 15 | at least 0 dB | 0.044 dB | 0.038 dB | tt |
-| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.837 mW (41.9 pJ/bit) | 0.772 mW (38.6 pJ/bit) | tt |
-| Buffer start-up after the supply ramp | at most 1000 ns | 166 ns | 166 ns | ss_hot |
+| Code span, code 1 to 15 | at least 6 dB | 6.36 dB | 6.40 dB | tt |
+| Smallest power step, codes 1 to 15 | at least 0 dB | 0.038 dB | 0.039 dB | tt |
+| Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.772 mW (38.6 pJ/bit) | 0.637 mW (31.9 pJ/bit) | tt |
+| Buffer start-up after the supply ramp | at most 1000 ns | 166 ns | 186 ns | ss_hot |
 | Bias loop phase margin | at least 45 deg | 84.7 deg | 84.7 deg | ss_hot |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.43 V | 1.46 V | ff_cold, 420 MHz |
-| Peak drain voltage, selected carrier stopped high | at most 1.8 V | 5.88 V | 1.51 V | ff_cold |
-| Supply ripple at the core's pads | at most 50 mV | 21.3 mV | 18.0 mV | tt |
-| Core power with `en` low | at most 40 uW | 1.85 uW | 1.86 uW | tt |
-| Global efficiency, antenna over all supply power | 21 %, stretch | 15.3 % | 16.9 % | tt |
+| Peak drain voltage at code 15 | at most 1.8 V | 1.46 V | 1.45 V | ff_cold, 420 MHz |
+| Peak drain voltage, selected carrier stopped high | at most 1.8 V | 1.51 V | 1.51 V | ff_cold |
+| Supply ripple at the core's pads | at most 50 mV | 18.0 mV | 9.6 mV | tt |
+| Core power with `en` low | at most 40 uW | 1.86 uW | 2.19 uW | tt |
+| Global efficiency, antenna over all supply power | 21 %, stretch | 16.9 % | 20.3 % | tt |
 
 The start-up figure is the `startup` deck's own late-carrier delay (250 ns after the ramp) less
-the ramp, plus at most 17 ns of buffer settling. The project's further rows (select margin, gate
+the ramp, plus the buffers' settling. The project's further rows (select margin, gate
 skew, clear and enable, stopped carrier) are in the README's results table, from the same run.
 
 By corner at code 15, extracted transistors against the real-number model, from the `model` bench
@@ -83,12 +83,12 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
   sequencer's code then arrives 0.3 to 1.5 ns after the edge). ss_hot and ff_cold were not swept.
 - **Carrier stopped.** With the selected carrier stopped at code 15 and `en` high (`stop` bench,
   every corner, same run), the predriver's pulse bound ends the gate pulse after 2.2 to 3.5 ns and
-  turns on the soft cap's damping switch, so the drain peaks at 1.30 to 1.51 V when the carrier
-  stops high. When it stops low the drain still rings to 2.19 to 2.76 V, above the 1.8 V rating of
+  turns on the soft cap's damping switch, so the drain peaks at 1.31 to 1.51 V when the carrier
+  stops high. When it stops low the drain still rings to 2.18 to 2.75 V, above the 1.8 V rating of
   nfet_01v8, which stands open in the pending list. The carriers must therefore never stop while
   `active` is high, and `active` must fall as soon as either synthesizer loses lock; the core's
   own clear on loss of lock comes with the synthesizers. After a restart the gates run short
-  pulses (down to 25 % at ss_cold) for about four cycles, while the buffer's bias recovers.
+  pulses (down to 10.8 % at ss_cold) for about four cycles, while the buffer's bias recovers.
 - **Carrier sliding down.** A carrier that slides from 420 to 250 MHz in 2 us at code 15 with
   `en` high, as when a synthesizer loses lock (`make carrier_slide`, recorded in the carrier slide
   notes, commit 26dca46), takes the drain over 1.8 V below about 355 MHz at tt (365 MHz at
@@ -96,26 +96,24 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
   does not act here, since no half period reaches it. The core must therefore be disabled before a
   carrier leaves its band.
 - **Standby.** While `en` is low the carrier buffers' bias is off and their outputs rest low, and
-  `ref_clk` keeps running. The core then draws 1.86 uW at tt with the carriers and the reference
-  running. The buffers settle within 45 ns of `en` rising (ss_cold), well inside the sequencer's
+  `ref_clk` keeps running. The core then draws 2.19 uW at tt with the carriers and the reference
+  running. The buffers settle within 56.5 ns of `en` rising (ss_cold), well inside the sequencer's
   first 16 reference cycles.
 - **Supply.** The figures hold with 1 nH bond wires and 50 fF pads on `vdd` and `vss`. The core's
   31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over the
-  corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 18.0 mV
+  corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 9.6 mV
   peak at code 15 and tt.
 - **Sequencer handover.** The SoC enables the sequencer only after both synthesizers lock, and
   keeps the reference and both carriers running until `active` falls. A ramp-down from code 15
   takes 15 x 16 x 50 ns = 12 us. A reset lowers `active` at once, and the `clear` bench holds the
-  drain peak to 1.21 V at worst for a clear in the middle of a gate pulse.
+  drain peak to 1.34 V at worst for a clear in the middle of a gate pulse.
 
 ## Error budget
 
 At tt, code 15, 20 Mb/s with the data alternating between the tones. Each line names its source:
 the block benches with the drawn cells extracted, or the model's steady state with their
-parameters. `switch_block`, `select_block` and `driver_block` and the model are those that the
-model bench ran at tt in the clean-clone `.ci/run` of commit e8c68c6. `buffer_block`, which no row
-uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt --samples 0` at commit
-6912ac7 (the carrier buffer has not changed since).
+parameters. The first table is from the model bench at tt in the clean-clone `.ci/run` of commit
+e8c68c6, whose switch array and drain network have not changed.
 
 | Step | 420 MHz | 440 MHz | Source |
 |---|---|---|---|
@@ -130,41 +128,24 @@ uses, is from `signoff sim signoff/reeftx.toml buffer_block --corner tt --sample
 | Antenna power | 135.3 uW (-8.69 dBm) | 107.9 uW (-9.67 dBm) | model |
 | Drain efficiency | 73.4 % | 75.0 % | model |
 
-| Core power | Block bench | In the core | Source of the block figure |
-|---|---|---|---|
-| Two carrier buffers, 33.7 uA each at 1.8 V | 121.5 uW | 117.6 uW | `buffer_block` |
-| Tone select (carrier path less the buffers), with the sequencer's clock buffer as load | 30.1 uW | 46.6 uW | `select_block` |
-| Predriver and switch gates, 908 fJ a cycle at 430 MHz on average | 390.6 uW | 427.5 uW | `driver_block` |
-| Decap, loss in its damping resistor | | 1.6 uW | |
-| Sequencer's clock buffer on `ref_clk` | | 1.3 uW | |
-| Drain rail, mean of the tones | 164.1 uW | 177.1 uW | model |
-| Sum | 706.3 uW, 35.3 pJ/bit | 771.7 uW, 38.6 pJ/bit | |
-| Model, alternating data | 707.1 uW | | model bench's steady-tone testbench |
-| Whole core on transistors, 20 bits of PRBS7 (`fsk`), bond-wire fixture | | 771.7 uW | same CI run |
-| Carrier sources, through the coupling capacitors, outside the supply figures | | 5.4 uW | `fsk` |
+| Core power | Block bench | Source |
+|---|---|---|
+| Two carrier buffers, 27.1 uA each at 1.8 V | 97.7 uW | `buffer_block` |
+| Tone select (carrier path less the buffers), with the predriver's carrier input as load | 41.7 uW | `select_block` |
+| Predriver and switch gates, 657.5 fJ a cycle at 430 MHz | 282.7 uW | `driver_block` |
+| Sum of the core's blocks | 422.1 uW | |
+| Whole core on transistors, 20 bits of PRBS7 (`fsk`), bond-wire fixture | 460.9 uW | CI run of f0e54be |
+| Drain rail in the same run | 176.4 uW | `fsk` |
+| Total | 637.3 uW, 31.9 pJ/bit | `fsk` |
+| Carrier sources, through the coupling capacitors, outside the supply figures | 5.2 uW | `fsk` |
 
-The "in the core" column splits the same `fsk` run by block: a copy of its run folder from that
-CI run, with each block of `reeftx_core` fed through its own 0 V source from the core's rail,
-run with ngspice and signoff's start-up file and averaged over the same reference periods as
-`fsk`'s power. It gives the same total (594.6 uW of core power and 177.1 uW of drain rail), so
-every microwatt of the whole core is placed in a block. The block benches, however, fall 65.4 uW
-(8 %) short of the whole core, 64.1 uW once the clock buffer is counted, against the 30 uW that
-the error budget should leave untraced. Three lines make up the gap:
-
-- The predriver draws 36.9 uW more in the core. `driver_block` drives its carrier input from a
-  kit inverter with 100 ps edges and loads each gate with a schematic switch unit whose drain sits
-  at the drain rail. In the core the input comes from the tone select's output stage, and the
-  drains swing to about 1.3 V, so each gate also charges its gate-drain overlap.
-- The tone select draws 16.5 uW more in the core. `select_block` loads its output with the input
-  inverter of the former predriver. The retimed head's carrier input is the NAND3, the timer's
-  NAND, the slave clock's NOR and the step latch, with 6.5 fF of wire.
-- The drain rail takes 13.0 uW more on transistors with PRBS7 data than in the model's steady
-  tones.
-
-These were not separated further. The budget closes once `driver_block` and `select_block` load
-their cells as the core does. The predriver takes 55 % of the total power. The carrier
-sources deliver only 5.4 uW because the coupling capacitor works into the buffer's small gate
-load, not into a ground.
+The block figures are from `signoff run signoff/predriver.toml` (`driver_block`) in the
+clean-clone `.ci/run` of commit f0e54be and from `signoff sim signoff/reeftx.toml BENCH --corner tt
+--samples 0` at the same commit (`buffer_block`, `select_block`). They leave 38.8 uW of the whole
+core untraced, against the 30 uW that the budget allows. The split of the `fsk` run by block, which
+placed every microwatt of the former design (commit e8c68c6: the predriver 36.9 uW and the select
+16.5 uW over their block benches), was not repeated on this design. The model's lines above are
+from the CI run of e8c68c6 and were not redone either.
 
 ## Power-ramp sequencer
 
@@ -185,18 +166,18 @@ high from `enable` until one reference period after the code reaches 0. `active`
 The code window was set to keep the step clear of the former predriver's masters closing, which
 the `codestep` sweep put at 1.7 ns (ff_cold) to 2.0 ns (ss_cold) (design notes, Code arrival
 window). Where the retimed head's masters close has not been swept. In the clean-clone `.ci/run`
-of commit e8c68c6 the `codestep` rows hold the gate pulse at 43.49 % or more and count no cycle at
+of commit f0e54be the `codestep` rows hold the gate pulse at 43.63 % or more and count no cycle at
 a stray code at 0.3, 0.9 and 1.5 ns on both tones at all four corners, and with the carriers 0.2 ns
 late (code at 0.3 ns) or on the reference edge (code at 1.5 ns).
 
 ## Planted faults
 
-Each is a patch applied to a copy of the project, and each is caught in the clean-clone `.ci/run` of commit e8c68c6:
+Each is a patch applied to a copy of the project, and each is caught in the clean-clone `.ci/run` of commit f0e54be:
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | Bit-2 switch units drawn and netlisted at half width | `bit_weights` | 51.0 to 53.5 % weight error, against 2 % |
 | Carrier buffer with an odd number of inversions | `buffer_rests_low` | output rests at 1.62 to 1.80 V, against 0.1 V |
-| A bit-2 predriver unit tapped from the bit-3 code trunk | LVS in the predriver's own configuration | unmatched nets |
-| The pulse bound cut from the carrier trunk's NAND3 | `stop_high_drain_peak` | 5.32 to 5.78 V, against 1.8 V |
+| A bit-2 predriver unit tapped from the bit-3 bit wire | LVS in the predriver's own configuration | unmatched nets |
+| The pulse bound cut from the carrier trunk's NAND3 | `stop_high_drain_peak` | 5.02 to 5.50 V, against 1.8 V |
 | Sequencer stepping every 15 reference cycles | `logic_bench` | 173 failures, against 0 |
