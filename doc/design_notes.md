@@ -1552,3 +1552,32 @@ At tt the drain stays at 1.22 to 1.34 V down to 370 MHz, passes 1.8 V near 355 M
 peaking at 1.95 V. The three runs took 16 minutes on three cores. A pulse bound does not help
 here, since every half period stays under 2 ns, so the clear on loss of lock must disable the
 core first.
+
+## Narrower carrier buffer and select enable
+
+The carrier buffer's first stage went from 1.5/0.84 um to 0.84/0.5 um and its chain tapers to a
+1.0/0.42 um output stage (commits c0d27a5 to 260a637), and the tone select's latch enable now
+opens only after a reference edge that changes the select, so it no longer switches every carrier
+cycle (commit e960452). `buffer_block` at tt gives 27.1 uA a buffer against 33.7 uA, duty 51.4 %
+and 242 ps of delay, and `select_block` 139.4 uW for both buffers and the select with the
+predriver's carrier input as load. Failures met on the way, from those commits:
+
+- With the first-stage and replica pfets at L = 0.18 um, the gate pulse after a stop low fell to
+  14 % at ss_cold, so the replica went back to 0.15 um (e0541a4), and then the first stage too
+  (260a637).
+- With the former predriver the buffer of 260a637 kept the restart pulse at 26 % or more at
+  ss_cold and ss_hot. With the NOR units it gives 10.8 % at ss_cold (stopped high), against 23.7 %
+  with the former buffer and the NOR units (`signoff sim signoff/reeftx.toml stop --corner
+  ss_cold,ss_hot` on a scratch merge). The former buffer leaves the core at 0.655 mW (`fsk`, tt,
+  same merge), over the 0.65 mW budget, so the narrower buffer was kept and the pending row
+  carries the lower figure.
+
+## CI time with the NOR units
+
+The clean-clone `.ci/run` of commit f0e54be ended with exit 0 in 1666 s and 158.8 CPU-minutes,
+with every configuration in SIGNOFF PASS except the whole path's SIGNOFF OPEN on its two pending
+rows. The run of 2be6689 (same design) took 1576 s and 155.9 CPU-minutes while two other
+simulations shared the machine. The limit of 120 CPU-minutes is still missed by about 39 minutes.
+A contention check (one `driver_block` deck copied and run 1, 4 and 8 at once) gave 26.9, 22.4 and
+23.2 s of CPU a run, so fewer runs at once would not by itself close the gap for the short decks;
+the whole-core decks were not checked this way.
