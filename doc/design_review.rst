@@ -276,7 +276,9 @@ commit f0e54be.
    * - E2
      - The predriver takes 475 uW of 834 uW, 221 uW of it with every unit cleared.
      - serious
-     - The carrier buffers' bias is off while ``en`` is low, so a disabled core draws about 2 uW.
+     - The carrier buffers' bias is off while ``en`` is low, so a disabled core draws about 2 uW
+       from ``vdd``, while the carrier sources still drive the coupling capacitors into the clamped
+       buffer inputs (datasheet, Standby).
        The lean predriver retimes the code once a step in the head, and each unit is a NOR of the
        inverted trunk (gated by ``en`` and the bound) and its inverted bit. It takes 657.5 fJ a
        cycle at code 15, drawn (about 283 uW), and the core 0.637 mW, with the narrower carrier
@@ -321,3 +323,9 @@ commit f0e54be.
      - minor
      - ``fsk`` prints the carrier sources' power, and the datasheet states it.
      - ``fsk`` figure ``carrier_source_uw``
+   * - L3
+     - The skew window let the drain pass 1.8 V at ff_cold, the standby figure left out the
+       carrier pins, and the carrier waveform was unstated.
+     - serious
+     - The datasheet states each condition and failing case.
+     - no bench

@@ -77,7 +77,7 @@ on its bond wire, which is most of the code-0 gate voltage. The project adds its
 | Bit weights against 2, 4 and 8 units | at most 2 % | 0.00002 % | 0.00002 % | ss_hot |
 | Gate skew between code bits | at most 20 ps | 2.40 ps | 1.25 ps | tt |
 | Gate skew of the predriver alone, 30 mismatch samples | at most 20 ps | 15.7 ps | 12.8 ps | tt |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.46 V | 1.45 V | ff_cold, 420 MHz |
+| Peak drain voltage at code 15, steady tone | at most 1.8 V | 1.46 V | 1.45 V | ff_cold, 420 MHz |
 | Peak drain voltage after en falls at code 15 | at most 1.8 V | 1.21 V | 1.34 V | ss_hot, 420 MHz |
 | Gate voltage once en has fallen at code 15 | at most 0.1 V | 4.8 mV | 4.8 mV | ff_cold, 440 MHz |
 | Gate voltage at code 0 with en low, masters set at power-up | at most 0.1 V | 70.5 mV | 70.6 mV | ff_cold |
@@ -85,7 +85,7 @@ on its bond wire, which is most of the code-0 gate voltage. The project adds its
 | Gate voltage at code 15 with the carriers absent | at most 0.1 V | 4.6 mV | 3.9 mV | ff_cold |
 | Carrier buffer output with no carrier, 30 mismatch samples at tt and ss_cold | at most 0.1 V | 0.78 uV | 1.5 uV | tt |
 | Supply ripple at the core's pads, code 15, worse tone | at most 50 mV | 18.0 mV | 9.6 mV | tt |
-| Core power with en low, carriers and reference running | at most 40 uW | 1.86 uW | 2.19 uW | tt |
+| Core power from vdd with en low, carriers and reference running | at most 40 uW | 1.86 uW | 2.19 uW | tt |
 | Carrier buffers settled after en rises | at most 800 ns | 45.0 ns | 56.5 ns | ss_cold |
 | Total power at code 15 and 20 Mb/s, the project's budget | at most 0.65 mW | 0.772 mW, open | 0.637 mW | tt |
 | Drain peak, selected carrier stopped high at code 15, en high | at most 1.8 V | 1.51 V | 1.51 V | ff_cold |
@@ -94,7 +94,9 @@ on its bond wire, which is most of the code-0 gate voltage. The project adds its
 | Global efficiency, antenna over all supply power, mean of the tones, stretch | at least 21 % | 16.9 %, missed | 20.3 %, missed | tt |
 
 The core with the carriers and the reference running draws 5.4 uW from the carrier sources
-through the coupling capacitors (`fsk`, tt), which the supply figures leave out, and the
+through the coupling capacitors (`fsk`, tt), which the supply figures leave out. With `en` low the
+sources drive those capacitors into the buffers' clamped inputs instead, which the standby row
+leaves out too (datasheet, Operating rules, Standby). The
 sequencer's clock buffer on `ref_clk`, inside the core supply figure, takes 1.3 uW. The gate at
 code 0 with `en` low rose to 70.5 mV because the lean head clears eight latches at once when the
 run starts, and the ground bond wire carries that current.
@@ -217,7 +219,7 @@ core's supplies.
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V core supply and ground |
 | `ref` | input | 20 MHz reference, CMOS |
-| `car_lo`, `car_hi` | input | 420 and 440 MHz carriers, 0.8 V p-p at any DC level, AC-coupled on chip |
+| `car_lo`, `car_hi` | input | 420 and 440 MHz square carriers, 0.8 V p-p at any DC level with 100 ps edges through 1 kohm as in the benches, AC-coupled on chip; a sine of the same swing has failed the output rows (datasheet, Operating rules, Carrier waveform) |
 | `data` | input | NRZ data, sampled on the reference rising edge, high selects 440 MHz |
 | `code0` to `code3` | input | power code, from a register clocked by `ref_clk` |
 | `en` | input | enable, from the sequencer's `active`; low stops the predriver's carrier trunk and clears its latches, switches the soft cap's damping MIM onto the drain and turns the carrier buffers' bias off |

@@ -1,15 +1,16 @@
 # reeftx datasheet
 
 reeftx is a 420/440 MHz binary-FSK transmit back end on SKY130 for a capsule-endoscope SoC. Two
-phase-locked carriers, AC-coupled into self-biased buffers, both rise on each edge of a 20 MHz
-reference. The data selects one of them through a transmission-gate select that changes only
+phase-locked square carriers, AC-coupled into self-biased buffers, both rise on each edge of a
+20 MHz reference. The data selects one of them through a transmission-gate select that changes only
 while both buffered carriers are high, so the tone changes with continuous phase at 20 Mb/s. A
 code-gated predriver, whose pulse bound ends any gate pulse that a stopped carrier would stretch,
 drives a 4-bit binary-weighted class-E switch array, which with a MIM shunt
 capacitor and an off-chip choke, series tank and L-match delivers the tone into a 50 ohm antenna.
 A power-ramp sequencer steps the 4-bit code up on enable and down on disable. The core is fed
 through bond wires and carries its own damped decap, and while `en` is low the carrier buffers'
-bias is off, so a disabled core with the carriers and the reference running draws about 2 uW.
+bias is off, so a disabled core with the carriers and the reference running draws about 2 uW from
+`vdd`. The carrier sources' own power in standby is not part of that figure (Operating rules).
 
 ## Results
 
@@ -32,10 +33,10 @@ e8c68c6 on the same fixture, with NAND-and-inverter predriver units and wider ca
 | Total power, code 15, 20 Mb/s | at most 1.2 mW | 0.772 mW (38.6 pJ/bit) | 0.637 mW (31.9 pJ/bit) | tt |
 | Buffer start-up after the supply ramp | at most 1000 ns | 166 ns | 186 ns | ss_hot |
 | Bias loop phase margin | at least 45 deg | 84.7 deg | 84.7 deg | ss_hot |
-| Peak drain voltage at code 15 | at most 1.8 V | 1.46 V | 1.45 V | ff_cold, 420 MHz |
+| Peak drain voltage at code 15, steady tone | at most 1.8 V | 1.46 V | 1.45 V | ff_cold, 420 MHz |
 | Peak drain voltage, selected carrier stopped high | at most 1.8 V | 1.51 V | 1.51 V | ff_cold |
 | Supply ripple at the core's pads | at most 50 mV | 18.0 mV | 9.6 mV | tt |
-| Core power with `en` low | at most 40 uW | 1.86 uW | 2.19 uW | tt |
+| Core power from `vdd` with `en` low | at most 40 uW | 1.86 uW | 2.19 uW | tt |
 | Global efficiency, antenna over all supply power | 21 %, stretch | 16.9 % | 20.3 % | tt |
 
 The start-up figure is the `startup` deck's own late-carrier delay (250 ns after the ramp) less
@@ -74,13 +75,26 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
 
 ## Operating rules
 
-- **Carrier skew and offset.** The skew sweep (`make skew_sweep`, recorded in the carrier skew
-  notes, tt and ss_cold only) puts the third-cycle period error at 2 % with the 440 MHz carrier
+- **Carrier waveform.** The results above are from square carriers of 0.8 V p-p with 100 ps
+  edges through 1 kohm, the benches' sources. The buffers' first stage is biased 100 to 150 mV
+  below its trip point, so its output duty depends on the carrier's slope at that level and on
+  the offset between the replica and the first stage, which mismatch moves. A sine carrier of the
+  same swing has failed the output power and drain efficiency rows at ss_cold and code 15 with a
+  mismatch sample, so the results are stated for square carriers only. Slower edges and other
+  source resistances have not been characterised.
+- **Carrier skew and offset.** The skew sweep (`make skew_sweep`, run of commit 0786ec3, recorded
+  in the carrier skew notes) ran at tt and ss_cold only and measured the gate pulse and the period
+  error, not the drain. It puts the third-cycle period error at 2 % with the 440 MHz carrier
   124 ps late at tt and 130 ps late at ss_cold, and the gate pulse at 40 % with it 139 ps early at
   ss_cold when both carriers lead the reference by 1 ns. The synthesizers must therefore hold the
   440 MHz carrier between 130 ps early and 120 ps late of the 420 MHz one. Both carriers must rise
   0 to 0.2 ns after the reference edge at the core's pins, which the code-step rows cover (the
-  sequencer's code then arrives 0.3 to 1.5 ns after the edge). ss_hot and ff_cold were not swept.
+  sequencer's code then arrives 0.3 to 1.5 ns after the edge). This window holds the gate pulse
+  and the period error at tt and ss_cold only. At ff_cold and code 15, a data edge at either end
+  of the window takes the drain above the 1.8 V rating of nfet_01v8, so the window fails there.
+  At ss_hot its late end sits at the 2 % period-error limit, with no margin. No recorded sweep of
+  the project's covers ss_hot, ff_cold or the drain peak at a skewed data edge, and no narrower
+  window has been derived.
 - **Carrier stopped.** With the selected carrier stopped at code 15 and `en` high (`stop` bench,
   every corner, same run), the predriver's pulse bound ends the gate pulse after 2.2 to 3.5 ns and
   turns on the soft cap's damping switch, so the drain peaks at 1.31 to 1.51 V when the carrier
@@ -96,9 +110,15 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
   does not act here, since no half period reaches it. The core must therefore be disabled before a
   carrier leaves its band.
 - **Standby.** While `en` is low the carrier buffers' bias is off and their outputs rest low, and
-  `ref_clk` keeps running. The core then draws 2.19 uW at tt with the carriers and the reference
-  running. The buffers settle within 56.5 ns of `en` rising (ss_cold), well inside the sequencer's
-  first 16 reference cycles.
+  `ref_clk` keeps running. With the carriers and the reference running, the core then draws
+  2.19 uW from `vdd` at tt (`standby`, CI run of f0e54be), and the `standby_power` row counts
+  `vdd` alone. An nfet in each buffer holds the first stage's gate to ground, so each carrier
+  source still drives its 150 fF coupling capacitor through the whole 0.8 V swing every cycle,
+  into that clamp. That takes up to 150 fF x (0.8 V)^2 x f from each source, about 40 uW at
+  420 MHz and 42 uW at 440 MHz, spent in the source's resistance and the clamp. The `standby`
+  bench does not measure it. Stopping the carriers once `active` has fallen removes it. The
+  buffers settle within 56.5 ns of `en` rising (ss_cold), well inside the sequencer's first 16
+  reference cycles.
 - **Supply.** The figures hold with 1 nH bond wires and 50 fF pads on `vdd` and `vss`. The core's
   31 pF decap of stacked MIM capacitors, damped by a metal resistor to a Q of 0.6 to 1.3 over the
   corners, puts the supply resonance at 600 to 680 MHz and holds the supply at the pads to 9.6 mV
