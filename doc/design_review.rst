@@ -328,4 +328,4 @@ commit f0e54be.
        carrier pins, and the carrier waveform was unstated.
      - serious
      - The datasheet states each condition and failing case.
-     - no bench
+     - pending row ``skew_window_drain_peak``

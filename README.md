@@ -29,7 +29,9 @@ carrier cycle, kept for comparison. Every row of the specification is met, and s
 project's lean power budget. The rows that stand open in `signoff/pending`, so that the whole path
 ends in SIGNOFF OPEN, are the project's own: the drain peak with the carrier stopped low and the
 gate pulse after a restart, which the narrower carrier buffer took from 25.0 % to 10.8 % at
-ss_cold (design notes, NOR units).
+ss_cold (design notes, NOR units). The list also holds two open items that no row checks: the
+drain above 1.8 V at a data edge at ff_cold inside the datasheet's carrier skew window, and the
+untraced part of the error budget (datasheet, Operating rules and Error budget).
 
 | Row | Limit | e8c68c6 | f0e54be | Where, f0e54be |
 |---|---|---|---|---|

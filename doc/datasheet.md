@@ -94,7 +94,7 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
   of the window takes the drain above the 1.8 V rating of nfet_01v8, so the window fails there.
   At ss_hot its late end sits at the 2 % period-error limit, with no margin. No recorded sweep of
   the project's covers ss_hot, ff_cold or the drain peak at a skewed data edge, and no narrower
-  window has been derived.
+  window has been derived. This stands open in the pending list.
 - **Carrier stopped.** With the selected carrier stopped at code 15 and `en` high (`stop` bench,
   every corner, same run), the predriver's pulse bound ends the gate pulse after 2.2 to 3.5 ns and
   turns on the soft cap's damping switch, so the drain peaks at 1.31 to 1.51 V when the carrier
@@ -162,10 +162,10 @@ e8c68c6, whose switch array and drain network have not changed.
 The block figures are from `signoff run signoff/predriver.toml` (`driver_block`) in the
 clean-clone `.ci/run` of commit f0e54be and from `signoff sim signoff/reeftx.toml BENCH --corner tt
 --samples 0` at the same commit (`buffer_block`, `select_block`). They leave 38.8 uW of the whole
-core untraced, against the 30 uW that the budget allows. The split of the `fsk` run by block, which
-placed every microwatt of the former design (commit e8c68c6: the predriver 36.9 uW and the select
-16.5 uW over their block benches), was not repeated on this design. The model's lines above are
-from the CI run of e8c68c6 and were not redone either.
+core untraced, against the 30 uW that the budget allows, which stands open in the pending list.
+The split of the `fsk` run by block, which placed every microwatt of the former design (commit
+e8c68c6: the predriver 36.9 uW and the select 16.5 uW over their block benches), was not repeated
+on this design. The model's lines above are from the CI run of e8c68c6 and were not redone either.
 
 ## Power-ramp sequencer
 
