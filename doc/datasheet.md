@@ -80,8 +80,8 @@ Layout of the switch array, predriver, soft cap and decap (`make plots`, from th
   below its trip point, so its output duty depends on the carrier's slope at that level and on
   the offset between the replica and the first stage, which mismatch moves. A sine carrier of the
   same swing has failed the output power and drain efficiency rows at ss_cold and code 15 with a
-  mismatch sample, so the results are stated for square carriers only. Slower edges and other
-  source resistances have not been characterised.
+  mismatch sample, so the results are stated for square carriers only. No bench uses slower
+  carrier edges or another source resistance.
 - **Carrier skew and offset.** The skew sweep (`make skew_sweep`, run of commit 0786ec3, recorded
   in the carrier skew notes) ran at tt and ss_cold only and measured the gate pulse and the period
   error, not the drain. It puts the third-cycle period error at 2 % with the 440 MHz carrier
