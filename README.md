@@ -95,7 +95,7 @@ on its bond wire, which is most of the code-0 gate voltage. The project adds its
 | Gate pulse in the first four periods after a stopped carrier restarts | at least 40 % | 25.0 %, open | 10.8 %, open | ss_cold, stopped high |
 | Global efficiency, antenna over all supply power, mean of the tones, stretch | at least 21 % | 16.9 %, missed | 20.3 %, missed | tt |
 
-The core with the carriers and the reference running draws 5.4 uW from the carrier sources
+The core with the carriers and the reference running draws 5.2 uW from the carrier sources
 through the coupling capacitors (`fsk`, tt), which the supply figures leave out. With `en` low the
 sources drive those capacitors into the buffers' clamped inputs instead, which the standby row
 leaves out too (datasheet, Operating rules, Standby). The
